@@ -8,7 +8,7 @@ BLOCKS := two_stage_opamp
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout signoff test clean
+.PHONY: all netlists layout signoff test clean oppoints
 
 all: netlists layout signoff
 
@@ -41,3 +41,8 @@ test:
 
 clean:
 	rm -rf build
+
+# operating points for the hand sizing
+oppoints: build/netlist/two_stage_opamp.spice
+	sizing/corners.sh sizing/two_stage_opamp_op.spice build/sizing
+	sizing/corners.sh sizing/two_stage_opamp_output.spice build/sizing

@@ -1,0 +1,94 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan (R1 to R11, and P1 to P3 from the transistor-level probe of the auto-zeroed amplifier) and the cases of the second review of the plan (S1, S2). Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A class-A output sourcing 80 uA into 10 kOhm to 1.65 V stops near 2.45 V, and idling at the 165 uA that fast_cold needs puts the supply near 205 uA against 200 uA.
+     - blocker
+     - Class-AB output (MP6, MN7) with a floating class-AB control (MPC, MNC) and translinear bias stacks (MP10, MP11, MN13, MN14). It idles near 80 uA and drives the swing rows' currents with under 0.3 V across the output device. The supply is about 153 uA at every corner.
+     - ``swing``, ``op`` and ``ac`` benches at tt, slow_hot and fast_cold in ``signoff run signoff/two_stage_opamp.toml``.
+   * - R2
+     - Sized at tt, GBW falls to the limit at slow_hot and the margin falls below 60 degrees at fast_cold.
+     - major
+     - GBW sized at slow_hot with the capacitor corner wcs (Cc 10% high) and the margin at fast_cold with bcs (Cc 10% low). A nulling resistor (RZ, rppd) puts a left-half-plane zero near the unity-gain frequency, and the mirror pole that the offset row forces is in the margin. The hand calculation is in ``doc/two_stage_opamp.md``.
+     - ``ac`` bench at the three corners. The prediction check (``checks/predict.py``) is not built yet.
+   * - R3
+     - The offset bench of the auto-zeroed amplifier started from a settled hold, so a 20 ns auto-zero phase read as well as a 2 us one.
+     - major
+     - The cycle bench amplifies a 5 mV input across the start of the auto-zero phase and reads the offset in the next amplify phase.
+     - Not built yet: the ``cycle`` bench of ``autozero_amp`` and a run with a 20 ns auto-zero phase (``autozero_amp:*`` in pending).
+   * - R4
+     - The phase nets were not labelled in the top cell, so a layout fault could not be measured, and removing only the delay did not make the phases overlap.
+     - major
+     - PHI1, PHI1E and PHI2 labelled on metal at the switch gates; the gap is the on-edge minus the off-edge of the same transition; the fault bypasses the latch feedback in schematic and layout.
+     - Not built yet: the ``[[fault]]`` entry failing ``spec:phase_gap`` (``gimsize:fault:*`` in pending).
+   * - R5
+     - Sizes had two sources, and CI lacked the tables that sizing reads.
+     - major
+     - The committed schematic is the one source of sizes. The layout script reads W, L and ng from the schematic's netlist, and its reader fails on a missing or garbled netlist. ``gimsize check`` and the tables in CI come with gimsize.
+     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py``. ``gimsize check`` and the CI tables step are not built yet (``gimsize:*`` in pending).
+   * - R6
+     - Halving the main pair's W lowers gm by 23%, inside the 25% prediction window.
+     - major
+     - The fault is rebuilt with ``make netlists`` only, so LVS catches it, with ``gimsize check`` as a second entry.
+     - Not built yet: the halved-pair ``[[fault]]`` entries of ``autozero_amp`` (``gimsize:fault:*``).
+   * - R7
+     - With gm_aux = gm1/20 and 2 pF on the output, the auto-zero loop margin falls near 47 degrees before the hold switch's pole.
+     - minor
+     - gm_aux = gm1/40, C_H = 1 pF, Ron below 1 kOhm, and a 45 degree floor at fast_cold in the tool.
+     - Not built yet: ``gimsize/autozero.tcl`` tests and the ``cycle`` bench at fast_cold.
+   * - R8
+     - The table grid stopped at VSB 1 V, short of the PMOS pairs' 1.2 to 1.5 V.
+     - minor
+     - VSB from 0 to 2 V, and a lookup outside the grid is an error naming device, table and coordinate.
+     - Not built yet: tool tests just past each grid edge (``gimsize:tables:*``).
+   * - R9
+     - gm/ID is not monotonic in VGS, so bisection over the whole range fails near the peak.
+     - minor
+     - The lookup searches the branch above the peak and refuses a target above it.
+     - Not built yet: tool tests at and just past the peak (``gimsize:tables:*``).
+   * - R10
+     - The noise bench's ``.noise`` ran with a floating hold node at a leakage-set operating point.
+     - minor
+     - A command bench solves the auto-zero phase, pins the hold nodes in its own copy of the netlist and runs ``.noise`` there.
+     - Not built yet: the ``noise`` bench of ``autozero_amp`` and its check against a hand calculation.
+   * - R11
+     - The plan's first-cut GBW, margin and supply did not follow from its own numbers.
+     - minor
+     - The first cut is replaced by a hand sizing on ngspice operating points, with predicted and measured figures side by side in ``doc/two_stage_opamp.md``. gimsize's predictions replace it later.
+     - ``doc/two_stage_opamp.md`` against the sign-off run it names.
+   * - P1
+     - At fast_cold the two holds took different charge, leaving 46 to 48 uV at the input against 19 uV for vn/(1+B).
+     - major
+     - The tool models each hold's injection and sizes and balances the hold switches for it.
+     - Not built yet: the ``cycle`` bench at fast_cold with 40 mismatch samples.
+   * - P2
+     - A 3 mV offset needs 110 mV on the holds, where a 6 uA calibration pair already compresses by 2 to 3%.
+     - minor
+     - The tool checks the range at 4 sigma of raw offset plus the systematic offset, with compression below 5%.
+     - Not built yet: a tool test and the ``cycle`` bench's mismatch samples.
+   * - P3
+     - gm1/(2 pi Cc) is about 200 MHz, but the core crosses unity at 70 to 97 MHz.
+     - minor
+     - ``checks/predict.py`` names the quantity it compares, and the tool predicts both.
+     - Not built yet: the prediction check's tests (``gimsize:predict:*``).
+   * - S1
+     - R1 of the auto-zeroed amplifier (2 kOhm) returns to the VREF pin, so the replica detector's source resistance Rs adds to R1. The gain is 1 + 208k/(2k + Rs), below 39 dB from about 300 Ohm, and 25 dB at 10 kOhm. With an ideal VREF source every bench passes.
+     - major
+     - VREF is buffered inside the block for R1 and for the inverting input's auto-zero short, so auto-zero also removes the buffer's offset. The detector's source resistance is stated in the port table and stands in series with VREF in every bench.
+     - Not built yet: every ``autozero_amp`` bench with the source resistance in series with VREF (``autozero_amp:spec:gain`` in pending). The rule is in ``doc/autozero_amp.md``.
+   * - S2
+     - The noise bench took the density from the transient's spectrum, where devices make no noise, so only kT/C and the sampled noise counted. An amplifier with 40 nV/rtHz of white noise would read about 19 nV/rtHz at 100 kHz and pass.
+     - major
+     - The reported figure is the root sum of squares of the input-referred ``.noise`` density at 100 kHz and the transient's held-noise density.
+     - Not built yet: the ``noise`` bench of ``autozero_amp``, tested with an amplifier whose ``.noise`` density alone exceeds 30 nV/rtHz, which must fail (``autozero_amp:spec:noise`` in pending). The rule is in ``doc/autozero_amp.md``.
