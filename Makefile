@@ -20,7 +20,7 @@ build/netlist/%.spice: design/%.sch design/%.sym xschemrc
 	$(XSCHEM) -o build/netlist -N $*.tmp.spice $<
 	mv build/netlist/$*.tmp.spice $@
 
-build/benches/%.spice: benches/%.sch scripts/bench_deck.tcl $(BLOCKS:%=design/%.sym) xschemrc
+build/benches/%.spice: benches/%.sch scripts/bench_deck.tcl $(BLOCKS:%=design/%.sym) $(BLOCKS:%=design/%.sch) xschemrc
 	@mkdir -p build/benches/template $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/benches/template -N $*.spice $<
 	tclsh scripts/bench_deck.tcl build/benches/template/$*.spice $@

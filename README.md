@@ -1,0 +1,64 @@
+# gimsize
+
+gimsize is a Tcl sizing tool for xschem users on IHP SG13G2. It builds gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` from ngspice sweeps at 3.3 V over the corners of `cornerMOShv.lib`, sizes analog blocks from those tables and from the auto-zero equations, writes the sizes into xschem schematics, and runs the xschem testbenches under CACE, or plain ngspice where CACE cannot serve.
+
+Two blocks prove the tool: a plain two-stage op-amp (`two_stage_opamp`) and an auto-zeroed baseband amplifier for a wake-up receiver (`autozero_amp`). Each is laid out, clean in DRC and LVS, and simulated again after extraction.
+
+This release holds the two-stage op-amp, sized by hand from ngspice operating points (`doc/two_stage_opamp.md`), with its schematic, testbenches, KLayout layout, LEF and sign-off. gimsize itself, the auto-zeroed amplifier and the CACE datasheets come next, and stand in `signoff/pending` until they are built.
+
+## Set-up
+
+On a fresh machine two commands do all set-up:
+
+| command | what it does |
+|---|---|
+| `make` | netlists the schematics and testbenches, draws the layouts and signs off every block |
+| `make test` | runs the Tcl and Python tests; `.ci/run` calls it |
+
+`.ci/run` does what CI does: it installs what the project uses, builds the netlists and layouts from source, runs `make test`, runs `signoff run` whole on every block, and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| xschem | schematics, symbols and testbenches, netlisted in batch |
+| ngspice | every simulation, one thread each run |
+| KLayout | layouts, drawn by Python scripts with the kit's SG13_dev PCells |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| `signoff` | the project's sign-off command (`signoff help`) |
+| tclsh 8.6 | gimsize and the deck script |
+| Python 3 with NumPy and pytest | checks and their tests, in `build/venv` |
+
+pytest is not on the machine, so `.ci/run` installs it with NumPy into a virtual environment under `build/`.
+
+The kit is ihp-sg13g2 under `PDK_ROOT` (`/opt/pdk` here). The machine's default `PDK` is sky130A, so the Makefile, the project's `xschemrc` and every script set `PDK=ihp-sg13g2` where ngspice reads the kit's `.spiceinit`.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges each block: DRC and LVS of the layout, extraction, every row of the locked specification over its corners and mismatch samples on the extracted netlist, the LEF, and the committed views. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which gives each open item with its figure and the reason. No release is cut while that list holds a row.
+
+Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which is a copy of the locked specification and is never edited.
+
+## Tree
+
+| folder | contents |
+|---|---|
+| `design/` | schematics and symbols of the blocks |
+| `benches/` | xschem testbenches, written as CACE templates |
+| `scripts/` | the script that turns a bench's netlist into a plain ngspice deck |
+| `sizing/` | operating-point decks of the hand sizing |
+| `layout/` | KLayout Python layout scripts |
+| `lef/` | committed LEF abstracts |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | block descriptions, sizing notes and the design review table |
+| `tests/` | tests; `cases/` holds inputs written here, `fixtures/` files from elsewhere, `faults/` planted faults |
+
+## Run times
+
+Measured on this machine, 2 cores allowed to each run:
+
+| step | time |
+|---|---|
+| `make netlists layout` | |
+| `make test` | |
+| `signoff run signoff/two_stage_opamp.toml` | |
