@@ -1,0 +1,3 @@
+.subckt pair_probe INP OUT VDD VSS
+XM1 OUT INP VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
+.ends

@@ -54,7 +54,7 @@ p2 = gm_out Cc / (C1 CL + Cc (C1 + CL)),
 
 with gm_out = gm6 + gm7, because both output devices carry signal, and C1 = 133 fF at N1 (the drains of MP2, MN4, MN9, MPC and MNC and the gate of MN7). At fast_cold gm_out = 1.56 mS, so p2 = 46 MHz against gm1/(2 pi Cc) = 19 MHz. RZ places a left-half-plane zero at 1/(2 pi Cc (RZ - 1/gm_out)), about 26 MHz at fast_cold. The mirror pole gm3/C3 (MN3 and MN4 gates and the drains on N3, 30 MHz at fast_cold, with its zero at twice that) and the N2 pole on half of gm_out (91 MHz) are counted too.
 
-Above the zero, RZ takes over from Cc and the open-loop gain flattens near gm1 (RZ - 1/gm_out), which is 0.7 to 0.8. The unity-gain frequency is therefore sensitive to small changes, and the hand estimate of it is low by about a quarter; the margin is not, and it stays above 80 degrees in the hand model at every corner.
+Above the zero, RZ takes over from Cc and the open-loop gain flattens near gm1 (RZ - 1/gm_out), which is 0.7 to 0.8. The unity-gain frequency therefore moves a long way for a small change in that level, and the hand model puts it 18 to 28% below ngspice. The hand model gives 83 to 86 degrees of margin; ngspice gives 69 to 85, least at fast_cold, so the margin row is judged on the simulation.
 
 ### Gain
 
@@ -88,14 +88,26 @@ The reference (10 uA), the PMOS bias line (10 uA), the tail (31 uA), MP8 and MP1
 
 ## Predicted and measured figures
 
-Predicted figures are the hand calculation above from `build/sizing/two_stage_opamp_op_CORNER.out`. Measured figures are those of the sign-off run named below the table, on the extracted layout.
+Predicted figures are the hand calculation above, from `build/sizing/two_stage_opamp_op_CORNER.out`. Measured figures come from `signoff run signoff/two_stage_opamp.toml` on the extracted layout with wiring R and C (`parasitics = "rc"`), as written to `build/signoff/two_stage_opamp/spec/values.csv` by the run of this release's commit. Every row holds at every corner, and the run ends in SIGNOFF PASS.
 
 | figure | limit | tt predicted | tt measured | slow_hot predicted | slow_hot measured | fast_cold predicted | fast_cold measured |
 |---|---|---|---|---|---|---|---|
-| idd_ua | max 200 | 153 | | 152 | | 153 | |
-| gain_db | min 70 | 94.6 | | 93.0 | | 94.9 | |
-| gm1/(2 pi Cc), MHz | | 14.3 | | 10.2 | | 19.1 | |
-| gbw_mhz | min 10 | 14.7 | | 10.4 | | 19.0 | |
-| pm_deg | min 60 | 86 | | 86 | | 83 | |
-| slew_v_us | min 5 | 13.5 | | 12.1 | | 15.3 | |
-| vos_mv, 3 sigma | -3 to 3 | 1.9 | | | | | |
+| idd_ua | at most 200 | 153 | 152.8 | 152 | 151.6 | 153 | 152.4 |
+| gain_db | at least 70 | 94.6 | 95.6 | 93.0 | 93.8 | 94.9 | 95.9 |
+| gbw_mhz | at least 10 | 14.7 | 19.6 | 10.4 | 12.7 | 19.0 | 26.4 |
+| pm_deg | at least 60 | 86 | 78.7 | 86 | 84.7 | 83 | 68.8 |
+| cmrr_db | at least 70 | | 86.8 | | 84.7 | | 87.1 |
+| psrr_db | at least 60 | | 83.4 | | 79.5 | | 85.8 |
+| slew_v_us | at least 5 | 13.5 | 12.8 | 12.1 | 11.4 | 15.3 | 14.4 |
+| low_v | at most 0.3 | | 0.105 | | 0.135 | | 0.088 |
+| high_headroom_v | at most 0.3 | | 0.044 | | 0.054 | | 0.039 |
+| vn_10k_nv (stretch) | at most 40 | | 25.1 | | 32.1 | | 20.2 |
+
+| figure | limit | predicted | measured |
+|---|---|---|---|
+| vos_mv at tt, 40 samples | -3 to 3 | sigma 0.64, so 3 sigma 1.9 | mean - 3 sigma -1.77, mean + 3 sigma 1.66 |
+| area_um2 (stretch) | at most 10000 | | 6776 |
+
+The hand model is 18 to 28% low on the unity-gain frequency, for the reason given under "Phase margin at fast_cold", and 14 degrees high on the margin at fast_cold. The measured margin at fast_cold, 68.8 degrees, is the one with the least room.
+
+The swing, CMRR, PSRR and noise rows were not predicted by hand. The swing rows follow from the output devices' drive, which is at least 1.5 times the current that each end of the swing needs, so the figures are set by the gain loss of the output devices leaving saturation rather than by their current.
