@@ -36,8 +36,14 @@ build/gds/%.gds: layout/%.py layout/*.py build/netlist/%.spice
 signoff: netlists layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
-test:
+# tests: the Python ones run in a virtual environment with pytest and NumPy
+test: netlists build/venv/ready
 	bash tests/run
+
+build/venv/ready:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q pytest numpy
+	touch $@
 
 clean:
 	rm -rf build
