@@ -55,10 +55,11 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 
 ## Run times
 
-Measured on this machine, 2 cores allowed to each run:
+Measured in a fresh clone with `.ci/run` held to 2 cores (`taskset -c 0,1`) on this machine:
 
 | step | time |
 |---|---|
-| `make netlists layout` | |
-| `make test` | |
-| `signoff run signoff/two_stage_opamp.toml` | |
+| `make netlists layout` | 3 s |
+| `make test` (venv already made) | 2 s |
+| `signoff run signoff/two_stage_opamp.toml` | 59 s |
+| `.ci/run` in all, with the venv install | 71 s |
