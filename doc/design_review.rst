@@ -83,7 +83,7 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - ``checks/predict.py`` names the quantity it compares, and the tool predicts both.
      - Not built yet: the prediction check's tests (``gimsize:predict:*``).
    * - S1
-     - R1 of the auto-zeroed amplifier (2 kOhm) returns to the VREF pin, so the replica detector's source resistance Rs adds to R1. The gain is 1 + 208k/(2k + Rs), below 39 dB from about 300 Ohm, and 25 dB at 10 kOhm. With an ideal VREF source every bench passes.
+     - R1 of the auto-zeroed amplifier (2 kOhm) returns to the VREF pin, so the replica detector's source resistance Rs adds to R1. The gain is 1 + 208k/(2k + Rs), below 39 dB above about 360 Ohm, and 25 dB at 10 kOhm (``sizing/autozero_vref_source.spice``, an ideal amplifier with the plan's resistors: 40.4 dB at 0 Ohm, 39.2 dB at 300 Ohm, 25.3 dB at 10 kOhm). With an ideal VREF source every bench passes.
      - major
      - VREF is buffered inside the block for R1 and for the inverting input's auto-zero short, so auto-zero also removes the buffer's offset. The detector's source resistance is stated in the port table and stands in series with VREF in every bench.
      - Not built yet: every ``autozero_amp`` bench with the source resistance in series with VREF (``autozero_amp:spec:gain`` in pending). The rule is in ``doc/autozero_amp.md``.

@@ -17,7 +17,7 @@ This page keeps the rules that the design must carry when it is drawn.
 
 ## VREF is buffered inside the block
 
-R1 (2 kOhm) returns to VREF. If it returned to the pin directly, the replica detector's source resistance Rs would add to R1 and the gain would be 1 + 208k/(2k + Rs): below the 39 dB row from about 300 Ohm, and 25 dB at 10 kOhm. An ideal VREF source in a bench hides this. VREF is therefore buffered inside the block, and the buffer drives both R1 and the inverting input's auto-zero short, so that auto-zero also removes the buffer's own offset. A buffer outside the block would add an offset that auto-zero cannot see.
+R1 (2 kOhm) returns to VREF. If it returned to the pin directly, the replica detector's source resistance Rs would add to R1 and the gain would be 1 + 208k/(2k + Rs): below the 39 dB row above about 360 Ohm, and 25 dB at 10 kOhm. `sizing/autozero_vref_source.spice` runs the plan's resistors around an ideal amplifier and gives 40.4 dB with no source resistance, 39.2 dB at 300 Ohm and 25.3 dB at 10 kOhm. An ideal VREF source in a bench hides this. VREF is therefore buffered inside the block, and the buffer drives both R1 and the inverting input's auto-zero short, so that auto-zero also removes the buffer's own offset. A buffer outside the block would add an offset that auto-zero cannot see.
 
 The detector's source resistance is part of the port's conditions, and every bench places it in series with VREF.
 
