@@ -46,7 +46,7 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 | `design/` | schematics and symbols of the blocks |
 | `benches/` | xschem testbenches, written as CACE templates |
 | `scripts/` | the script that turns a bench's netlist into a plain ngspice deck |
-| `sizing/` | operating-point decks of the hand sizing |
+| `sizing/` | operating-point decks of the hand sizing, and small study decks |
 | `layout/` | KLayout Python layout scripts |
 | `lef/` | committed LEF abstracts |
 | `signoff/` | sign-off configurations, locked limits and the pending list |

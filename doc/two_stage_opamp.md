@@ -44,7 +44,7 @@ The operating points come from `sizing/two_stage_opamp_op.spice`, a unity-gain b
 
 ### GBW at slow_hot
 
-gm1/(2 pi Cc) must stay above 10 MHz at ss and 125 C with Cc 10% high. A PMOS pair of 160/2 um at 15.4 uA gives gm1 = 163 uS there (gm/ID 10.6), and five MIM units of 0.46 pF give 2.54 pF at wcs, so gm1/(2 pi Cc) = 10.2 MHz. The tail of 31 uA was chosen for this: at 20 uA, gm1/(2 pi Cc) stays under 9 MHz for any Cc that keeps 60 degrees at fast_cold.
+gm1/(2 pi Cc) must stay above 10 MHz at ss and 125 C with Cc 10% high. A PMOS pair of 160/2 um at 15.4 uA gives gm1 = 163 uS there (gm/ID 10.6), and five MIM units of 0.46 pF give 2.54 pF at wcs, so gm1/(2 pi Cc) = 10.2 MHz. The tail current (31 uA, three times the reference) and the five units of Cc were chosen together for this row and the margin row below.
 
 ### Phase margin at fast_cold
 
