@@ -789,12 +789,18 @@ def write(canvas, floor, gds_path, lef_path):
     top.transform(pya.Trans(-box.left, -box.bottom))
     for net in floor.pins:
         floor.pins[net] = floor.pins[net].moved(-box.left, -box.bottom)
-    os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
-    canvas.layout.write(gds_path)
     text = abstract(canvas, floor)
-    os.makedirs(os.path.dirname(os.path.abspath(lef_path)), exist_ok=True)
-    with open(lef_path, "w") as file:
+
+    # both views go to temporary files first, so a failed run leaves no half-written one
+    for path in (gds_path, lef_path):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    # KLayout takes the format from the ending
+    gds_temporary = os.path.splitext(gds_path)[0] + ".tmp.gds"
+    canvas.layout.write(gds_temporary)
+    with open(lef_path + ".tmp", "w") as file:
         file.write(text)
+    os.replace(lef_path + ".tmp", lef_path)
+    os.replace(gds_temporary, gds_path)
 
 
 def abstract(canvas, floor):
