@@ -5,12 +5,12 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BLOCKS := two_stage_opamp
-BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
+BENCHES := $(patsubst benches/%.sch,%,$(foreach block,$(BLOCKS),$(wildcard benches/$(block)/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout signoff test clean oppoints
+.PHONY: all netlists layout antenna signoff test clean oppoints plain
 
-all: netlists layout signoff
+all: netlists layout antenna signoff
 
 # netlists
 netlists: $(BLOCKS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -20,10 +20,11 @@ build/netlist/%.spice: design/%.sch design/%.sym xschemrc
 	$(XSCHEM) -o build/netlist -N $*.tmp.spice $<
 	mv build/netlist/$*.tmp.spice $@
 
+# benches by block: benches/BLOCK/BENCH.sch gives build/benches/BLOCK/BENCH.spice
 build/benches/%.spice: benches/%.sch scripts/bench_deck.tcl $(BLOCKS:%=design/%.sym) $(BLOCKS:%=design/%.sch) xschemrc
-	@mkdir -p build/benches/template $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/benches/template -N $*.spice $<
-	tclsh scripts/bench_deck.tcl build/benches/template/$*.spice $@
+	@mkdir -p $(dir build/templates/$*) $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(dir build/templates/$*) -N $(notdir $*).spice $<
+	tclsh scripts/bench_deck.tcl build/templates/$*.spice $@
 
 # layout
 layout: $(BLOCKS:%=build/gds/%.gds)
@@ -32,18 +33,30 @@ build/gds/%.gds: layout/%.py layout/*.py build/netlist/%.spice
 	@mkdir -p build/gds build/lef
 	klayout -zz -rd netlist=build/netlist/$*.spice -rd gds=$@ -rd lef=build/lef/$*.lef -r $<
 
+# antenna rules of the kit's deck on every block, one run folder each
+antenna: layout
+	@status=0; for block in $(BLOCKS); do python3 checks/antenna.py build/gds/$$block.gds build/antenna/$$block || status=1; done; exit $$status
+
 # sign-off
 signoff: netlists layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 # tests: the Python ones run in a virtual environment with pytest and NumPy
-test: netlists build/venv/ready
+test: netlists layout build/venv/ready
 	bash tests/run
 
 build/venv/ready:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q pytest numpy
 	touch $@
+
+# one plain ngspice run of a bench at tt, with the seed given here
+BLOCK ?= two_stage_opamp
+SEED ?= 1
+plain:
+	@test -n "$(BENCH)" || { echo "usage: make plain BENCH=NAME [BLOCK=$(BLOCK)] [SEED=$(SEED)]"; exit 2; }
+	$(MAKE) build/benches/$(BLOCK)/$(BENCH).spice
+	scripts/plain.sh build/benches/$(BLOCK)/$(BENCH).spice build/plain/$(BLOCK)/$(BENCH)_$(SEED) $(SEED)
 
 clean:
 	rm -rf build

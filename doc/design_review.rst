@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan (R1 to R11, and P1 to P3 from the transistor-level probe of the auto-zeroed amplifier) and the cases of the second review of the plan (S1, S2). Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the item stands in ``signoff/pending``.
+This table keeps the findings of the design review of the plan (R1 to R11, and P1 to P3 from the transistor-level probe of the auto-zeroed amplifier), the cases of the second review of the plan (S1, S2), and the review of the changed plan with the VREF buffer (V1 to V5). Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - major
      - The reported figure is the root sum of squares of the input-referred ``.noise`` density at 100 kHz and the transient's held-noise density.
      - Not built yet: the ``noise`` bench of ``autozero_amp``, tested with an amplifier whose ``.noise`` density alone exceeds 30 nV/rtHz, which must fail (``autozero_amp:spec:noise`` in pending). The rule is in ``doc/autozero_amp.md``.
+   * - V1
+     - With both core inputs shorted to the VREF buffer's output in the auto-zero phase, the calibration loop cannot see the buffer's offset b. In the review's ideal-model run, b = 3 mV left -2.9 mV at the input.
+     - major
+     - The auto-zero short is split: the non-inverting input goes to the VREF pin and the inverting input to the buffer's output. The same run left 28 uV, which is b/G.
+     - Not built yet: the ``cycle`` bench of ``autozero_amp``, and a run with the short moved to the buffer that must show the offset (``autozero_amp:*``). The rule is in ``doc/autozero_amp.md``.
+   * - V2
+     - At ss and 125 C a 50 uA PMOS pair alone gives 9.9 nV/rtHz at 100 kHz, so a 10 nV/rtHz buffer needs an 80 uA tail, and the block then draws 303 to 320 uA against 300 uA. A 100 Ohm output impedance at 2 MHz also missed with the signed-off op-amp's own figures.
+     - major
+     - The buffer's targets are 20 nV/rtHz at 100 kHz at slow_hot, 200 Ohm up to 1 MHz with the core's inverting input as its auto-zero-phase load, and about 50 uA. The whole block's supply is an input of the sizing.
+     - Not built yet: the buffer's sizing tests (``gimsize:sizing:*``) and the ``cycle`` bench's supply current at every corner (``autozero_amp:*``).
+   * - V3
+     - A 1 kHz ripple read inside one 248 us amplify phase sees a quarter of a period, so the row reads 3.1 to 16.8 dB better than true, and a 50 dB core could pass.
+     - major
+     - The ``supply`` bench is an AC analysis in the amplify phase with each hold pinned through a noiseless resistor whose pole lies far below 1 Hz, cross-checked once at tt by a transient with CLK held low for 2 ms and the amplitude fitted over whole periods.
+     - Not built yet: the ``supply`` bench and its cross-check (``autozero_amp:*``). The method is in ``doc/autozero_amp.md``.
+   * - V4
+     - 100 kHz is the 25th harmonic of the 4 kHz clock, so a 2 mV phase-1 step each cycle reads 20 to 32 nV/rtHz there from no noise at all, and the bin's power scatters by 141% at any run length.
+     - minor
+     - The ``noise`` bench subtracts a run of the same deck with the trnoise sources at zero and takes the held-noise density from the variance of the per-cycle held values.
+     - Not built yet: the ``noise`` bench, checked against 18.7 nV/rtHz worked by hand for 40 nV/rtHz of white amplifier noise (``autozero_amp:spec:noise``).
+   * - V5
+     - The correction range left out the buffer's offset. With sigmas of 1 mV and 0.64 mV the 4 sigma sum is 4.75 mV, 171 mV on the holds at gm1/gm_aux = 36, and about 6% compression against 5%.
+     - minor
+     - The range check counts b, and the calibration pair gets the overdrive that the swing needs.
+     - Not built yet: a sizing test of ``gimsize/autozero.tcl`` and the ``cycle`` bench's mismatch samples (``gimsize:sizing:*``, ``autozero_amp:*``).

@@ -1,7 +1,8 @@
 # Turns xschem's netlist of a bench, a CACE template, into a plain ngspice deck at tt:
 #   tclsh scripts/bench_deck.tcl TEMPLATE OUT
 # Each CACE{name=default} takes its default, each CACE{name} a value from the table
-# below, and CACE[...] is evaluated as arithmetic; anything else is an error.
+# below, and CACE[...] is evaluated as arithmetic; anything else is an error. A seed
+# option is dropped, because signoff and the plain runner give each run its seed.
 
 namespace eval bench_deck {
     variable defaults {
@@ -125,6 +126,17 @@ proc bench_deck::convert {text template} {
                 }
                 set volts $default
             }
+        }
+        # The seed is signoff's for each sample, or the plain runner's, never the deck's.
+        if {[regexp -nocase {^\s*\.options?\s} $line] && [regexp -nocase {\mseed\s*=} $line]} {
+            if {![regexp -nocase {^\s*\.options?\s+seed\s*=\s*\S+\s*$} $line]} {
+                fail "$template: '$line': give the seed an .option line of its own, which a plain deck drops"
+            }
+            lappend deck "* seed given by signoff or by the plain runner"
+            continue
+        }
+        if {![regexp {^\s*\*} $line] && [regexp -nocase {\msetseed\M} $line]} {
+            fail "$template: '$line': a deck takes its seed from signoff or the plain runner, not from setseed"
         }
         if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             set parameter 1

@@ -104,6 +104,23 @@ test arguments {a call without two arguments fails with the usage} -body {
     list $code [string match *usage* $message]
 } -result {1 1}
 
+# seeds
+test seed-dropped {a lone seed option is dropped, and the deck runs on} -body {
+    lassign [convert bench_deck_seed.spice] code message deck leftover
+    list $code [regexp -nocase {\.options?\s+seed|setseed} $deck] \
+        [deck_line $deck {^\* seed}] [deck_line $deck {^let idd_ua}]
+} -result {0 0 {* seed given by signoff or by the plain runner} {let idd_ua = -i(Vdd) * 1e6}}
+
+test seed-mixed {a seed among other options fails and writes nothing} -body {
+    lassign [convert bench_deck_seed_mixed.spice] code message deck leftover
+    list $code [string match {*reltol=1e-4 seed=*line of its own*} $message] $deck $leftover
+} -result {1 1 {} {}}
+
+test setseed {setseed in the control section fails and writes nothing} -body {
+    lassign [convert bench_deck_setseed.spice] code message deck leftover
+    list $code [string match {*'setseed 3'*} $message] $deck $leftover
+} -result {1 1 {} {}}
+
 # expressions
 test expression {CACE[...] is evaluated as Python would} -body {
     lassign [convert bench_deck_expression.spice] code message deck

@@ -23,8 +23,8 @@ def standin(**parameters):
 
 
 def run_bench(bench, tmp_path, **parameters):
-    """Runs build/benches/BENCH.spice with the stand-in in place of the op-amp; returns its figures."""
-    deck = os.path.join(ROOT, "build", "benches", bench + ".spice")
+    """Runs build/benches/two_stage_opamp/BENCH.spice with the stand-in in place of the op-amp; returns its figures."""
+    deck = os.path.join(ROOT, "build", "benches", "two_stage_opamp", bench + ".spice")
     with open(deck) as source:
         lines = source.read().splitlines()
     kept = []

@@ -54,7 +54,7 @@ value=".lib cornerMOShv.lib mos_CACE\{corner=tt\}_mismatch
 .lib cornerCAP.lib cap_CACE\{cap_corner=typ\}_mismatch
 .include CACE\{DUT_path\}
 .temp CACE\{temperature=27\}
-* signoff's seed comes first in its deck, and ngspice keeps the first
+* CACE's seed for each sample; a plain deck drops it, and signoff or the plain runner gives its own
 .option seed=CACE\{iterations=1\}"}
 C {devices/code_shown.sym} 480 0 0 0 {name=CONTROL only_toplevel=true
 value=".control

@@ -15,7 +15,9 @@ On a fresh machine two commands do all set-up:
 | `make` | netlists the schematics and testbenches, draws the layouts and signs off every block |
 | `make test` | runs the Tcl and Python tests; `.ci/run` calls it |
 
-`.ci/run` does what CI does: it installs what the project uses, builds the netlists and layouts from source, runs `make test`, runs `signoff run` whole on every block, and prints `signoff/pending`.
+`.ci/run` does what CI does: it installs what the project uses, builds the netlists and layouts from source, runs the kit's antenna deck on every layout (`make antenna`), runs `make test`, runs `signoff run` whole on every block, and prints `signoff/pending`.
+
+A bench also runs alone in plain ngspice at tt, for example `make plain BENCH=offset SEED=7` (`BLOCK` defaults to `two_stage_opamp`). The run folder is `build/plain/BLOCK/BENCH_SEED`. A deck carries no seed of its own: `signoff` gives each mismatch sample its seed, and the plain runner gives `SEED` (1 unless set).
 
 ## Tools
 
@@ -25,6 +27,7 @@ On a fresh machine two commands do all set-up:
 | ngspice | every simulation, one thread each run |
 | KLayout | layouts, drawn by Python scripts with the kit's SG13_dev PCells |
 | Magic, netgen | extraction and LVS, run by `signoff` |
+| the kit's KLayout DRC runner | antenna rules only (`make antenna`), because `signoff` does not run them |
 | `signoff` | the project's sign-off command (`signoff help`) |
 | tclsh 8.6 | gimsize and the deck script |
 | Python 3 with NumPy and pytest | checks and their tests, in `build/venv` |
@@ -44,8 +47,9 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 | folder | contents |
 |---|---|
 | `design/` | schematics and symbols of the blocks |
-| `benches/` | xschem testbenches, written as CACE templates |
-| `scripts/` | the script that turns a bench's netlist into a plain ngspice deck |
+| `benches/BLOCK/` | xschem testbenches of each block, written as CACE templates |
+| `scripts/` | the script that turns a bench's netlist into a plain ngspice deck, and the plain runner |
+| `checks/` | the project's own checks (the kit's antenna deck) |
 | `sizing/` | operating-point decks of the hand sizing, and small study decks |
 | `layout/` | KLayout Python layout scripts |
 | `lef/` | committed LEF abstracts |
