@@ -8,9 +8,14 @@ BLOCKS := two_stage_opamp
 BENCHES := $(patsubst benches/%.sch,%,$(foreach block,$(BLOCKS),$(wildcard benches/$(block)/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout antenna signoff test clean oppoints plain
+.PHONY: all tables netlists layout antenna signoff check test clean oppoints plain
 
-all: netlists layout antenna signoff
+all: tables netlists layout antenna signoff
+
+# gm/ID tables that sizing reads; a table that matches the models is kept
+JOBS ?= $(shell nproc)
+tables:
+	bin/gimsize --jobs $(JOBS) tables --sizing
 
 # netlists
 netlists: $(BLOCKS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -41,8 +46,12 @@ antenna: layout
 signoff: netlists layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
+# own checks of what signoff does not judge
+check: tables build/venv/ready
+	build/venv/bin/python checks/tables.py
+
 # tests: the Python ones run in a virtual environment with pytest and NumPy
-test: netlists layout build/venv/ready
+test: netlists layout tables build/venv/ready
 	bash tests/run
 
 build/venv/ready:

@@ -36,7 +36,7 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - Sizes had two sources, and CI lacked the tables that sizing reads.
      - major
      - The committed schematic is the one source of sizes. The layout script reads W, L and ng from the schematic's netlist, and its reader fails on a missing or garbled netlist. ``gimsize check`` and the tables in CI come with gimsize.
-     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py``. ``gimsize check`` and the CI tables step are not built yet (``gimsize:*`` in pending).
+     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py``. ``.ci/run`` builds the six tables that sizing reads (``make tables``: tt 27 C, ss 125 C and ff -40 C of both devices) before anything else. ``gimsize check`` is not built yet (``gimsize:sizing:*`` and ``gimsize:schematic:*`` in pending).
    * - R6
      - Halving the main pair's W lowers gm by 23%, inside the 25% prediction window.
      - major
@@ -51,12 +51,12 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - The table grid stopped at VSB 1 V, short of the PMOS pairs' 1.2 to 1.5 V.
      - minor
      - VSB from 0 to 2 V, and a lookup outside the grid is an error naming device, table and coordinate.
-     - Not built yet: tool tests just past each grid edge (``gimsize:tables:*``).
+     - ``tests/test_gimsize_tables.tcl``: a lookup just past each edge of every axis, on both sides, fails with the device, the table and the coordinate, and one on each edge passes.
    * - R9
      - gm/ID is not monotonic in VGS, so bisection over the whole range fails near the peak.
      - minor
      - The lookup searches the branch above the peak and refuses a target above it.
-     - Not built yet: tool tests at and just past the peak (``gimsize:tables:*``).
+     - ``tests/test_gimsize_tables.tcl``: gm/ID at the peak of the tt and ss tables passes, and just above it fails.
    * - R10
      - The noise bench's ``.noise`` ran with a floating hold node at a leakage-set operating point.
      - minor

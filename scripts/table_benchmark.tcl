@@ -1,0 +1,374 @@
+#!/usr/bin/env tclsh
+# Benchmark of the gm/ID tables: build times against the raw ngspice runs, lookups, sizes and memory.
+# Every table is built into FOLDER, never into build/tables. The pinned runs use the two cores of
+# --cores, the runs on all cores use every core of the machine.
+#
+# usage: tclsh scripts/table_benchmark.tcl [--cores 0,1] [--wide 8] FOLDER
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require gimsize
+
+set usage "usage: tclsh scripts/table_benchmark.tcl \[--cores A,B\] \[--wide JOBS\] FOLDER"
+
+proc seconds {start} {
+    return [expr {([clock microseconds] - $start) / 1e6}]
+}
+
+# sizing tables as {device corner temperature}
+proc sizing_tables {} {
+    set tables {}
+    foreach device $gimsize::grid::devices {
+        foreach pair $gimsize::grid::sizing {
+            lappend tables [list $device {*}$pair]
+        }
+    }
+    return $tables
+}
+
+# busy fraction of each core from two samples of /proc/stat
+proc core_sample {} {
+    set channel [open /proc/stat r]
+    set sample {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^cpu(\d+)\s+(.*)$} $line -> core counts]} {
+            set idle [expr {[lindex $counts 3] + [lindex $counts 4]}]
+            set total [tcl::mathop::+ {*}$counts]
+            lappend sample $core [list $idle $total]
+        }
+    }
+    close $channel
+    return $sample
+}
+
+proc core_load {before after} {
+    set loads {}
+    foreach {core counts} $after {
+        lassign $counts idle total
+        lassign [dict get $before $core] idle0 total0
+        set span [expr {$total - $total0}]
+        lappend loads $core [expr {$span > 0 ? round(100.0 * (1 - ($idle - $idle0) / double($span))) : 0}]
+    }
+    return $loads
+}
+
+proc format_loads {loads} {
+    return [join [lmap {core load} $loads {string cat $core: $load%}] " "]
+}
+
+# one command under /usr/bin/time -v: wall seconds, peak kB, its output and the load of every core
+proc measured {command} {
+    global folder
+    set report [file join $folder time.txt]
+    set before [core_sample]
+    set start [clock microseconds]
+    set output [exec /usr/bin/time -v -o $report {*}$command 2>@1]
+    set wall [seconds $start]
+    set loads [core_load $before [core_sample]]
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    regexp {Maximum resident set size \(kbytes\): (\d+)} $text -> peak
+    return [dict create wall $wall peak $peak output $output loads $loads]
+}
+
+# short checksums of the code that the runs load
+proc code_checksums {} {
+    global root
+    set files [lsort [glob -directory [file join $root gimsize] *.tcl]]
+    lappend files [file join $root bin gimsize]
+    return [join [lmap {sum file} [exec sha256sum {*}$files] {
+        string cat [file tail $file] " " [string range $sum 0 11]
+    }] ", "]
+}
+
+proc note {line} {
+    global log
+    puts $line
+    puts $log $line
+    flush $log
+}
+
+# modes run as subprocesses
+
+# Builds TABLES with the build procedures traced, and prints the time of each phase. The runs' time
+# holds the packing, as each sweep is packed when its run ends.
+proc mode_build {folder jobs tables} {
+    variable phases
+    array set phases {runs 0 packing 0}
+    foreach {name procedure} {runs gimsize::tables::run_all packing gimsize::tables::pack_sweep} {
+        trace add execution $procedure enter [list apply {{name args} {
+            set ::started($name) [clock microseconds]
+        }} $name]
+        trace add execution $procedure leave [list apply {{name args} {
+            set ::phases($name) [expr {$::phases($name) + [clock microseconds] - $::started($name)}]
+        }} $name]
+    }
+    set start [clock microseconds]
+    foreach table $tables {
+        gimsize::tables::build $folder {*}$table -jobs $jobs -force 1 -progress {apply {{line} {}}}
+    }
+    set total [seconds $start]
+    puts "phases total $total runs [expr {$phases(runs) / 1e6}] packing [expr {$phases(packing) / 1e6}]"
+}
+
+# single-point lookups and lookups by gm/ID at fixed pseudo-random points
+proc mode_lookups {folder count gmid_count} {
+    set start [clock microseconds]
+    set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+    set open [seconds $start]
+    set lengths [dict get $table length]
+    expr {srand(1)}
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [expr {0.45 + 9.55 * rand()}] [expr {0.3 + 3.0 * rand()}] \
+            [expr {0.1 + 3.2 * rand()}] [expr {2.0 * rand()}]
+    }
+    set start [clock microseconds]
+    foreach {length vgs vds vsb} $points {
+        gimsize::gmid::lookup $table gm $length $vgs $vds $vsb
+    }
+    set lookup [seconds $start]
+    set start [clock microseconds]
+    for {set i 0} {$i < $gmid_count} {incr i} {
+        set length [lindex $lengths [expr {$i % [llength $lengths]}]]
+        gimsize::gmid::at_gmid $table vgs $length [expr {5 + $i % 16}] 1.65 0.0
+    }
+    set by_gmid [seconds $start]
+    puts "lookups open $open lookup $count $lookup at_gmid $gmid_count $by_gmid"
+}
+
+# chart and export of one table
+proc mode_outputs {folder} {
+    set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+    set start [clock microseconds]
+    gimsize::chart::draw $table [file join $folder charts]
+    set chart [seconds $start]
+    set file [file join $folder sg13_hv_nmos_tt_27.csv]
+    set start [clock microseconds]
+    gimsize::chart::export $table $file
+    set export [seconds $start]
+    set channel [open $file r]
+    set rows -1
+    while {[gets $channel line] >= 0} {
+        incr rows
+    }
+    close $channel
+    puts "outputs chart $chart export $export rows $rows bytes [file size $file]"
+}
+
+# Trial of packing from ngspice's binary raw file instead of the wrdata text: one sweep written both ways,
+# each packed 20 times. The raw file holds doubles point by point, the scale, v(g) and v(d) first.
+proc mode_packing {folder} {
+    set grid [gimsize::tables::grid]
+    set deck [gimsize::tables::deck sg13_hv_nmos tt 27 0.45 0.0 $grid]
+    set raw_deck [string map {"set wr_vecnames" "set filetype=binary"} $deck]
+    regsub -all -line {^wrdata (\S+)\.txt } $raw_deck {write \1.raw } raw_deck
+    set spiceinit [file join [gimsize::tables::kit] .spiceinit]
+    foreach {kind text} [list text $deck raw $raw_deck] {
+        set sweep [file join $folder trial $kind]
+        file mkdir $sweep
+        set channel [open [file join $sweep sweep.spice] w]
+        puts -nonewline $channel $text
+        close $channel
+        file copy -force $spiceinit [file join $sweep .spiceinit]
+        exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b sweep.spice > ngspice.out 2>&1} sh $sweep
+    }
+
+    set start [clock microseconds]
+    for {set i 0} {$i < 20} {incr i} {
+        set from_text [gimsize::tables::pack_sweep [file join $folder trial text] sg13_hv_nmos $grid]
+    }
+    set text_time [expr {[seconds $start] / 20}]
+
+    set start [clock microseconds]
+    for {set i 0} {$i < 20} {incr i} {
+        set blocks {}
+        foreach name [concat main [lmap value $gimsize::grid::vds_extra {string cat extra_$value}]] {
+            set channel [open [file join $folder trial raw $name.raw] rb]
+            set text [read $channel]
+            close $channel
+            regexp {No. Variables: (\d+)} $text -> variables
+            regexp {No. Points: (\d+)} $text -> points
+            set at [expr {[string first "Binary:\n" $text] + 8}]
+            set row [expr {8 * $variables}]
+            set packed {}
+            for {set p 0} {$p < $points} {incr p} {
+                append packed [string range $text [expr {$at + 24}] [expr {$at + $row - 1}]]
+                incr at $row
+            }
+            lappend blocks $packed
+        }
+
+        # the extra VDS of 25 mV goes after the sweep at VDS 0
+        set size [expr {8 * [llength $gimsize::tables::quantities] * [llength [dict get $grid vgs]]}]
+        lassign $blocks main extra
+        set from_raw [string range $main 0 $size-1]$extra[string range $main $size end]
+    }
+    set raw_time [expr {[seconds $start] / 20}]
+
+    binary scan $from_text q* text_values
+    binary scan $from_raw q* raw_values
+    set worst 0.0
+    foreach a $text_values b $raw_values {
+        if {$a != $b} {
+            set worst [expr {max($worst, abs($a - $b) / max(abs($a), abs($b)))}]
+        }
+    }
+    puts [format "packing text %.4f raw %.4f values %d %d largest_relative_difference %.2g" \
+        $text_time $raw_time [llength $text_values] [llength $raw_values] $worst]
+    file delete -force [file join $folder trial]
+}
+
+# raw ngspice runs of every sweep deck of TABLES, one at a time on CORE
+proc floor {folder core tables} {
+    set grid [gimsize::tables::grid]
+    set spiceinit [file join [gimsize::tables::kit] .spiceinit]
+    set results {}
+    foreach table $tables {
+        lassign $table device corner temperature
+        set times {}
+        foreach length [dict get $grid length] {
+            foreach vsb [dict get $grid vsb] {
+                set sweep [file join $folder decks ${device}_${corner}_$temperature L${length}_VSB$vsb]
+                file mkdir $sweep
+                set channel [open [file join $sweep sweep.spice] w]
+                puts -nonewline $channel [gimsize::tables::deck $device $corner $temperature $length $vsb $grid]
+                close $channel
+                file copy -force $spiceinit [file join $sweep .spiceinit]
+                set start [clock microseconds]
+                exec taskset -c $core env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b sweep.spice > ngspice.out 2>&1} sh $sweep
+                lappend times [seconds $start]
+            }
+        }
+        lappend results $table $times
+    }
+    file delete -force [file join $folder decks]
+    return $results
+}
+
+proc main {arguments} {
+    global root usage folder log
+    if {[lindex $arguments 0] eq "--mode"} {
+        set arguments [lassign $arguments - mode]
+        switch -- $mode {
+            build { mode_build {*}[lrange $arguments 0 1] [lrange $arguments 2 end] }
+            lookups { mode_lookups {*}$arguments }
+            outputs { mode_outputs {*}$arguments }
+            packing { mode_packing {*}$arguments }
+        }
+        return
+    }
+
+    set cores 0,1
+    set wide [gimsize::tables::cores]
+    while {[string match --* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        switch -- $option {
+            --cores { set cores $value }
+            --wide { set wide $value }
+            default { error $usage }
+        }
+    }
+    if {[llength $arguments] != 1} {
+        error $usage
+    }
+    set folder [file normalize [lindex $arguments 0]]
+    if {$folder eq [file normalize [file join $root build tables]]} {
+        error "build/tables holds the project's tables: give another folder"
+    }
+    file mkdir $folder
+    set tables_folder [file join $folder tables]
+    set log [open [file join $folder benchmark.txt] w]
+    set first [lindex [split $cores ,] 0]
+    set script [file normalize [info script]]
+    set gimsize [file join $root bin gimsize]
+    set one {sg13_hv_nmos tt 27}
+
+    # machine
+    set channel [open /proc/cpuinfo r]
+    regexp -line {^model name\s*:\s*(.*)$} [read $channel] -> model
+    close $channel
+    note "machine: $model, [gimsize::tables::cores] cores, [gimsize::tables::ngspice_version], Tcl [info patchlevel]"
+    note "pinned cores: $cores; single ngspice runs on core $first; wide runs: --jobs $wide on every core"
+    note "load average at start: [string range [exec cat /proc/loadavg] 0 13]"
+    set code [code_checksums]
+    note "code: $code"
+
+    # floor: every sweep deck alone on one core
+    set start [clock microseconds]
+    set floor [floor $folder $first [sizing_tables]]
+    set sums {}
+    foreach {table times} $floor {
+        set sum [tcl::mathop::+ {*}$times]
+        dict set sums $table $sum
+        note [format "floor %s: %d runs, sum %.2f s, least %.3f s, most %.3f s" $table [llength $times] \
+            $sum [tcl::mathfunc::min {*}$times] [tcl::mathfunc::max {*}$times]]
+    }
+    note [format "floor of six tables: sum %.2f s (the loop took %.2f s)" \
+        [tcl::mathop::+ {*}[dict values $sums]] [seconds $start]]
+
+    # one table, pinned, as the command line runs it
+    set run [measured [list taskset -c $cores tclsh $gimsize --tables $tables_folder --jobs 2 --force tables {*}$one]]
+    note [format "build %s, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" $one $cores \
+        [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
+
+    # one table, traced
+    set run [measured [list taskset -c $cores tclsh $script --mode build $tables_folder 2 $one]]
+    note [format "traced build %s, --jobs 2 on cores %s: %s (wall %.2f s)" $one $cores \
+        [dict get $run output] [dict get $run wall]]
+
+    # six tables, pinned
+    set run [measured [list taskset -c $cores tclsh $gimsize --tables $tables_folder --jobs 2 --force tables --sizing]]
+    note [format "build six tables, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" $cores \
+        [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
+    set run [measured [list taskset -c $cores tclsh $script --mode build $tables_folder 2 {*}[sizing_tables]]]
+    note [format "traced build of six tables, --jobs 2 on cores %s: %s (wall %.2f s)" $cores \
+        [dict get $run output] [dict get $run wall]]
+
+    # six tables, every core
+    set before [core_sample]
+    after 3000
+    note "load of every core in the 3 s before the wide run: [format_loads [core_load $before [core_sample]]]"
+    note "ngspice processes running before the wide run: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
+    set run [measured [list tclsh $gimsize --tables $tables_folder --jobs $wide --force tables --sizing]]
+    note [format "build six tables, --jobs %d on every core: %.2f s, peak %d kB, load %s" $wide \
+        [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
+    set before [core_sample]
+    after 3000
+    note "load of every core in the 3 s after the wide run: [format_loads [core_load $before [core_sample]]]"
+
+    # lookups, chart and export
+    set run [measured [list taskset -c $first tclsh $script --mode lookups $tables_folder 20000 200]]
+    note [format "lookup session on core %s: %s (wall %.2f s, peak %d kB)" $first \
+        [dict get $run output] [dict get $run wall] [dict get $run peak]]
+    set run [measured [list taskset -c $first tclsh $script --mode outputs $tables_folder]]
+    note [format "chart and export on core %s: %s (wall %.2f s, peak %d kB)" $first \
+        [dict get $run output] [dict get $run wall] [dict get $run peak]]
+
+    # packing trial
+    set run [measured [list taskset -c $first tclsh $script --mode packing $folder]]
+    note "packing of one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0 V) on core $first, in s: [dict get $run output]"
+
+    # sizes, and the same bytes as the project's tables where those exist
+    foreach table [sizing_tables] {
+        set path [gimsize::tables::path $tables_folder {*}$table]
+        set project [gimsize::tables::path [file join $root build tables] {*}$table]
+        set same "no table in build/tables"
+        if {[file exists $project]} {
+            set same [expr {[catch {exec cmp -s $path $project}] ? "differs from build/tables" : "same bytes as build/tables"}]
+        }
+        note "size $table: [file size $path] bytes, $same"
+    }
+    if {[code_checksums] eq $code} {
+        note "code unchanged during the run"
+    } else {
+        note "code changed during the run: [code_checksums]"
+    }
+    close $log
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "table_benchmark: $message"
+    exit 1
+}

@@ -1,0 +1,781 @@
+# Tests of the gm/ID tables and their lookups, on synthetic tables and on the tables in build/tables.
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require gimsize
+configure -tmpdir [file join $root build test gimsize_tables] {*}$argv
+file mkdir [temporaryDirectory]
+
+set real [file join $root build tables]
+set cases [file join $root tests cases]
+set command [file join $root bin gimsize]
+set version [package present gimsize]
+set quiet {apply {{line} {}}}
+
+# synthetic grid, uneven on purpose
+set synthetic [dict create \
+    length {0.5 1.0 2.0 5.0} vsb {0.0 1.0 2.0} vds {0.0 0.5 1.5 3.0} vgs {0.0 0.5 1.0 2.0 3.0}]
+set names {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug}
+
+# Known quantities of the synthetic tables. Each is an affine function of VDS times the exponential of an
+# affine function of VGS, VSB and log(L), so the lookup returns it exactly between grid points too, except
+# sid (1 + VGS squared), which shows the weighted mean of logarithms. ID and gm are zero at VDS = 0.
+proc known {length vsb vds vgs} {
+    set x [expr {log($length)}]
+    return [dict create \
+        id [expr {1e-6 * $vds * exp(0.8 * $vgs - 0.3 * $vsb - 0.5 * $x)}] \
+        gm [expr {1e-5 * $vds * exp(0.1 * $vgs - 0.2 * $vsb - 0.4 * $x)}] \
+        gds [expr {1e-7 * (1 + $vds) * exp(0.5 * $vgs + 0.1 * $vsb - 0.7 * $x)}] \
+        gmb [expr {1e-6 * (1 + 0.2 * $vds) * exp(0.2 * $vgs + 0.1 * $vsb - 0.3 * $x)}] \
+        cgg [expr {1e-14 * exp(0.3 * $x + 0.05 * $vgs)}] \
+        cgd [expr {1e-15 * (1 + $vds)}] \
+        cgs [expr {1e-15 * exp(0.2 * $vgs)}] \
+        cdb [expr {1e-15 * exp(0.1 * $vsb)}] \
+        vth [expr {(0.5 - 0.01 * $vds) * exp(0.15 * $vsb)}] \
+        vdsat [expr {0.1 * exp(0.5 * $vgs)}] \
+        sid [expr {1e-24 * (1 + $vgs * $vgs)}] \
+        sfl [expr {1e-20 * $length}] \
+        fug [expr {1e9 * (1 + $vds) * exp(0.6 * $vgs)}]]
+}
+
+# gm/ID of the synthetic tables where VDS > 0, falling in VGS from its peak at VGS = 0
+proc known_gmid {length vsb vds vgs} {
+    return [expr {10 * exp(-0.7 * $vgs + 0.1 * $vsb + 0.1 * log($length))}]
+}
+
+# Writes a synthetic table in the tool's file format and returns its path. Options spoil it on purpose:
+# -first the first line, -end the end line ("" for none), -extra more header lines, -drop a header key,
+# -cut bytes off the data, -spare bytes added to the data, -models the checksum.
+proc write_table {folder args} {
+    global synthetic names
+    set options [dict merge [dict create -device sg13_hv_nmos -corner tt -temperature 27 \
+        -models [gimsize::tables::models_checksum] -first {gimsize table 1} -end end \
+        -extra {} -drop {} -cut 0 -spare 0] $args]
+    foreach {option value} $options {
+        set [string range $option 1 end] $value
+    }
+
+    set lines [list $first "device $device" "corner $corner" "temperature $temperature" \
+        "models $models" "ngspice ngspice-45" "width 10.0" "fingers 1"]
+    foreach axis {length vsb vds vgs} {
+        lappend lines "$axis [dict get $synthetic $axis]"
+    }
+    lappend lines "quantities $names" "order length vsb vds vgs quantity" {*}$extra
+    if {$drop ne ""} {
+        set lines [lsearch -all -inline -not -glob $lines "$drop *"]
+    }
+    if {$end ne ""} {
+        lappend lines $end
+    }
+
+    set data ""
+    foreach length [dict get $synthetic length] {
+        foreach vsb [dict get $synthetic vsb] {
+            foreach vds [dict get $synthetic vds] {
+                foreach vgs [dict get $synthetic vgs] {
+                    append data [binary format q* [dict values [known $length $vsb $vds $vgs]]]
+                }
+            }
+        }
+    }
+    set data [string range $data 0 end-$cut][string repeat \0 $spare]
+
+    file mkdir $folder
+    set path [gimsize::tables::path $folder $device $corner $temperature]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel "[join $lines \n]\n$data"
+    close $channel
+
+    # open_table caches by path
+    gimsize::tables::forget
+    return $path
+}
+
+proc synthetic_table {name} {
+    set folder [makeDirectory $name]
+    write_table $folder
+    return [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+}
+
+proc real_table {device corner temperature} {
+    global real
+    return [gimsize::tables::open_table $real $device $corner $temperature]
+}
+
+# error code and message of a call that must fail
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none $message]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# the key words that MESSAGE lacks
+proc lacks {message args} {
+    set missing {}
+    foreach word $args {
+        set pattern [string map {\\ \\\\ * \\* ? \\? [ \\[ ] \\]} $word]
+        if {![string match *$pattern* $message]} {
+            lappend missing $word
+        }
+    }
+    return $missing
+}
+
+proc near {value expected {tolerance 1e-12}} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# the gm/ID peak over the grid's VGS and the VGS where it lies
+proc peak {table length vds vsb} {
+    return [gimsize::gmid::peak $table $length $vds $vsb]
+}
+
+# exit code and output of bin/gimsize
+proc run_command {args} {
+    global command
+    set code [catch {exec $command {*}$args 2>@1} output options]
+    if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+proc contents {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# tables and temporary files left in FOLDER
+proc leftovers {folder} {
+    return [glob -nocomplain -tails -directory $folder *.tbl *.tmp]
+}
+
+# a fake ngspice first on PATH, running SCRIPT
+proc ngspice_on_path {name script} {
+    set folder [makeDirectory $name]
+    set path [file join $folder ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes $path -permissions 0755
+    set ::env(PATH) $folder:$::env(PATH)
+}
+
+set version_answer {[ "$1" = -v ] && echo 'ngspice-45 : fake' && exit 0}
+set full_answer "exec '[file join $cases fake_ngspice.sh]' \"\$@\""
+
+set path_before $::env(PATH)
+set pdk_before [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+
+# a small default grid, so that a build with the fake ngspice takes little time
+proc small_grid {} {
+    global grid_before
+    set grid_before {}
+    foreach name {lengths vsb vds vgs} {
+        lappend grid_before $name [set gimsize::grid::$name]
+    }
+    set gimsize::grid::lengths {0.5 2}
+    set gimsize::grid::vsb {0 1}
+    set gimsize::grid::vds {0 1 0.5}
+    set gimsize::grid::vgs {0 1 0.25}
+}
+
+proc restore_grid {} {
+    global grid_before
+    foreach {name value} $grid_before {
+        set gimsize::grid::$name $value
+    }
+}
+
+proc restore_environment {} {
+    global path_before pdk_before
+    set ::env(PATH) $path_before
+    if {$pdk_before eq ""} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $pdk_before
+    }
+}
+
+# grid and file format
+test grid-axes {the default grid: 9 lengths, 5 VSB, 35 VDS with 0.025, 133 VGS} -body {
+    set grid [gimsize::tables::grid]
+    list [llength [dict get $grid length]] [llength [dict get $grid vsb]] \
+        [llength [dict get $grid vds]] [expr {0.025 in [dict get $grid vds]}] \
+        [llength [dict get $grid vgs]] [lindex [dict get $grid vgs] 1] [lindex [dict get $grid vgs] end] \
+        [lrange [dict get $grid vds] 0 2] [lindex [dict get $grid vds] end] \
+        [dict get $grid length] [dict get $grid vsb]
+} -result {9 5 35 1 133 0.025 3.3 {0.0 0.025 0.1} 3.3 {0.45 0.6 0.8 1.0 1.5 2.0 3.0 5.0 10.0} {0.0 0.5 1.0 1.5 2.0}}
+
+test grid-quantities {the quantities in the order that the synthetic tables are written in} -body {
+    set gimsize::tables::quantities
+} -result $names
+
+test grid-real-current {the real tables hold the default grid and the present models} -body {
+    lmap name {sg13_hv_nmos_tt_27 sg13_hv_pmos_ss_125} {
+        gimsize::tables::current [file join $real $name.tbl]
+    }
+} -result {1 1}
+
+test grid-synthetic-not-current {a table on another grid is not current, so build would replace it} -body {
+    gimsize::tables::current [write_table [makeDirectory current]]
+} -result 0
+
+# sweep decks
+test deck-pmos {PMOS deck: gate and drain sweep negative, the bulk at +VSB} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_pmos ss 125 1.0 0.5 [gimsize::tables::grid]] \n]
+    list [lindex $deck 0] [lsearch -inline -glob $deck {.lib *}] [lsearch -inline -glob $deck {.temp *}] \
+        [lsearch -inline -glob $deck {Vb *}] [lsearch -inline -glob $deck {Xm1 *}] \
+        [lsearch -inline -all -glob $deck {dc *}] [lsearch -inline -glob $deck {alter *}] \
+        [lsearch -inline -glob $deck {set num_threads*}] [lindex $deck end-1]
+} -result [list {gimsize sweep: sg13_hv_pmos ss 125 C, L 1.0 um, VSB 0.5 V} {.lib cornerMOShv.lib mos_ss} \
+    {.temp 125} {Vb b 0 dc 0.5} {Xm1 d g 0 b sg13_hv_pmos w=10.0u l=1.0u ng=1} \
+    {{dc vg 0 -3.3 -0.025 vd 0 -3.3 -0.1} {dc vg 0 -3.3 -0.025}} {alter vd dc=-0.025} \
+    {set num_threads=1} .end]
+
+test deck-nmos {NMOS deck: gate and drain sweep positive, the bulk at -VSB} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 0.45 1.5 [gimsize::tables::grid]] \n]
+    list [lsearch -inline -glob $deck {.lib *}] [lsearch -inline -glob $deck {Vb *}] \
+        [lsearch -inline -glob $deck {Xm1 *}] [lsearch -inline -all -glob $deck {dc *}] \
+        [lsearch -inline -glob $deck {alter *}] [lsearch -inline -all -glob $deck {wrdata *}]
+} -result [list {.lib cornerMOShv.lib mos_tt} {Vb b 0 dc -1.5} {Xm1 d g 0 b sg13_hv_nmos w=10.0u l=0.45u ng=1} \
+    {{dc vg 0 3.3 0.025 vd 0 3.3 0.1} {dc vg 0 3.3 0.025}} {alter vd dc=0.025} \
+    [list "wrdata main.txt v(g) v(d) [lmap name $names {string cat q_ $name}]" \
+        "wrdata extra_0.025.txt v(g) v(d) [lmap name $names {string cat q_ $name}]"]]
+
+test deck-nmos-quantities {the id and cgg expressions of the PSP operating point} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 1.0 0.0 [gimsize::tables::grid]] \n]
+    list [lsearch -inline -glob $deck {let q_id *}] [lsearch -inline -glob $deck {let q_cgg *}]
+} -result [list {let q_id = @n.xm1.nsg13_hv_nmos[ids]} "let q_cgg = [join {
+    @n.xm1.nsg13_hv_nmos[cgg] @n.xm1.nsg13_hv_nmos[cgsol] @n.xm1.nsg13_hv_nmos[cgdol] @n.xm1.nsg13_hv_nmos[lp_cgbov]
+} { + }]"]
+
+# exact values on grid points
+test exact-grid-points {every stored quantity at every grid point is returned exactly} -body {
+    set table [synthetic_table exact]
+    set wrong {}
+    foreach length [dict get $synthetic length] {
+        foreach vsb [dict get $synthetic vsb] {
+            foreach vds [dict get $synthetic vds] {
+                foreach vgs [dict get $synthetic vgs] {
+                    set point [gimsize::gmid::stored $table $length $vgs $vds $vsb]
+                    if {$point ne [known $length $vsb $vds $vgs]} {
+                        lappend wrong [list $length $vsb $vds $vgs]
+                    }
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test exact-lookup {lookup of one quantity on a grid point} -body {
+    set table [synthetic_table exact]
+    list [expr {[gimsize::gmid::lookup $table id 2.0 1.0 1.5 1.0] == [dict get [known 2.0 1.0 1.5 1.0] id]}] \
+        [expr {[gimsize::gmid::lookup $table vth 0.5 3.0 0.0 2.0] == [dict get [known 0.5 2.0 0.0 3.0] vth]}]
+} -result {1 1}
+
+test exact-derived {gm/ID, fT, gain, ID/W and VGS on a grid point} -body {
+    set table [synthetic_table exact]
+    set point [known 1.0 0.0 1.5 1.0]
+    dict with point {}
+    list [expr {[gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 0.0] == $gm / $id}] \
+        [expr {[gimsize::gmid::lookup $table ft 1.0 1.0 1.5 0.0] == $gm / (2 * $gimsize::gmid::pi * $cgg)}] \
+        [expr {[gimsize::gmid::lookup $table gain 1.0 1.0 1.5 0.0] == $gm / $gds}] \
+        [expr {[gimsize::gmid::lookup $table idw 1.0 1.0 1.5 0.0] == $id / 10.0}] \
+        [gimsize::gmid::lookup $table vgs 1.0 1 1.5 0.0]
+} -result {1 1 1 1 1.0}
+
+# interpolation between grid points
+test interpolate-exact {quantities of the lookup's own form come back exactly off the grid} -body {
+    set table [synthetic_table exact]
+    set wrong {}
+    foreach {length vsb vds vgs} {0.7 0.3 0.6 0.25  1.4142 1.5 2.2 1.7  3.3 0.9 1.0 2.95  4.9 1.99 0.01 0.01} {
+        set point [gimsize::gmid::stored $table $length $vgs $vds $vsb]
+        dict for {name value} [known $length $vsb $vds $vgs] {
+            if {$name ne "sid" && ![near [dict get $point $name] $value]} {
+                lappend wrong [list $name $length $vsb $vds $vgs [dict get $point $name] $value]
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test interpolate-logarithmic {between two VGS points sid is the weighted mean of logarithms} -body {
+    set table [synthetic_table exact]
+    list [near [gimsize::gmid::lookup $table sid 1.0 0.25 1.5 0.0] [expr {sqrt(1.25) * 1e-24}]] \
+        [near [gimsize::gmid::lookup $table sid 1.0 1.2 1.5 0.0] [expr {exp(0.8 * log(2.0) + 0.2 * log(5.0)) * 1e-24}]] \
+        [near [gimsize::gmid::lookup $table sid 1.0 1.2 1.5 0.0] 2.44e-24 1e-3]
+} -result {1 1 0}
+
+test interpolate-vds-linear {near VDS = 0, where ID is zero at one end, ID is linear in VDS} -body {
+    set table [synthetic_table exact]
+    near [gimsize::gmid::lookup $table id 1.0 1.0 0.1 0.0] [expr {0.2 * [dict get [known 1.0 0.0 0.5 1.0] id]}]
+} -result 1
+
+test interpolate-length-log {L is interpolated in log(L): cgg, exponential in log(L), is exact at L 1.5 and 1.4142} -body {
+    set table [synthetic_table exact]
+    list [near [gimsize::gmid::lookup $table cgg 1.5 1.0 1.5 0.0] [dict get [known 1.5 0.0 1.5 1.0] cgg]] \
+        [near [gimsize::gmid::lookup $table cgg [expr {sqrt(2)}] 1.0 1.5 0.0] [expr {1e-14 * exp(0.15 * log(2) + 0.05)}]] \
+        [near [gimsize::gmid::lookup $table sfl 1.5 1.0 1.5 0.0] 1.5e-20]
+} -result {1 1 1}
+
+test interpolate-real-vgs {on a real table at a grid VDS, ID midway in VGS is the geometric mean of its neighbours} -body {
+    set table [real_table sg13_hv_nmos tt 27]
+    set left [gimsize::gmid::lookup $table id 1.0 1.0 1.6 0.5]
+    set right [gimsize::gmid::lookup $table id 1.0 1.025 1.6 0.5]
+    near [gimsize::gmid::lookup $table id 1.0 1.0125 1.6 0.5] [expr {sqrt($left * $right)}]
+} -result 1
+
+# grid edges: just past each edge fails, exactly on it passes
+set base {length 1.0 vgs 1.0 vds 1.5 vsb 1.0}
+foreach {axis label unit low below high above} {
+    length L um 0.5 0.4999999 5.0 5.0000001
+    vgs VGS V 0.0 -0.0000001 3.0 3.0000001
+    vds VDS V 0.0 -0.0000001 3.0 3.0000001
+    vsb VSB V 0.0 -0.0000001 2.0 2.0000001
+} {
+    foreach {side past edge} [list low $below $low high $above $high] {
+        test edge-$axis-$side-past "$label $past $unit, just past the $side edge, fails and names the point" -body {
+            set table [synthetic_table edges]
+            set point [dict replace $base $axis $past]
+            lassign [failure {
+                gimsize::gmid::lookup $table id {*}[dict values [dict filter $point key length vgs vds vsb]]
+            }] code message
+            list $code [lacks $message "sg13_hv_nmos: [dict get $table path]:" "$label $past $unit" \
+                "outside the grid ($low to $high $unit)"]
+        } -result {{GIMSIZE LOOKUP} {}}
+
+        test edge-$axis-$side-on "$label $edge $unit, exactly on the $side edge, passes" -body {
+            set table [synthetic_table edges]
+            set point [dict replace $base $axis $edge]
+            dict with point {}
+            set value [gimsize::gmid::lookup $table id $length $vgs $vds $vsb]
+            expr {$value == [dict get [known $length $vsb $vds $vgs] id]}
+        } -result 1
+    }
+}
+
+test edge-real {on a real table, L 0.45 and VGS 3.3 pass and L 0.449 and VGS 3.301 fail} -body {
+    set table [real_table sg13_hv_nmos tt 27]
+    list [string is double -strict [gimsize::gmid::lookup $table id 0.45 3.3 1.65 0]] \
+        [lacks [lindex [failure {gimsize::gmid::lookup $table id 0.449 1.0 1.65 0}] 1] \
+            "sg13_hv_nmos: [dict get $table path]:" "L 0.449 um is outside the grid (0.45 to 10.0 um)"] \
+        [lacks [lindex [failure {gimsize::gmid::lookup $table id 1.0 3.301 1.65 0}] 1] \
+            "sg13_hv_nmos: [dict get $table path]:" "VGS 3.301 V is outside the grid (0.0 to 3.3 V)"]
+} -result {1 {} {}}
+
+# bad arguments of a lookup
+test argument-unknown-quantity {an unknown quantity fails and lists the known ones} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::lookup $table nokit 1.0 1.0 1.5 0.0}] code message
+    list $code [lacks $message "sg13_hv_nmos: [dict get $table path]:" "unknown quantity 'nokit'" \
+        "gmid, ft, gain, idw, vgs"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test argument-unknown-quantity-gmid {an unknown quantity at a gm/ID fails} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::at_gmid $table nokit 1.0 5 1.5 0.0}] code message
+    list $code [lacks $message "unknown quantity 'nokit'"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+foreach {axis label} {length L vgs VGS vds VDS vsb VSB} {
+    test argument-text-$axis "a $label that is no number fails" -body {
+        set table [synthetic_table exact]
+        set point [dict replace $base $axis 1.0x]
+        dict with point {}
+        lassign [failure {gimsize::gmid::lookup $table id $length $vgs $vds $vsb}] code message
+        list $code [lacks $message "sg13_hv_nmos: [dict get $table path]:" "$label '1.0x' is no number"]
+    } -result {{GIMSIZE LOOKUP} {}}
+}
+
+test argument-hexadecimal {a hexadecimal coordinate is no number} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::lookup $table id 1.0 0x1 1.5 0.0}] code message
+    list $code [lacks $message "VGS '0x1' is no number"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test argument-nan {NaN as a coordinate is no number} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::lookup $table id 1.0 NaN 1.5 0.0}] code message
+    list $code [lacks $message "VGS 'NaN' is no number"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test argument-gmid-target {a gm/ID that is no positive number fails} -body {
+    set table [synthetic_table exact]
+    lmap target {abc 0 -5 NaN} {
+        lassign [failure {gimsize::gmid::solve $table 1.0 $target 1.5 0.0}] code message
+        list $code [lacks $message "gm/ID '$target' is no positive number"]
+    }
+} -result {{{GIMSIZE LOOKUP} {}} {{GIMSIZE LOOKUP} {}} {{GIMSIZE LOOKUP} {}} {{GIMSIZE LOOKUP} {}}}
+
+# gm/ID where ID is zero
+test zero-id-lookup {gm/ID at VDS = 0, where ID is zero, fails and names the point} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::lookup $table gmid 1.0 1.0 0 0.0}] code message
+    list $code [lacks $message "sg13_hv_nmos: [dict get $table path]:" "ID is zero" \
+        "L 1.0 um, VGS 1.0 V, VDS 0 V, VSB 0.0 V" "gmid has no value"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test zero-id-solve {a gm/ID target at VDS = 0 fails: ID is zero at every VGS} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::at_gmid $table vgs 1.0 10 0 0.0}] code message
+    list $code [lacks $message "sg13_hv_nmos: [dict get $table path]:" "ID is zero at every VGS" "VDS 0 V"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test zero-id-real {on a real table, gm/ID at VDS = 0 fails too} -body {
+    set table [real_table sg13_hv_nmos tt 27]
+    lassign [failure {gimsize::gmid::lookup $table gmid 1.0 1.0 0 0}] code message
+    list $code [lacks $message "ID is zero" "VDS 0 V"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+# lookups at a gm/ID, synthetic: ln(gm/ID) is affine in VGS, VDS, VSB and log(L), so the solution is exact
+test solve-synthetic {the VGS at a gm/ID is exact on and between grid lines, and gm/ID comes back} -body {
+    set table [synthetic_table exact]
+    lmap {length vds vsb} {2.0 1.5 0.0  1.3 0.7 0.4} {
+        set target [expr {[known_gmid $length $vsb $vds 0.0] / 2.5}]
+        set expected [expr {log(2.5) / 0.7}]
+        list [near [gimsize::gmid::at_gmid $table vgs $length $target $vds $vsb] $expected] \
+            [near [gimsize::gmid::at_gmid $table gmid $length $target $vds $vsb] $target]
+    }
+} -result {{1 1} {1 1}}
+
+test solve-below-grid {a gm/ID below the least of the grid fails} -body {
+    set table [synthetic_table exact]
+    lassign [failure {gimsize::gmid::at_gmid $table vgs 2.0 0.01 1.5 0.0}] code message
+    list $code [lacks $message "gm/ID 0.01 /V is below the grid's least" "VGS 3.0 V" "L 2.0 um, VDS 1.5 V, VSB 0.0 V"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+# gm/ID peak of the real tables
+foreach {device corner temperature low high} {sg13_hv_nmos tt 27 25 33 sg13_hv_pmos ss 125 15 21} {
+    test peak-$device-value "the $device $corner $temperature C peak lies between $low and $high /V" -body {
+        lassign [peak [real_table $device $corner $temperature] 1.0 1.65 0] top
+        expr {$top > $low && $top < $high}
+    } -result 1
+
+    test peak-$device-at "at the peak of $device $corner $temperature C gm/ID passes and gives the peak's VGS" -body {
+        set table [real_table $device $corner $temperature]
+        lassign [peak $table 1.0 1.65 0] top where
+        list [expr {[gimsize::gmid::at_gmid $table vgs 1.0 $top 1.65 0] == $where}] \
+            [near [gimsize::gmid::at_gmid $table gmid 1.0 $top 1.65 0] $top 1e-9]
+    } -result {1 1}
+
+    test peak-$device-above "just above the peak of $device $corner $temperature C gm/ID fails" -body {
+        set table [real_table $device $corner $temperature]
+        lassign [peak $table 1.0 1.65 0] top
+        set target [expr {$top * (1 + 1e-9)}]
+        lassign [failure {gimsize::gmid::at_gmid $table vgs 1.0 $target 1.65 0}] code message
+        list $code [lacks $message "$device: [dict get $table path]:" "gm/ID $target /V" "above the peak" \
+            "[format %.4g $top] /V" "L 1.0 um, VDS 1.65 V, VSB 0 V"]
+    } -result {{GIMSIZE LOOKUP} {}}
+
+    test peak-$device-below "just below the peak and at half of it, gm/ID at the solved VGS is the target" -body {
+        set table [real_table $device $corner $temperature]
+        lassign [peak $table 1.0 1.65 0] top where
+        lmap target [list [expr {$top * (1 - 1e-6)}] [expr {$top / 2}]] {
+            set vgs [gimsize::gmid::at_gmid $table vgs 1.0 $target 1.65 0]
+            list [expr {$vgs > $where}] [near [gimsize::gmid::at_gmid $table gmid 1.0 $target 1.65 0] $target 1e-9]
+        }
+    } -result {{1 1} {1 1}}
+}
+
+test peak-pmos-magnitudes {PMOS quantities are magnitudes: ID and VTH are positive} -body {
+    set table [real_table sg13_hv_pmos ss 125]
+    list [expr {[gimsize::gmid::lookup $table id 1.0 1.5 1.65 0] > 0}] \
+        [expr {[gimsize::gmid::lookup $table vth 1.0 1.5 1.65 0] > 0}]
+} -result {1 1}
+
+# tables that cannot be used
+test table-missing {a missing table fails and says how to build it} -body {
+    set folder [makeDirectory missing]
+    lassign [failure {gimsize::tables::open_table $folder sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message [gimsize::tables::path $folder sg13_hv_nmos tt 27] "no such table" "gimsize tables"]
+} -result {{GIMSIZE TABLE} {}}
+
+test table-stale {a table built on other model files fails as stale} -body {
+    set path [write_table [makeDirectory stale] -models 0123456789abcdef0123456789abcdef]
+    lassign [failure {gimsize::tables::open_table [file dirname $path] sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message $path "stale table of sg13_hv_nmos" "other model files" \
+        "gimsize tables sg13_hv_nmos tt 27"]
+} -result {{GIMSIZE TABLE} {}}
+
+foreach {name text options words} {
+    first-line {the first line is not the format's} {-first {gimsize table 2}} {{the first line is not 'gimsize table 1'}}
+    no-end {the header has no end and no data follows} {-end {} -cut 24960} {{the header has no end}}
+    no-end-data {the end line is lost and data follows} {-end {}} {}
+    header-list {a header line is no list} {-extra {{device "sg13_hv_nmos}}} {{header line 15 is garbled}}
+    header-key {the header has no vgs line} {-drop vgs} {{the header has no vgs}}
+    data-short {the data part is 5 bytes short} {-cut 5} {{24955 bytes of data where the grid needs 24960}}
+    data-long {the data part has 3 bytes to spare} {-spare 3} {{24963 bytes of data where the grid needs 24960}}
+    axis-text {a VDS value is no number} {-extra {{vds 0.0 abc 1.5 3.0}}} {{vds value 'abc'}}
+    axis-order {the VGS values do not rise} {-extra {{vgs 0.0 1.0 0.5 2.0 3.0}}} {{the vgs values do not rise}}
+    axis-single {the VSB axis has one point} {-extra {{vsb 0.0}}} {{the vsb values do not rise}}
+    length-zero {the first length is not positive} {-extra {{length -0.5 1.0 2.0 5.0}}} {{a length of -0.5 um}}
+    width-text {the width is no number} {-extra {{width abc}}} {{width 'abc'}}
+} {
+    test table-garbled-$name "a garbled table fails: $text" -body {
+        set path [write_table [makeDirectory garbled_$name] {*}$options]
+        lassign [failure {gimsize::tables::open_table [file dirname $path] sg13_hv_nmos tt 27}] code message
+        list $code [lacks $message $path "garbled table" {*}$words]
+    } -result {{GIMSIZE TABLE} {}}
+}
+
+test table-garbled-real-no-end {the head of a real table with its end line lost fails as garbled} -body {
+    set channel [open [file join $real sg13_hv_nmos_tt_27.tbl] rb]
+    set head [read $channel 65536]
+    close $channel
+    set folder [makeDirectory garbled_real]
+    set path [gimsize::tables::path $folder sg13_hv_nmos tt 27]
+    set channel [open $path wb]
+    puts -nonewline $channel [string map [list \nend\n \n] $head]
+    close $channel
+    gimsize::tables::forget
+    lassign [failure {gimsize::tables::open_table $folder sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message $path "garbled table"]
+} -result {{GIMSIZE TABLE} {}}
+
+test table-garbled-device {a table that holds another device than its name fails} -body {
+    set folder [makeDirectory garbled_device]
+    set path [write_table $folder -device sg13_hv_pmos]
+    file rename -force $path [gimsize::tables::path $folder sg13_hv_nmos tt 27]
+    lassign [failure {gimsize::tables::open_table $folder sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message "garbled table" "it holds sg13_hv_pmos tt 27 C"]
+} -result {{GIMSIZE TABLE} {}}
+
+test table-names {a device, corner or temperature of no table fails} -body {
+    lmap {name word} {
+        {nokit_nmos tt 27} {unknown device 'nokit_nmos'}
+        {sg13_hv_nmos nokit 27} {unknown corner 'nokit'}
+        {sg13_hv_nmos tt 85} {temperature '85' is not built}
+    } {
+        lassign [failure {gimsize::tables::open_table $real {*}$name}] code message
+        list $code [lacks $message $word]
+    }
+} -result {{{GIMSIZE TABLE} {}} {{GIMSIZE TABLE} {}} {{GIMSIZE TABLE} {}}}
+
+test table-cache {open_table caches by path until forget} -body {
+    set folder [makeDirectory cache]
+    write_table $folder
+    set first [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+    file delete [gimsize::tables::path $folder sg13_hv_nmos tt 27]
+    set again [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+    gimsize::tables::forget
+    lassign [failure {gimsize::tables::open_table $folder sg13_hv_nmos tt 27}] code
+    list [expr {$first eq $again}] $code
+} -result {1 {GIMSIZE TABLE}}
+
+# a failed build writes no table
+test build-no-kit {with PDK_ROOT at an empty folder the build fails and writes nothing} -body {
+    set folder [makeDirectory build_no_kit]
+    set ::env(PDK_ROOT) [makeDirectory empty_kit]
+    lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 1 -progress $quiet}] code message
+    list $code [lacks $message "ngspice folder" "is missing" "set PDK_ROOT"] [leftovers $folder]
+} -cleanup {
+    restore_environment
+} -result {{GIMSIZE TABLE} {} {}}
+
+test build-ngspice-broken {with an ngspice that does not run the build fails and writes nothing} -body {
+    set folder [makeDirectory build_broken]
+    ngspice_on_path fake_broken {exit 1}
+    lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 1 -progress $quiet}] code message
+    list $code [lacks $message "ngspice does not run"] [leftovers $folder]
+} -cleanup {
+    restore_environment
+} -result {{GIMSIZE TABLE} {} {}}
+
+test build-ngspice-fails {with every sweep failing the build fails, names the log and writes nothing} -body {
+    set folder [makeDirectory build_fails]
+    ngspice_on_path fake_fails "$version_answer\necho 'fake failure' >&2\nexit 1"
+    lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 4 -progress $quiet}] code message
+    list $code [lacks $message "sg13_hv_nmos tt 27 C:" "ngspice failed" "ngspice.out"] [leftovers $folder]
+} -cleanup {
+    restore_environment
+} -result {{GIMSIZE TABLE} {} {}}
+
+test build-no-results {with sweeps that leave no result the build fails and leaves no temporary file} -body {
+    set folder [makeDirectory build_no_results]
+    ngspice_on_path fake_silent "$version_answer\nexit 0"
+    lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 4 -progress $quiet}] code message
+    list $code [lacks $message "main.txt" "the sweep left no result"] [leftovers $folder]
+} -cleanup {
+    restore_environment
+} -result {{GIMSIZE TABLE} {} {}}
+
+test build-keeps-old {a failed rebuild leaves the old table as it was} -body {
+    set folder [makeDirectory build_keeps_old]
+    set path [write_table $folder]
+    set before [contents $path]
+    ngspice_on_path fake_keeps "$version_answer\nexit 0"
+    lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 4 -force 1 -progress $quiet}] code
+    list $code [expr {[contents $path] eq $before}] [lsort [leftovers $folder]]
+} -cleanup {
+    restore_environment
+} -result {{GIMSIZE TABLE} 1 sg13_hv_nmos_tt_27.tbl}
+
+test build-fake {a build with the fake ngspice packs every value at its grid point and cleans up} -setup {
+    small_grid
+    ngspice_on_path fake_full $full_answer
+} -body {
+    set folder [makeDirectory build_fake]
+    set path [gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet]
+    set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
+    set wrong {}
+    set points 0
+    foreach axis {length vsb vds vgs} {
+        set $axis [dict get $table $axis]
+    }
+    for {set il 0} {$il < [llength $length]} {incr il} {
+        for {set ib 0} {$ib < [llength $vsb]} {incr ib} {
+            for {set id 0} {$id < [llength $vds]} {incr id} {
+                for {set ig 0} {$ig < [llength $vgs]} {incr ig} {
+                    set sum [expr {10 * [lindex $length $il] + 100 * [lindex $vsb $ib]
+                        + 1000 * [lindex $vds $id] + 10000 * [lindex $vgs $ig]}]
+                    foreach value [gimsize::tables::at $table $il $ib $id $ig] q {1 2 3 4 5 6 7 8 9 10 11 12 13} {
+                        if {![near $value [expr {$q + $sum}]]} {
+                            lappend wrong [list $il $ib $id $ig $q $value]
+                        }
+                    }
+                    incr points
+                }
+            }
+        }
+    }
+    list $points [lrange $wrong 0 4] [gimsize::tables::current $path] [leftovers $folder] \
+        [glob -nocomplain -directory [file join $folder work] *]
+} -cleanup {
+    restore_grid
+    restore_environment
+    gimsize::tables::forget
+} -result {80 {} 1 sg13_hv_nmos_tt_27.tbl {}}
+
+test build-current-kept {a current table is kept: the build returns it and runs no ngspice} -setup {
+    small_grid
+    ngspice_on_path fake_kept_first $full_answer
+} -body {
+    set folder [makeDirectory build_current]
+    set path [gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet]
+    set before [contents $path]
+    ngspice_on_path fake_kept_second {exit 1}
+    list [expr {[gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet] eq $path}] \
+        [expr {[contents $path] eq $before}]
+} -cleanup {
+    restore_grid
+    restore_environment
+} -result {1 1}
+
+test build-reopened {a table rebuilt in the same process is read again, without forget} -setup {
+    small_grid
+    ngspice_on_path fake_reopened $full_answer
+} -body {
+    set folder [makeDirectory build_reopened]
+    gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet
+    set before [llength [dict get [gimsize::tables::open_table $folder sg13_hv_nmos tt 27] vgs]]
+    set gimsize::grid::vgs {0 1 0.5}
+    gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet
+    list $before [llength [dict get [gimsize::tables::open_table $folder sg13_hv_nmos tt 27] vgs]]
+} -cleanup {
+    restore_grid
+    restore_environment
+    gimsize::tables::forget
+} -result {5 3}
+
+test build-bad-jobs {a job count that is no whole number fails} -body {
+    lassign [failure {gimsize::tables::build [temporaryDirectory] sg13_hv_nmos tt 27 -jobs 0}] code message
+    list $code [lacks $message "--jobs" "'0'"]
+} -result {{GIMSIZE TABLE} {}}
+
+# bin/gimsize
+test command-help {help prints the usage} -body {
+    lassign [run_command help] code output
+    list $code [lacks $output "usage: gimsize COMMAND" "lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB"]
+} -result {0 {}}
+
+test command-unknown {an unknown command fails with exit 1 and the usage} -body {
+    lassign [run_command nokit] code output
+    list $code [lacks $output "gimsize: unknown command 'nokit'" "usage: gimsize"]
+} -result {1 {}}
+
+test command-unknown-option {an unknown option fails with exit 1} -body {
+    lassign [run_command --nokit help] code output
+    list $code [lacks $output "unknown option --nokit"]
+} -result {1 {}}
+
+test command-bad-device {a device of no table fails with exit 1 and names the devices} -body {
+    lassign [run_command lookup nokit_nmos tt 27 id 1 1 1 0] code output
+    list $code [lacks $output "gimsize: unknown device 'nokit_nmos'" "sg13_hv_nmos, sg13_hv_pmos"]
+} -result {1 {}}
+
+test command-lookup-usage {lookup with too few arguments prints its usage} -body {
+    lassign [run_command lookup sg13_hv_nmos tt 27] code output
+    list $code $output
+} -result {1 {gimsize: usage: gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB}}
+
+test command-gmid-usage {gmid with too few arguments prints its usage} -body {
+    lassign [run_command gmid sg13_hv_nmos tt 27 vgs] code output
+    list $code $output
+} -result {1 {gimsize: usage: gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB}}
+
+test command-lookup {lookup prints the value of a synthetic table} -body {
+    set folder [makeDirectory command]
+    write_table $folder
+    lassign [run_command --tables $folder lookup sg13_hv_nmos tt 27 id 1.4142 0.25 0.7 0.3] code output
+    list $code [near $output [dict get [known 1.4142 0.3 0.7 0.25] id]]
+} -result {0 1}
+
+test command-outside {lookup outside the grid fails with exit 1 and names the point} -body {
+    set folder [makeDirectory command]
+    write_table $folder
+    lassign [run_command --tables $folder lookup sg13_hv_nmos tt 27 id 1.0 1.0 3.5 0] code output
+    list $code [lacks $output "gimsize: sg13_hv_nmos:" "VDS 3.5 V is outside the grid"]
+} -result {1 {}}
+
+# xschem sends its stdout to /dev/null unless it is a terminal and goes on after an error in the script,
+# so the script writes its answer or its error to a file. With -n it would quit before the script, for
+# want of a schematic to netlist.
+set xschem_script {
+lappend auto_path %s
+set channel [open %s w]
+if {[catch {%s} message]} {
+    puts $channel "error: $message"
+}
+close $channel
+}
+
+proc in_xschem {name body} {
+    global root xschem_script
+    set home [makeDirectory xschem_home]
+    file mkdir [file join $home .xschem]
+    set answer [makeFile {} $name.out]
+    set script [makeFile [format $xschem_script [list $root] [list $answer] $body] $name.tcl]
+    exec env HOME=$home xschem -q -x --tcl {set undo_type memory} --script $script 2>@1
+    set channel [open $answer r]
+    set text [string trimright [read $channel] \n]
+    close $channel
+    return $text
+}
+
+test xschem-package {package require gimsize inside xschem gives the package's version} -body {
+    in_xschem xschem_version {
+        puts $channel "gimsize [package require gimsize]"
+    }
+} -result "gimsize $version"
+
+test xschem-lookup {a lookup inside xschem gives the value that tclsh gives} -body {
+    set folder [makeDirectory xschem_table]
+    write_table $folder
+    set value [in_xschem xschem_lookup [string map [list @folder@ [list $folder]] {
+        package require gimsize
+        set table [gimsize::tables::open_table @folder@ sg13_hv_nmos tt 27]
+        puts $channel [gimsize::gmid::lookup $table id 1.4142 0.25 0.2 0.3]
+    }]]
+    expr {$value == [gimsize::gmid::lookup [gimsize::tables::open_table $folder sg13_hv_nmos tt 27] id 1.4142 0.25 0.2 0.3]}
+} -result 1
+
+cleanupTests

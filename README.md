@@ -4,7 +4,22 @@ gimsize is a Tcl sizing tool for xschem users on IHP SG13G2. It builds gm/ID tab
 
 Two blocks prove the tool: a plain two-stage op-amp (`two_stage_opamp`) and an auto-zeroed baseband amplifier for a wake-up receiver (`autozero_amp`). Each is laid out, clean in DRC and LVS, and simulated again after extraction.
 
-This release holds the two-stage op-amp, sized by hand from ngspice operating points (`doc/two_stage_opamp.md`), with its schematic, testbenches, KLayout layout, LEF and sign-off. gimsize itself, the auto-zeroed amplifier and the CACE datasheets come next, and stand in `signoff/pending` until they are built.
+This release holds the two-stage op-amp, sized by hand from ngspice operating points (`doc/two_stage_opamp.md`), with its schematic, testbenches, KLayout layout, LEF and sign-off, and the first part of gimsize: the gm/ID tables of both devices with their lookups, charts and export (`doc/tables.md`). Sizing from the tables, the auto-zeroed amplifier and the CACE datasheets come next, and stand in `signoff/pending` until they are built.
+
+## gimsize
+
+`bin/gimsize` is the command line, and `package require gimsize` loads the same package in tclsh (with the project folder on `auto_path`) or in the xschem console (the project's `xschemrc` adds it).
+
+| command | what it does |
+|---|---|
+| `gimsize tables DEVICE CORNER TEMP` | builds one table in `build/tables`, unless one built on the present models exists |
+| `gimsize tables --sizing` | the six tables that sizing reads (`make tables`) |
+| `gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB` | a quantity at a bias point |
+| `gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the gm/ID peak |
+| `gimsize chart DEVICE CORNER TEMP` | the gm/ID charts as SVG in `build/charts` |
+| `gimsize export DEVICE CORNER TEMP [FILE]` | a table as CSV |
+
+`--jobs N` (before the command) sets how many ngspice runs go at once, one thread each; the default is the machine's cores.
 
 ## Set-up
 
@@ -12,10 +27,10 @@ On a fresh machine two commands do all set-up:
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics and testbenches, draws the layouts and signs off every block |
+| `make` | builds the gm/ID tables, netlists the schematics and testbenches, draws the layouts, runs the antenna deck and signs off every block |
 | `make test` | runs the Tcl and Python tests; `.ci/run` calls it |
 
-`.ci/run` does what CI does: it installs what the project uses, builds the netlists and layouts from source, runs the kit's antenna deck on every layout (`make antenna`), runs `make test`, runs `signoff run` whole on every block, and prints `signoff/pending`.
+`.ci/run` does what CI does: it installs what the project uses, builds the gm/ID tables that sizing reads (`make tables`), the netlists and the layouts from source, runs the kit's antenna deck on every layout (`make antenna`), runs `make test` and the checks of the tables against ngspice (`make check`), runs `signoff run` whole on every block, and prints `signoff/pending`.
 
 A bench also runs alone in plain ngspice at tt, for example `make plain BENCH=offset SEED=7` (`BLOCK` defaults to `two_stage_opamp`). The run folder is `build/plain/BLOCK/BENCH_SEED`. A deck carries no seed of its own: `signoff` gives each mismatch sample its seed, and the plain runner gives `SEED` (1 unless set).
 
@@ -30,6 +45,7 @@ A bench also runs alone in plain ngspice at tt, for example `make plain BENCH=of
 | the kit's KLayout DRC runner | antenna rules only (`make antenna`), because `signoff` does not run them |
 | `signoff` | the project's sign-off command (`signoff help`) |
 | tclsh 8.6 | gimsize and the deck script |
+| gnuplot | the gm/ID charts; Debian's `gnuplot-nox`, installed by `.ci/run` |
 | Python 3 with NumPy and pytest | checks and their tests, in `build/venv` |
 
 pytest is not on the machine, so `.ci/run` installs it with NumPy into a virtual environment under `build/`.
@@ -46,10 +62,11 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 
 | folder | contents |
 |---|---|
+| `bin/`, `gimsize/` | the gimsize command and its Tcl package |
 | `design/` | schematics and symbols of the blocks |
 | `benches/BLOCK/` | xschem testbenches of each block, written as CACE templates |
 | `scripts/` | the script that turns a bench's netlist into a plain ngspice deck, and the plain runner |
-| `checks/` | the project's own checks (the kit's antenna deck) |
+| `checks/` | the project's own checks: the kit's antenna deck, and the tables against ngspice |
 | `sizing/` | operating-point decks of the hand sizing, and small study decks |
 | `layout/` | KLayout Python layout scripts |
 | `lef/` | committed LEF abstracts |

@@ -1,0 +1,200 @@
+# gm/ID tables
+
+gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and `sg13_hv_pmos`. A table holds, for one device, corner of `cornerMOShv.lib` and temperature, the PSP operating point of a 10 um wide, single-finger device over a grid of length, VSB, VDS and VGS. Every point comes from ngspice, and a lookup between points interpolates, so that sizing never runs a simulation of its own. Sizing reads six tables, both devices at tt 27 C, ss 125 C and ff -40 C.
+
+## Grid
+
+| axis | values | points |
+|---|---|---|
+| L | 0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5, 10 um | 9 |
+| VSB | 0 to 2 V in 0.5 V steps | 5 |
+| VDS | 0, 25 mV, then 0.1 to 3.3 V in 0.1 V steps | 35 |
+| VGS | 0 to 3.3 V in 25 mV steps | 133 |
+
+The grid is set in `gimsize/grid.tcl`. The extra VDS point of 25 mV serves switches, which sit near VDS = 0.
+
+Each length and VSB is one ngspice deck (`gimsize::tables::deck`), so a table takes 45 runs. A deck sweeps VG inside VD in one DC analysis, then sweeps VG again at VDS 25 mV, and writes every quantity with `wrdata`. ngspice runs with one thread, and `--jobs` runs that many decks at once. The PMOS decks sweep negative voltages. The table stores the PMOS biases as magnitudes, and PSP reports ID, gm and the other quantities of a PMOS in the same sense as those of an NMOS, so that a PMOS table reads like an NMOS one.
+
+## Quantities
+
+Each quantity is an ngspice expression of the PSP operating-point parameters of the device (`gimsize::tables::expressions`).
+
+| quantity | unit | from PSP | meaning |
+|---|---|---|---|
+| id | A | ids | drain current |
+| gm | S | gm | transconductance |
+| gds | S | gds | output conductance |
+| gmb | S | gmb | bulk transconductance |
+| cgg | F | cgg + cgsol + cgdol + lp_cgbov | gate capacitance with the gate-source, gate-drain and gate-bulk overlaps |
+| cgd | F | cgd + cgdol | gate-drain capacitance with its overlap |
+| cgs | F | cgs + cgsol | gate-source capacitance with its overlap |
+| cdb | F | cdd + cjd - cgd | drain capacitance with the drain junction, less the gate-drain part |
+| vth | V | vth | threshold voltage with back bias and drain bias |
+| vdsat | V | vdss | drain saturation voltage |
+| sid | A^2/Hz | sid | white noise current spectral density |
+| sfl | A^2/Hz | sfl | flicker noise current spectral density at 1 Hz |
+| fug | Hz | fug | unity-gain frequency as PSP gives it |
+
+A lookup also gives quantities made from these:
+
+| quantity | unit | made as |
+|---|---|---|
+| gmid | 1/V | gm / id, where id is not zero |
+| gain | | gm / gds, where gds is not zero |
+| ft | Hz | gm / (2 pi cgg) |
+| idw | A/um | id / W, with W = 10 um |
+| vgs | V | the VGS of the point |
+
+## File format
+
+A table is the file `DEVICE_CORNER_TEMP.tbl` (for example `build/tables/sg13_hv_nmos_tt_27.tbl`). It begins with text lines of a key and its values, ends the text with a line `end`, and then holds the data as little-endian doubles (Tcl's `binary format q*`).
+
+| line | contents |
+|---|---|
+| `gimsize table 1` | format version |
+| `device`, `corner`, `temperature` | what the table holds |
+| `models` | checksum of the model files, the first 32 hex digits of the SHA-256 of the `sha256sum` lines of `cornerMOShv.lib`, `sg13g2_moshv_mod.lib`, `sg13g2_moshv_parm.lib`, `sg13g2_svaricaphv_mod.lib` and `psp103.osdi` |
+| `ngspice` | the ngspice version that built it |
+| `width`, `fingers` | device width in um and finger count |
+| `length`, `vsb`, `vds`, `vgs` | grid values of each axis |
+| `quantities` | quantity names in stored order |
+| `order` | `length vsb vds vgs quantity`, the last varying fastest |
+
+The double of grid point (l, b, d, g) and quantity q lies at byte 8 ((((l 5 + b) 35 + d) 133 + g) 13 + q) after the `end` line. The data of one table is 209,475 points of 13 quantities, 21,785,400 bytes, and the header adds about 1.2 kB.
+
+A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and model checksum match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and the model checksum, and a table built on other model files is refused as stale.
+
+## Lookups
+
+`gimsize::gmid::lookup TABLE QUANTITY L VGS VDS VSB` interpolates between the 16 grid points around the bias point. The weights are linear in VGS, VDS and VSB and in log(L). Over the points of each VDS line a quantity is blended as its logarithm where it is positive at all of them, and as it is elsewhere, and the two VDS lines are then added linearly. Currents, conductances, noise densities and the weak-inversion charge change by decades over a few steps of VGS or VSB, which a logarithm follows and a straight line does not, while ID goes as VDS near VDS = 0. A point outside the grid is an error, never an extrapolation.
+
+`gimsize::gmid::at_gmid TABLE QUANTITY L GMID VDS VSB` gives a quantity at a gm/ID. It takes the grid lines (L, VSB and VDS of the grid, every VGS) around the point and, on each line, finds the gm/ID peak and the VGS where gm/ID equals the target on the branch above the peak, where gm/ID falls as VGS rises. Below the peak gm/ID falls again towards VGS = 0, so most values of gm/ID occur twice, and the low branch is of no use for sizing. Between two grid points ln(gm/ID) is linear in VGS, because gm and ID are interpolated as logarithms along VGS, so each crossing is solved exactly rather than searched. The crossings are then weighted as a bias point would be, so that the quantities are blended at the same gm/ID rather than at the same VGS, and the VGS of the result is the weighted mean of the crossings. The highest gm/ID that a lookup takes is the least of the peaks of its grid lines.
+
+Every error names the table. The messages below are those of the tt 27 C NMOS table.
+
+| case | message |
+|---|---|
+| no table | `no such table; build it with 'gimsize tables'` |
+| other model files | `stale table of sg13_hv_nmos: built on other model files; rebuild it with ...` |
+| damaged file | `garbled table: ...` with what is wrong |
+| off the grid | `VDS 4 V is outside the grid (0.0 to 3.3 V)` |
+| unknown quantity | `unknown quantity 'foo': give one of id, gm, ...` |
+| ID or gds zero | `ID is zero at L 1 um, VGS 0 V, VDS 0 V, VSB 0 V, so gmid has no value` |
+| gm/ID above the peak | `gm/ID 40 /V is above the peak of 28.89 /V at L 1 um, VDS 1.65 V, VSB 0 V (grid line L 1.0 um, VDS 1.6 V, VSB 0.0 V)` |
+| gm/ID below the grid | `gm/ID 0.1 /V is below the grid's least of 0.4473 /V (VGS 3.3 V) at L 1 um, ...` |
+
+As an example, these commands give each quantity at gm/ID = 10 /V, L = 1 um, VDS = 1.65 V and VSB = 0 at tt 27 C (`bin/gimsize gmid DEVICE tt 27 QUANTITY 1 10 1.65 0`):
+
+| device | vgs (V) | idw (A/um) | ft (Hz) | gain |
+|---|---|---|---|---|
+| sg13_hv_nmos | 0.7749 | 1.543e-6 | 7.288e8 | 127.6 |
+| sg13_hv_pmos | 0.7908 | 4.394e-7 | 2.194e8 | 1008 |
+
+## Accuracy
+
+`checks/tables.py` (`make check`, run by CI) is the second simulation of every table. At six fixed off-grid points of each table, spread over weak, moderate and strong inversion and one switch point at VDS = 50 mV, it runs ngspice on a fresh device and compares three things:
+
+| comparison | what it shows | tolerance |
+|---|---|---|
+| the lookup against the same interpolation of fresh operating points at the 16 grid points around the point | the table holds what ngspice gives, in the right place and unit | 0.1% |
+| the lookup scaled to W = 30 um, ng 3, against that device | W scaling at the table's finger width | 0.2% |
+| the lookup against the operating point at the point itself | the interpolation error of the grid | a bound per point, from the table's own second differences |
+
+It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, VGS and VDS exchanged) each fail it.
+
+The interpolation error is what a user of the tables must keep in mind. The run of `make check` for this release (`build/check/tables.txt`) gave these largest errors of a lookup against the operating point at the point, over the six tables:
+
+| quantity | largest error | where |
+|---|---|---|
+| gm/ID | +2.5% | nmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
+| id, gm, gmb, fug | +22 to +23% | nmos ss 125 C, L 0.52 um, weak inversion, VSB 0.75 V |
+| gds | +86% | pmos ss 125 C, L 1.73 um, weak inversion |
+| cgg | +2.5% | pmos ss 125 C, L 1.73 um, weak inversion |
+| cgs | +40% | the same point |
+| cgd, cdb | 0.3% or less | |
+| vth | -2.1% | nmos ff -40 C, switch point |
+| vdsat | +9.2% | pmos ff -40 C, L 3.87 um, VSB 0.25 V |
+| sid | +13% | pmos ff -40 C, L 1.73 um, weak inversion |
+| sfl | +49% | nmos ss 125 C, switch point at VDS = 50 mV |
+
+The large errors sit in weak inversion between two VSB points (0.5 V apart) or two short lengths (0.45 and 0.6 um), and near VDS = 0 for the flicker density, which goes as VDS squared there. gm/ID, the capacitances in strong inversion and the voltages stay within a few percent. A lookup by gm/ID blends grid lines at the same gm/ID, which keeps gm/ID itself exact. For a device in weak inversion at a VSB off the grid, take currents and conductances from a lookup by gm/ID rather than by VGS, or simulate the device.
+
+The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: with 1.5 um fingers an earlier version of the check found 2.1 times the ID per um of W of a 10 um finger at nmos ff -40 C, L 0.52 um, in weak inversion. Sizing must keep to the table's finger width or build tables at the width it uses.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `bin/gimsize tables DEVICE CORNER TEMP` | builds one table |
+| `bin/gimsize tables --sizing` | builds the six tables that sizing reads |
+| `bin/gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB` | a quantity at a bias point |
+| `bin/gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the peak |
+| `bin/gimsize chart DEVICE CORNER TEMP` | the four gm/ID charts as SVG in `build/charts` |
+| `bin/gimsize export DEVICE CORNER TEMP [FILE]` | the table as CSV, by default beside the tables |
+
+The options go before the command: `--tables DIR` reads and builds the tables in DIR instead of `build/tables`, `--jobs N` runs N decks at once (the machine's cores by default), and `--force` rebuilds current tables.
+
+### Charts
+
+`gimsize::chart::draw` (`gimsize/chart.tcl`) draws four charts against gm/ID, with one curve for each length of the grid: ID/W, gm/gds, fT and VGS. The bias is VSB = 0 and VDS = VDD/2 = 1.65 V. VDS 1.65 V lies between the grid points 1.6 and 1.7 V, so each point is a lookup of `gimsize::gmid`, taken at the grid's VGS points from the gm/ID peak upwards. ID/W and fT have logarithmic axes, and so has gm/gds, which runs from a few to above 10^4 over the lengths. The charts are drawn by gnuplot (Debian's `gnuplot-nox`). The chart data and the gnuplot script go to temporary files, gnuplot writes each SVG to a temporary name, and the four charts are renamed only when all four are good, so a failed run writes no chart. Each SVG carries a comment after its XML declaration that names its generator, for example `<!-- generated by gimsize chart from sg13_hv_nmos_tt_27.tbl (models fde5c0aa64b94ebb9efa72ac8537e260, ngspice-45) -->`.
+
+### CSV export
+
+`gimsize::chart::export` writes one row for each grid point, in the table's order, through a temporary file that is renamed when complete. The columns carry their units:
+
+`l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz`
+
+PMOS biases are magnitudes, as in the table. Each value is written in the shortest form that reads back as the same double. The tt 27 C NMOS table gives 209,475 rows and 60,213,630 bytes.
+
+## Charts at tt, 27 C
+
+The charts below were made with `bin/gimsize chart sg13_hv_nmos tt 27` and `bin/gimsize chart sg13_hv_pmos tt 27` from the tables in `build/tables` (models `fde5c0aa64b94ebb9efa72ac8537e260`, ngspice-45), and copied from `build/charts` to `doc/tables/`. They are generated files, and each one names its table in its first comment.
+
+| | sg13_hv_nmos | sg13_hv_pmos |
+|---|---|---|
+| ID/W | ![sg13_hv_nmos ID/W](tables/sg13_hv_nmos_tt_27_idw.svg) | ![sg13_hv_pmos ID/W](tables/sg13_hv_pmos_tt_27_idw.svg) |
+| gm/gds | ![sg13_hv_nmos gm/gds](tables/sg13_hv_nmos_tt_27_gain.svg) | ![sg13_hv_pmos gm/gds](tables/sg13_hv_pmos_tt_27_gain.svg) |
+| fT | ![sg13_hv_nmos fT](tables/sg13_hv_nmos_tt_27_ft.svg) | ![sg13_hv_pmos fT](tables/sg13_hv_pmos_tt_27_ft.svg) |
+| VGS | ![sg13_hv_nmos VGS](tables/sg13_hv_nmos_tt_27_vgs.svg) | ![sg13_hv_pmos VGS](tables/sg13_hv_pmos_tt_27_vgs.svg) |
+
+## Benchmark
+
+Every figure in this section comes from one run of
+
+    tclsh scripts/table_benchmark.tcl --cores 2,3 --wide 8 /tmp/gimsize_bench/run4
+
+on this machine (AMD EPYC, 8 cores, ngspice-45, Tcl 8.6.16), with nothing else running. The script builds every table into its own folder, never into `build/tables`, and all six tables that it built were the same bytes as those in `build/tables`. The pinned runs use `taskset -c 2,3`, the single ngspice runs `taskset -c 2`, and wall times and peak memory come from `/usr/bin/time -v`. The script compares a checksum of every file of `gimsize/` and of `bin/gimsize` at its start and end, and the code did not change during the run.
+
+### Build time against the ngspice runs
+
+The floor is the sum of the raw ngspice runs of a table's 45 decks, run one at a time on one core with one thread. No build of the same grid can take less than this sum divided by its cores.
+
+| what | ngspice floor on one core | build | command |
+|---|---|---|---|
+| sg13_hv_nmos tt 27 | 14.20 s (45 runs of 0.201 to 0.405 s) | 9.21 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables sg13_hv_nmos tt 27` |
+| six sizing tables, 2 cores | 75.05 s (270 runs) | 56.52 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables --sizing` |
+| six sizing tables, 8 cores | 75.05 s (270 runs) | 55.37 s | `bin/gimsize --tables DIR --jobs 8 --force tables --sizing` |
+
+On two cores the floor of the six tables is 37.5 s, so the build takes 1.5 times the floor. Eight jobs gain nothing, because the build is then held by its packing, which runs in the one Tcl process.
+
+### Where the time goes
+
+Each sweep is packed into doubles (its `wrdata` text read back and checked row by row) as soon as its ngspice run ends, while the next runs go on. With execution traces on `gimsize::tables::run_all` and `gimsize::tables::pack_sweep`, the traced build of the six tables on two cores took 56.8 s, of which 53.8 s were spent packing inside the runs. Reading the decimal text is most of that: on one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0) packing took 0.1415 s from the `wrdata` text and 0.0279 s from an ngspice binary raw file of the same 60,515 values, which differed by at most 5.7e-16 relative. Writing raw files (`set filetype=binary` and `write`) would take the build near its floor on more cores. It is not done here, because the build is well inside the 3 minutes that CI gives it, and the raw reader would have to keep the checks that `pack_sweep` makes on each row.
+
+### Lookups, outputs and memory
+
+Lookups ran in one tclsh on core 2, on the sg13_hv_nmos tt 27 table, in loops of fixed count.
+
+| what | result |
+|---|---|
+| open the table | 0.050 s |
+| `gimsize::gmid::lookup` of gm at 20,000 pseudo-random points | 5.244 s, 3,814 lookups per second |
+| `gimsize::gmid::at_gmid` of vgs, 200 calls at gm/ID 5 to 20 /V, VDS 1.65 V, VSB 0 | 0.148 s, 1,349 per second |
+| `gimsize::chart::draw` (four SVG charts) | 0.128 s |
+| `gimsize::chart::export` (209,475 rows, 60,213,630 bytes) | 2.52 s |
+| table size on disk | 21,786,558 bytes (tt 27), 21,786,559 bytes (ss 125 and ff -40) |
+| peak memory of a build | 53,168 kB for one table, 53,864 kB and 53,740 kB for the six with two and eight jobs |
+| peak memory of the lookup session | 36,756 kB |
+| peak memory of the chart and export session | 29,076 kB |
+
+A build holds the packed data of one table until it writes the file, and a lookup session holds the whole table as one byte string.
