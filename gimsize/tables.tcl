@@ -74,6 +74,13 @@ proc gimsize::tables::models_checksum {} {
     return [string range $digest 0 31]
 }
 
+# checksum of the quantities' definitions, so that a table built with others is refused too
+proc gimsize::tables::definition {device} {
+    variable quantities
+    set digest [lindex [exec sha256sum << [list $quantities [expressions $device]]] 0]
+    return [string range $digest 0 15]
+}
+
 proc gimsize::tables::ngspice_version {} {
     if {[catch {exec ngspice -v} text]} {
         fail "ngspice does not run: $text"
@@ -313,7 +320,8 @@ proc gimsize::tables::header {device corner temperature grid checksum version} {
     variable format
     variable quantities
     set lines [list "gimsize table $format" "device $device" "corner $corner" "temperature $temperature" \
-        "models $checksum" "ngspice $version" "width [dict get $grid width]" "fingers [dict get $grid fingers]"]
+        "models $checksum" "definition [definition $device]" "ngspice $version" \
+        "width [dict get $grid width]" "fingers [dict get $grid fingers]"]
     foreach axis {length vsb vds vgs} {
         lappend lines "$axis [dict get $grid $axis]"
     }
@@ -335,7 +343,8 @@ proc gimsize::tables::current {path} {
             return 0
         }
     }
-    return [expr {[dict get $header models] eq [models_checksum]}]
+    return [expr {[dict get $header models] eq [models_checksum]
+        && [dict exists $header definition] && [dict get $header definition] eq [definition [dict get $header device]]}]
 }
 
 # Builds one table unless a current one exists. Returns its path.
@@ -476,6 +485,9 @@ proc gimsize::tables::open_table {folder device corner temperature} {
     }
     if {[dict get $table models] ne [models_checksum]} {
         fail "$path: stale table of $device: built on other model files; rebuild it with 'gimsize tables $device $corner $temperature'"
+    }
+    if {![dict exists $table definition] || [dict get $table definition] ne [definition $device]} {
+        fail "$path: stale table of $device: built with other definitions of its quantities; rebuild it with 'gimsize tables $device $corner $temperature'"
     }
     set count 1
     foreach axis {length vsb vds vgs} {

@@ -47,18 +47,19 @@ proc known_gmid {length vsb vds vgs} {
 
 # Writes a synthetic table in the tool's file format and returns its path. Options spoil it on purpose:
 # -first the first line, -end the end line ("" for none), -extra more header lines, -drop a header key,
-# -cut bytes off the data, -spare bytes added to the data, -models the checksum.
+# -cut bytes off the data, -spare bytes added to the data, -models and -definition the checksums.
 proc write_table {folder args} {
     global synthetic names
     set options [dict merge [dict create -device sg13_hv_nmos -corner tt -temperature 27 \
-        -models [gimsize::tables::models_checksum] -first {gimsize table 1} -end end \
+        -models [gimsize::tables::models_checksum] -definition [gimsize::tables::definition sg13_hv_nmos] \
+        -first {gimsize table 1} -end end \
         -extra {} -drop {} -cut 0 -spare 0] $args]
     foreach {option value} $options {
         set [string range $option 1 end] $value
     }
 
     set lines [list $first "device $device" "corner $corner" "temperature $temperature" \
-        "models $models" "ngspice ngspice-45" "width 10.0" "fingers 1"]
+        "models $models" "definition $definition" "ngspice ngspice-45" "width 10.0" "fingers 1"]
     foreach axis {length vsb vds vgs} {
         lappend lines "$axis [dict get $synthetic $axis]"
     }
@@ -506,11 +507,24 @@ test table-stale {a table built on other model files fails as stale} -body {
         "gimsize tables sg13_hv_nmos tt 27"]
 } -result {{GIMSIZE TABLE} {}}
 
+test table-stale-definition {a table built with other definitions of its quantities fails as stale} -body {
+    set path [write_table [makeDirectory stale_definition] -definition 0123456789abcdef]
+    lassign [failure {gimsize::tables::open_table [file dirname $path] sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message $path "stale table of sg13_hv_nmos" "other definitions of its quantities"] \
+        [gimsize::tables::current $path]
+} -result {{GIMSIZE TABLE} {} 0}
+
+test table-stale-no-definition {a table without a definition line fails as stale} -body {
+    set path [write_table [makeDirectory stale_no_definition] -drop definition]
+    lassign [failure {gimsize::tables::open_table [file dirname $path] sg13_hv_nmos tt 27}] code message
+    list $code [lacks $message "stale table of sg13_hv_nmos" "other definitions of its quantities"]
+} -result {{GIMSIZE TABLE} {}}
+
 foreach {name text options words} {
     first-line {the first line is not the format's} {-first {gimsize table 2}} {{the first line is not 'gimsize table 1'}}
     no-end {the header has no end and no data follows} {-end {} -cut 24960} {{the header has no end}}
     no-end-data {the end line is lost and data follows} {-end {}} {}
-    header-list {a header line is no list} {-extra {{device "sg13_hv_nmos}}} {{header line 15 is garbled}}
+    header-list {a header line is no list} {-extra {{device "sg13_hv_nmos}}} {{header line 16 is garbled}}
     header-key {the header has no vgs line} {-drop vgs} {{the header has no vgs}}
     data-short {the data part is 5 bytes short} {-cut 5} {{24955 bytes of data where the grid needs 24960}}
     data-long {the data part has 3 bytes to spare} {-spare 3} {{24963 bytes of data where the grid needs 24960}}

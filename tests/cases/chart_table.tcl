@@ -20,7 +20,7 @@ proc chart_table::write {folder device checksum} {
     variable grid
     set quantities $gimsize::tables::quantities
     set lines [list "gimsize table 1" "device $device" "corner tt" "temperature 27" "models $checksum" \
-        "ngspice ngspice-45" "width 10.0" "fingers 1"]
+        "definition [gimsize::tables::definition $device]" "ngspice ngspice-45" "width 10.0" "fingers 1"]
     foreach axis {length vsb vds vgs} {
         lappend lines "$axis [dict get $grid $axis]"
     }

@@ -76,11 +76,14 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 
 ## Run times
 
-Measured in a fresh clone with `.ci/run` held to 2 cores (`taskset -c 0,1`) on this machine:
+Measured in a fresh clone with `.ci/run` held to 2 cores (`taskset -c 4,5`) and an empty HOME on this machine, on the commit that added the tables:
 
 | step | time |
 |---|---|
-| `make netlists layout` | 3 s |
-| `make test` (venv already made) | 2 s |
-| `signoff run signoff/two_stage_opamp.toml` | 59 s |
-| `.ci/run` in all, with the venv install | 71 s |
+| install of `gnuplot-nox` and the venv | about 15 s |
+| `make tables` (six tables, two jobs) | 58 s |
+| `make netlists layout antenna` | about 10 s |
+| `make test` | about 55 s |
+| `make check` (tables against ngspice) | about 25 s |
+| `signoff run signoff/two_stage_opamp.toml` | 58 s |
+| `.ci/run` in all | 209 s |

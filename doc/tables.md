@@ -54,6 +54,7 @@ A table is the file `DEVICE_CORNER_TEMP.tbl` (for example `build/tables/sg13_hv_
 | `gimsize table 1` | format version |
 | `device`, `corner`, `temperature` | what the table holds |
 | `models` | checksum of the model files, the first 32 hex digits of the SHA-256 of the `sha256sum` lines of `cornerMOShv.lib`, `sg13g2_moshv_mod.lib`, `sg13g2_moshv_parm.lib`, `sg13g2_svaricaphv_mod.lib` and `psp103.osdi` |
+| `definition` | checksum of the quantities' names and their ngspice expressions (`gimsize::tables::definition`) |
 | `ngspice` | the ngspice version that built it |
 | `width`, `fingers` | device width in um and finger count |
 | `length`, `vsb`, `vds`, `vgs` | grid values of each axis |
@@ -62,7 +63,7 @@ A table is the file `DEVICE_CORNER_TEMP.tbl` (for example `build/tables/sg13_hv_
 
 The double of grid point (l, b, d, g) and quantity q lies at byte 8 ((((l 5 + b) 35 + d) 133 + g) 13 + q) after the `end` line. The data of one table is 209,475 points of 13 quantities, 21,785,400 bytes, and the header adds about 1.2 kB.
 
-A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and model checksum match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and the model checksum, and a table built on other model files is refused as stale.
+A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and both checksums match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and both checksums, and a table built on other model files or with other definitions of its quantities is refused as stale.
 
 ## Lookups
 
@@ -161,7 +162,7 @@ The charts below were made with `bin/gimsize chart sg13_hv_nmos tt 27` and `bin/
 
 Every figure in this section comes from one run of
 
-    tclsh scripts/table_benchmark.tcl --cores 2,3 --wide 8 /tmp/gimsize_bench/run4
+    tclsh scripts/table_benchmark.tcl --cores 2,3 --wide 8 /tmp/gimsize_bench/run5
 
 on this machine (AMD EPYC, 8 cores, ngspice-45, Tcl 8.6.16), with nothing else running. The script builds every table into its own folder, never into `build/tables`, and all six tables that it built were the same bytes as those in `build/tables`. The pinned runs use `taskset -c 2,3`, the single ngspice runs `taskset -c 2`, and wall times and peak memory come from `/usr/bin/time -v`. The script compares a checksum of every file of `gimsize/` and of `bin/gimsize` at its start and end, and the code did not change during the run.
 
@@ -171,15 +172,15 @@ The floor is the sum of the raw ngspice runs of a table's 45 decks, run one at a
 
 | what | ngspice floor on one core | build | command |
 |---|---|---|---|
-| sg13_hv_nmos tt 27 | 14.20 s (45 runs of 0.201 to 0.405 s) | 9.21 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables sg13_hv_nmos tt 27` |
-| six sizing tables, 2 cores | 75.05 s (270 runs) | 56.52 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables --sizing` |
-| six sizing tables, 8 cores | 75.05 s (270 runs) | 55.37 s | `bin/gimsize --tables DIR --jobs 8 --force tables --sizing` |
+| sg13_hv_nmos tt 27 | 9.88 s (45 runs of 0.181 to 0.329 s) | 9.33 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables sg13_hv_nmos tt 27` |
+| six sizing tables, 2 cores | 56.73 s (270 runs) | 66.04 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables --sizing` |
+| six sizing tables, 8 cores | 56.73 s (270 runs) | 53.63 s | `bin/gimsize --tables DIR --jobs 8 --force tables --sizing` |
 
-On two cores the floor of the six tables is 37.5 s, so the build takes 1.5 times the floor. Eight jobs gain nothing, because the build is then held by its packing, which runs in the one Tcl process.
+On two cores the floor of the six tables is 28.4 s, so the build takes 2.3 times the floor. Eight jobs gain little, because the build is then held by its packing, which runs in the one Tcl process. An earlier run of the same script on the same code but for the definition line of the header gave a floor of 75.05 s and builds of 56.52 s and 55.37 s, so the raw runs scatter by a third between runs here.
 
 ### Where the time goes
 
-Each sweep is packed into doubles (its `wrdata` text read back and checked row by row) as soon as its ngspice run ends, while the next runs go on. With execution traces on `gimsize::tables::run_all` and `gimsize::tables::pack_sweep`, the traced build of the six tables on two cores took 56.8 s, of which 53.8 s were spent packing inside the runs. Reading the decimal text is most of that: on one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0) packing took 0.1415 s from the `wrdata` text and 0.0279 s from an ngspice binary raw file of the same 60,515 values, which differed by at most 5.7e-16 relative. Writing raw files (`set filetype=binary` and `write`) would take the build near its floor on more cores. It is not done here, because the build is well inside the 3 minutes that CI gives it, and the raw reader would have to keep the checks that `pack_sweep` makes on each row.
+Each sweep is packed into doubles (its `wrdata` text read back and checked row by row) as soon as its ngspice run ends, while the next runs go on. With execution traces on `gimsize::tables::run_all` and `gimsize::tables::pack_sweep`, the traced build of the six tables on two cores took 67.1 s, of which 63.3 s were spent packing inside the runs. Reading the decimal text is most of that: on one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0) packing took 0.1756 s from the `wrdata` text and 0.0388 s from an ngspice binary raw file of the same 60,515 values, which differed by at most 5.7e-16 relative. Writing raw files (`set filetype=binary` and `write`) would take the build near its floor on more cores. It is not done here, because the build is well inside the 3 minutes that CI gives it, and the raw reader would have to keep the checks that `pack_sweep` makes on each row.
 
 ### Lookups, outputs and memory
 
@@ -187,14 +188,14 @@ Lookups ran in one tclsh on core 2, on the sg13_hv_nmos tt 27 table, in loops of
 
 | what | result |
 |---|---|
-| open the table | 0.050 s |
-| `gimsize::gmid::lookup` of gm at 20,000 pseudo-random points | 5.244 s, 3,814 lookups per second |
-| `gimsize::gmid::at_gmid` of vgs, 200 calls at gm/ID 5 to 20 /V, VDS 1.65 V, VSB 0 | 0.148 s, 1,349 per second |
-| `gimsize::chart::draw` (four SVG charts) | 0.128 s |
-| `gimsize::chart::export` (209,475 rows, 60,213,630 bytes) | 2.52 s |
-| table size on disk | 21,786,558 bytes (tt 27), 21,786,559 bytes (ss 125 and ff -40) |
-| peak memory of a build | 53,168 kB for one table, 53,864 kB and 53,740 kB for the six with two and eight jobs |
-| peak memory of the lookup session | 36,756 kB |
-| peak memory of the chart and export session | 29,076 kB |
+| open the table | 0.055 s |
+| `gimsize::gmid::lookup` of gm at 20,000 pseudo-random points | 4.518 s, 4,427 lookups per second |
+| `gimsize::gmid::at_gmid` of vgs, 200 calls at gm/ID 5 to 20 /V, VDS 1.65 V, VSB 0 | 0.142 s, 1,408 per second |
+| `gimsize::chart::draw` (four SVG charts) | 0.119 s |
+| `gimsize::chart::export` (209,475 rows, 60,213,630 bytes) | 2.44 s |
+| table size on disk | 21,786,586 bytes (tt 27), 21,786,587 bytes (ss 125 and ff -40) |
+| peak memory of a build | 53,404 kB for one table, 53,752 kB and 53,776 kB for the six with two and eight jobs |
+| peak memory of the lookup session | 36,768 kB |
+| peak memory of the chart and export session | 29,100 kB |
 
 A build holds the packed data of one table until it writes the file, and a lookup session holds the whole table as one byte string.
