@@ -76,14 +76,14 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 
 ## Run times
 
-Measured in a fresh clone with `.ci/run` held to 2 cores (`taskset -c 4,5`) and an empty HOME on this machine, on the commit that added the tables:
+`.ci/run` prints the time of each step. In a fresh clone held to 2 cores (`taskset -c 4,5`), with an empty HOME and `gnuplot-nox` not yet installed, it gave:
 
 | step | time |
 |---|---|
-| install of `gnuplot-nox` and the venv | about 15 s |
-| `make tables` (six tables, two jobs) | 58 s |
-| `make netlists layout antenna` | about 10 s |
-| `make test` | about 55 s |
-| `make check` (tables against ngspice) | about 25 s |
-| `signoff run signoff/two_stage_opamp.toml` | 58 s |
-| `.ci/run` in all | 209 s |
+| install (`gnuplot-nox` and the venv) | 13 s |
+| `make tables` (six tables, two jobs) | 53 s |
+| `make netlists layout antenna` | 6 s |
+| `make test` | 50 s |
+| `make check` (tables against ngspice) | 24 s |
+| `signoff run signoff/two_stage_opamp.toml` | 57 s |
+| `.ci/run` in all | 203 s |
