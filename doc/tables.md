@@ -109,6 +109,8 @@ The interpolation error is what a user of the tables must keep in mind. The run 
 |---|---|---|
 | gm/ID | +2.5% | nmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
 | id, gm, gmb, fug | +22 to +23% | nmos ss 125 C, L 0.52 um, weak inversion, VSB 0.75 V |
+| ft | +39% | nmos tt 27 C, the same point |
+| gm/gds | -8.9% | pmos tt 27 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
 | gds | +86% | pmos ss 125 C, L 1.73 um, weak inversion |
 | cgg | +2.5% | pmos ss 125 C, L 1.73 um, weak inversion |
 | cgs | +40% | the same point |
