@@ -33,7 +33,8 @@ if [ $status -ne 0 ]; then
     echo "plain: ngspice exit $status in $run" >&2
     exit 1
 fi
-if grep -qiE 'error|is not available|no such vector|aborted|failed' "$run/ngspice.out"; then
+# the circuit line repeats the deck's title and path, which may hold any word
+if grep -v '^Circuit:' "$run/ngspice.out" | grep -qiE 'error|is not available|no such vector|aborted|failed'; then
     echo "plain: ngspice reported an error in $run" >&2
     exit 1
 fi

@@ -69,3 +69,10 @@ def test_ngspice_error_fails(tmp_path):
     deck.write_text("broken deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     result = plain(deck, tmp_path / "run", 7)
     assert result.returncode != 0
+
+
+def test_title_words_do_not_fail(tmp_path):
+    deck = tmp_path / "titled.spice"
+    deck.write_text("error and failed in the title only\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    result = plain(deck, tmp_path / "run", 7)
+    assert result.returncode == 0, result.stderr
