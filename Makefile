@@ -8,14 +8,21 @@ BLOCKS := two_stage_opamp
 BENCHES := $(patsubst benches/%.sch,%,$(foreach block,$(BLOCKS),$(wildcard benches/$(block)/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all tables netlists layout antenna signoff check test clean oppoints plain
+.PHONY: all tables sizing sizing-check netlists layout antenna signoff check test clean oppoints plain
 
-all: tables netlists layout antenna signoff
+all: tables sizing netlists layout antenna signoff
 
 # gm/ID tables that sizing reads; a table that matches the models is kept
 JOBS ?= $(shell nproc)
 tables:
 	bin/gimsize --jobs $(JOBS) tables --sizing
+
+# sizing from the tables, and the committed schematics against a fresh sizing
+sizing: tables
+	@for block in $(BLOCKS); do bin/gimsize size specs/$$block.tcl || exit 1; done
+
+sizing-check: tables
+	@for block in $(BLOCKS); do bin/gimsize check specs/$$block.tcl || exit 1; done
 
 # netlists
 netlists: $(BLOCKS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -46,9 +53,10 @@ antenna: layout
 signoff: netlists layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
-# own checks of what signoff does not judge
-check: tables build/venv/ready
+# own checks of what signoff does not judge; the predictions need the sign-off's figures
+check: tables sizing build/venv/ready
 	build/venv/bin/python checks/tables.py
+	build/venv/bin/python checks/predict.py
 
 # tests: the Python ones run in a virtual environment with pytest and NumPy
 test: netlists layout tables build/venv/ready

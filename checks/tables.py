@@ -34,9 +34,11 @@ linear interpolation along that line. With E the sum of the first three terms an
 blend is within a factor exp(E) of q at its VDS, and the linear sum of those true values is within V of q, so the
 lookup is within (1 + V) exp(E) - 1 of q. E and V are doubled, because the curvature changes inside a cell, and 0.1%
 is added for the solver. Where a quantity is not positive at every point of a group (cdb, which is cdd + cjd - cgd,
-changes sign, and ID is zero at VDS = 0), the errors are added in the quantity's units instead. A group blended
-plainly takes the second differences of q itself, a group blended as logarithms its blend times exp(E) - 1, and the
-VDS term is taken from q itself too. The sum is then made relative to the op's value.
+and csd change sign, cds is negative, and ID is zero at VDS = 0), the errors are added in the quantity's units
+instead. A group blended plainly takes the second differences of q itself, a group blended as logarithms its blend
+times exp(E) - 1, and the VDS term is taken from q itself too. The sum is then made relative to the op's value. In
+saturation csd is 0.1 fF or less against tens of fF in css, and in the PMOS it changes sign there, so its error and
+its bound both come out as large percentages of it, while their ratio keeps its meaning.
 
 A ratio of two quantities that are blended as logarithms in both groups (gm/ID, fT, gm/gds) is a ratio of two linear
 sums, so it lies between the ratios of the two groups, each of which is the logarithmic blend of the ratio. Its ln
@@ -64,11 +66,12 @@ Second W
 At W 30 um, ng 3 the device is made of three fingers of the table's width. The width-proportional quantities are
 divided by 3; vth, vdsat, fug, gm/ID, fT and gm/gds are not, and idw is taken per um of the second W. The grid's
 error at the point is carried over from the table's W. The kit sets the outer fringe (cfrw/ng) and the gate-bulk
-overlap per finger, not per width, so they are taken out on both sides: out of cgg, cgs and cgd from the op's
-lp_cfr, lp_cfrd and lp_cgbov, and out of fug, which PSP gives as gm / (2 pi (cgg + cgsol + cgdol)) with the fringe
-inside; fT is made again from what is left. Two of the three fingers share a drain, so the kit's own drain junction
-would not scale with W. The second device is therefore given the junction of the 10 um device times 3 (as, ad, ps,
-pd), and cdb then scales with W.
+overlap per finger, not per width, so they are taken out on both sides, using the op's lp_cfr, lp_cfrd and
+lp_cgbov. lp_cfr is taken out of cgs, csg and css, lp_cfrd out of cgd, cdg and cdd, all three out of cgg, and the
+fringe out of fug, which PSP gives as gm / (2 pi (cgg + cgsol + cgdol)) with the fringe inside. fT is made again
+from what is left. Two of the three fingers share a drain, so the kit's own drain junction would not scale with W.
+The second device is therefore given the junction of the 10 um device times 3 (as, ad, ps, pd), and cdb, cjd and
+cjs then scale with W.
 
 PSP computes a device of NF fingers from one finger of W/NF (the op gives one finger and three the same weff and the
 same local parameters but for the fringe and the parasitic resistances), and this card has no term that tells the
@@ -116,7 +119,8 @@ NGSPICE = "ngspice"
 TCLSH = "tclsh"
 TIMEOUT = 300
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cgs", "cdb", "vth", "vdsat", "sid", "sfl", "fug")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cgs", "cdb", "vth", "vdsat", "sid", "sfl", "fug", "cdg", "cdd",
+              "cds", "csg", "csd", "css", "cjd", "cjs")
 DERIVED = ("gmid", "ft", "gain", "idw")
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -135,6 +139,14 @@ EXPRESSIONS = {
     "sid": "sid",
     "sfl": "sfl",
     "fug": "fug",
+    "cdg": "cdg + cgdol",
+    "cdd": "cdd + cgdol",
+    "cds": "cds",
+    "csg": "csg + cgsol",
+    "csd": "csd",
+    "css": "css + cgsol",
+    "cjd": "cjd",
+    "cjs": "cjs",
 }
 
 # off-grid points: L (um), VGS, VDS, VSB (V, magnitudes)
@@ -698,8 +710,10 @@ def per_width(values, measured, name, fingers, scale):
     """VALUES at instance NAME's W without the parts that the kit sets per finger, the stored quantities divided by
     SCALE where they grow with W, and the derived ones made again from these."""
     fringe = fingers * (measured[f"{name}_lp_cfr"] + measured[f"{name}_lp_cfrd"])
-    parts = {"cgg": fringe + measured[f"{name}_lp_cgbov"], "cgs": fingers * measured[f"{name}_lp_cfr"],
-             "cgd": fingers * measured[f"{name}_lp_cfrd"]}
+    source = fingers * measured[f"{name}_lp_cfr"]
+    drain = fingers * measured[f"{name}_lp_cfrd"]
+    parts = {"cgg": fringe + measured[f"{name}_lp_cgbov"], "cgs": source, "cgd": drain, "cdg": drain, "cdd": drain,
+             "csg": source, "css": source}
     result = {quantity: values[quantity] - parts.get(quantity, 0.0) for quantity in QUANTITIES}
 
     # fug is gm / (2 pi C) with the fringe in C; C is taken from the instance's own op

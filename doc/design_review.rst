@@ -20,8 +20,8 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - R2
      - Sized at tt, GBW falls to the limit at slow_hot and the margin falls below 60 degrees at fast_cold.
      - major
-     - GBW sized at slow_hot with the capacitor corner wcs (Cc 10% high) and the margin at fast_cold with bcs (Cc 10% low). A nulling resistor (RZ, rppd) puts a left-half-plane zero near the unity-gain frequency, and the mirror pole that the offset row forces is in the margin. The hand calculation is in ``doc/two_stage_opamp.md``.
-     - ``ac`` bench at the three corners. The prediction check (``checks/predict.py``) is not built yet.
+     - ``gimsize size`` sizes gm1 at slow_hot with the capacitor corner wcs (Cc 10% high) and places RZ's left-half-plane zero for the margin at fast_cold with bcs (Cc 10% low). The margin is taken from the whole small-signal network with each device's full charge matrix, so the mirror pole, the class-AB control and the N2 pole count. The procedure is in ``doc/sizing.md``.
+     - ``ac`` bench at the three corners in ``signoff run signoff/two_stage_opamp.toml``; ``checks/predict.py`` holds the predicted unity-gain frequency and margin within 25% of the schematic's ``ac`` bench and of the extracted figures; ``tests/test_gimsize_sizing.tcl`` checks the network's unity-gain frequency and margin against hand calculations.
    * - R3
      - The offset bench of the auto-zeroed amplifier started from a settled hold, so a 20 ns auto-zero phase read as well as a 2 us one.
      - major
@@ -35,13 +35,13 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - R5
      - Sizes had two sources, and CI lacked the tables that sizing reads.
      - major
-     - The committed schematic is the one source of sizes. The layout script reads W, L and ng from the schematic's netlist, and its reader fails on a missing or garbled netlist. ``gimsize check`` and the tables in CI come with gimsize.
-     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py``. ``.ci/run`` builds the six tables that sizing reads (``make tables``: tt 27 C, ss 125 C and ff -40 C of both devices) before anything else. ``gimsize check`` is not built yet (``gimsize:sizing:*`` and ``gimsize:schematic:*`` in pending).
+     - The committed schematic is the one source of sizes. ``gimsize write`` sets them from the sizing, the layout script reads W, L and ng (finger counts included) from the schematic's netlist, and ``gimsize check`` sizes again and fails on a difference over 1%.
+     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py`` and ``tests/test_layout_fingers.py``. ``.ci/run`` builds the six tables that sizing reads (``make tables``) before anything else and runs ``make sizing sizing-check``. ``tests/test_gimsize_sizing.tcl`` and ``tests/test_gimsize_write.tcl`` cover the check and the write.
    * - R6
      - Halving the main pair's W lowers gm by 23%, inside the 25% prediction window.
      - major
      - The fault is rebuilt with ``make netlists`` only, so LVS catches it, with ``gimsize check`` as a second entry.
-     - Not built yet: the halved-pair ``[[fault]]`` entries of ``autozero_amp`` (``gimsize:fault:*``).
+     - The two ``[[fault]]`` entries of ``signoff/two_stage_opamp.toml`` with ``tests/faults/halved_input_pair.patch``: one rebuilt with ``make netlists`` that must fail ``lvs``, one running ``bin/gimsize check`` that must fail. The entries of ``autozero_amp`` come with its layout (``gimsize:fault:*``).
    * - R7
      - With gm_aux = gm1/20 and 2 pF on the output, the auto-zero loop margin falls near 47 degrees before the hold switch's pole.
      - minor
@@ -65,8 +65,8 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - R11
      - The plan's first-cut GBW, margin and supply did not follow from its own numbers.
      - minor
-     - The first cut is replaced by a hand sizing on ngspice operating points, with predicted and measured figures side by side in ``doc/two_stage_opamp.md``. gimsize's predictions replace it later.
-     - ``doc/two_stage_opamp.md`` against the sign-off run it names.
+     - The first cut was replaced by a hand sizing on ngspice operating points, and that by gimsize's sizing, whose predictions stand beside the measured figures in ``doc/two_stage_opamp.md``.
+     - ``doc/two_stage_opamp.md`` and ``doc/sizing.md`` against the runs they name; ``checks/predict.py`` in CI.
    * - P1
      - At fast_cold the two holds took different charge, leaving 46 to 48 uV at the input against 19 uV for vn/(1+B).
      - major
@@ -80,8 +80,8 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - P3
      - gm1/(2 pi Cc) is about 200 MHz, but the core crosses unity at 70 to 97 MHz.
      - minor
-     - ``checks/predict.py`` names the quantity it compares, and the tool predicts both.
-     - Not built yet: the prediction check's tests (``gimsize:predict:*``).
+     - ``checks/predict.py`` names the quantity it compares, and the tool predicts both: ``ugf_mhz`` from the whole transfer function, compared with ``gbw_mhz``, and ``gm1_cc_mhz``, printed and never compared.
+     - ``tests/test_predict.py``; the op-amp's ``.predict`` in CI. The auto-zeroed core's prediction comes with ``gimsize/autozero.tcl``.
    * - S1
      - R1 of the auto-zeroed amplifier (2 kOhm) returns to the VREF pin, so the replica detector's source resistance Rs adds to R1. The gain is 1 + 208k/(2k + Rs), below 39 dB above about 360 Ohm, and 25 dB at 10 kOhm (``sizing/autozero_vref_source.spice``, an ideal amplifier with the plan's resistors: 40.4 dB at 0 Ohm, 39.2 dB at 300 Ohm, 25.3 dB at 10 kOhm). With an ideal VREF source every bench passes.
      - major

@@ -22,6 +22,7 @@ namespace eval gimsize::chart {
     variable columns {
         id id_a gm gm_s gds gds_s gmb gmb_s cgg cgg_f cgd cgd_f cgs cgs_f cdb cdb_f
         vth vth_v vdsat vdsat_v sid sid_a2_hz sfl sfl_a2_hz fug fug_hz
+        cdg cdg_f cdd cdd_f cds cds_f csg csg_f csd csd_f css css_f cjd cjd_f cjs cjs_f
     }
 }
 

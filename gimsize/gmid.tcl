@@ -90,6 +90,39 @@ proc gimsize::gmid::blend {table corners} {
     return [dict create {*}[concat {*}[lmap name $names value $result {list $name $value}]]]
 }
 
+# One stored quantity at a bias point, blended by the same rule as all of them; a solver that needs only
+# ID reads one value a grid point instead of all.
+proc gimsize::gmid::stored_one {table quantity length vgs vds vsb} {
+    set index [lsearch -exact $gimsize::tables::quantities $quantity]
+    if {$index < 0} {
+        fail $table "unknown quantity '$quantity'"
+    }
+    lassign [dict get $table strides] sl sb sd sg
+    set data [dict get $table data]
+    set groups {}
+    foreach {il ib id ig weight} [corners $table $length $vgs $vds $vsb] {
+        binary scan $data @[expr {8 * ($il * $sl + $ib * $sb + $id * $sd + $ig * $sg + $index)}]q value
+        if {![dict exists $groups $id]} {
+            dict set groups $id {0.0 0.0 0.0 1}
+        }
+        lassign [dict get $groups $id] total linear logarithm positive
+        set total [expr {$total + $weight}]
+        set linear [expr {$linear + $weight * $value}]
+        if {$value > 0} {
+            set logarithm [expr {$logarithm + $weight * log($value)}]
+        } else {
+            set positive 0
+        }
+        dict set groups $id [list $total $linear $logarithm $positive]
+    }
+    set result 0.0
+    dict for {id group} $groups {
+        lassign $group total linear logarithm positive
+        set result [expr {$result + ($positive ? $total * exp($logarithm / $total) : $linear)}]
+    }
+    return $result
+}
+
 proc gimsize::gmid::stored {table length vgs vds vsb} {
     return [blend $table [corners $table $length $vgs $vds $vsb]]
 }

@@ -6,10 +6,13 @@
 
 namespace eval gimsize::tables {
     variable format 1
-    variable quantities {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug}
+    variable quantities {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug cdg cdd cds csg csd css cjd cjs}
 
     # PSP operating-point parameters that the quantities are made of
-    variable saved {ids gm gds gmb cgg cgs cgd cdd cgsol cgdol lp_cgbov cjd vth vdss sid sfl fug}
+    variable saved {
+        ids gm gds gmb cgg cgs cgd cdd cgsol cgdol lp_cgbov cjd vth vdss sid sfl fug
+        cdg cds csg csd css cjs
+    }
 
     # model files that a table depends on, in the kit's ngspice folder
     variable models {
@@ -121,6 +124,8 @@ proc gimsize::tables::instance {device} {
 }
 
 # the quantities as ngspice expressions of the PSP operating-point parameters
+# PSP gives cXY as -dQX/dVY where X and Y differ and cXX as dQX/dVX, for a PMOS as for an NMOS, so cds
+# and csd are negative or near zero.
 proc gimsize::tables::expressions {device} {
     set p [instance $device]
     return [list \
@@ -136,7 +141,15 @@ proc gimsize::tables::expressions {device} {
         vdsat "$p\[vdss\]" \
         sid "$p\[sid\]" \
         sfl "$p\[sfl\]" \
-        fug "$p\[fug\]"]
+        fug "$p\[fug\]" \
+        cdg "$p\[cdg\] + $p\[cgdol\]" \
+        cdd "$p\[cdd\] + $p\[cgdol\]" \
+        cds "$p\[cds\]" \
+        csg "$p\[csg\] + $p\[cgsol\]" \
+        csd "$p\[csd\]" \
+        css "$p\[css\] + $p\[cgsol\]" \
+        cjd "$p\[cjd\]" \
+        cjs "$p\[cjs\]"]
 }
 
 proc gimsize::tables::deck {device corner temperature length vsb grid} {
@@ -276,7 +289,7 @@ proc gimsize::tables::pack_sweep {folder device grid} {
             fail "$file: garbled result: not rows of $count values"
         }
         set drain ""
-        foreach {scale gate next id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug} $text {
+        foreach {scale gate next id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug cdg cdd cds csg csd css cjd cjs} $text {
             if {$next ne $drain} {
                 if {$drain ne ""} {
                     dict set by_vds [format %.6f [expr {$sign * $drain + 0.0}]] [list $gates $values]
@@ -286,7 +299,8 @@ proc gimsize::tables::pack_sweep {folder device grid} {
                 set values {}
             }
             lappend gates $gate
-            lappend values $id $gm $gds $gmb $cgg $cgd $cgs $cdb $vth $vdsat $sid $sfl $fug
+            lappend values $id $gm $gds $gmb $cgg $cgd $cgs $cdb $vth $vdsat $sid $sfl $fug \
+                $cdg $cdd $cds $csg $csd $css $cjd $cjs
         }
         dict set by_vds [format %.6f [expr {$sign * $drain + 0.0}]] [list $gates $values]
     }

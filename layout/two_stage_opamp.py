@@ -1,5 +1,6 @@
 # Layout of the plain two-stage op-amp and its LEF abstract. Devices stand in rows of finger arrays, one kit PCell
-# each, whose fingers are given to schematic devices by name below, with sizes and nets from the netlist only.
+# each. The floor plan below names the devices of each array and their pattern, and the netlist alone gives their
+# sizes, nets and finger counts, so a resized schematic is redrawn without edits here.
 # Every source, drain and gate rises by Via1 to a Metal2 stub that ends on a Metal3 track in the channel next to its
 # row, and one Metal4 wire joins a net's tracks in different channels.
 
@@ -46,38 +47,39 @@ TAP_GAP = 0.4
 MIM_SPACE = 0.6
 PLATE_MARGIN = 0.6
 
-# Rows from the bottom up. Each array lists its fingers by device name; "dummy" adds a dummy array of the
+# Rows from the bottom up. An array lists its devices in order, each with as many fingers as its ng. A centroid
+# array interleaves two devices as [A, B, B, A] repeated, each letter standing for unit fingers. A finger that
+# cannot share a strip with the one before it starts a new diffusion. "dummy" adds a dummy array of the
 # neighbour's finger size on the row's rail. Strips on the rail are strapped on Metal1 to the tie bar on the side
-# given by straps; other nets go to the channel on their side (up, down, or the row's default side).
+# given by straps, and other nets go to the channel on their side (up, down, or the row's default side).
 ROWS = [
     {"name": "nmos", "kind": "nmos", "rail": "VSS", "straps": "down", "side": "up", "items": [
         {"dummy": True},
-        {"fingers": ["MN3", "MN4", "MN4", "MN3"], "first": "N3"},
+        {"centroid": ["MN3", "MN4"], "unit": 1, "first": "N3"},
         {"dummy": True},
-        {"fingers": ["MN17", "MN9"], "first": "VBN"},
-        {"fingers": ["MN12", "MB1", "MB1", "MB2", "MB2"], "first": "VCP"},
-        {"fingers": ["MN7", "MN7"], "first": "VSS"},
+        {"devices": ["MN17", "MN9"], "first": "VBN"},
+        {"devices": ["MN12", "MB1", "MB2"], "first": "VCP"},
+        {"devices": ["MN7"], "first": "VSS"},
     ]},
     {"name": "pmos_bias", "kind": "pmos", "rail": "VDD", "straps": "down", "side": "down", "up": ["TAIL", "NZ"], "items": [
-        {"fingers": ["MP16", "MB3", "MB3", "MP5", "MP5", "MP5", "MP5", "MP5", "MP5", "MP8"], "first": "VBN"},
-        {"fingers": ["MP15"]},
-        {"fingers": ["MP6"] * 6, "first": "VDD"},
-        {"fingers": ["MP10"]},
-        {"fingers": ["MP11"]},
-        {"fingers": ["MPC"]},
+        {"devices": ["MP16", "MB3", "MP5", "MP8"], "first": "VBN"},
+        {"devices": ["MP15"]},
+        {"devices": ["MP6"], "first": "VDD"},
+        {"devices": ["MP10"]},
+        {"devices": ["MP11"]},
+        {"devices": ["MPC"]},
         {"well": "nmos", "resistor": "RZ", "nets": {"NZ": "up", "OUT": "down"}, "right": True},
-        {"well": "nmos", "fingers": ["MN13"]},
-        {"well": "nmos", "fingers": ["MN14"]},
-        {"well": "nmos", "fingers": ["MNC"]},
+        {"well": "nmos", "devices": ["MN13"]},
+        {"well": "nmos", "devices": ["MN14"]},
+        {"well": "nmos", "devices": ["MNC"]},
     ]},
     {"name": "pmos_pair", "kind": "pmos", "rail": "VDD", "straps": "up", "side": "down", "up": ["INN"], "gates": {"INP": "bottom"},
      "items": [
         {"dummy": True},
-        {"fingers": [name for unit in ["MP1", "MP2", "MP2", "MP1"] * 4 for name in (unit, unit)], "first": "TAIL"},
+        {"centroid": ["MP1", "MP2"], "unit": 2, "first": "TAIL"},
         {"dummy": True},
     ]},
 ]
-CAPACITORS = ["C1", "C2", "C3", "C4", "C5"]
 # the high-impedance node and the output get no neighbouring tracks where an order allows
 APART = ("N1", "OUT")
 # port: block side, LEF direction and use
@@ -166,25 +168,53 @@ class Array:
         return self.x + left, self.x + right
 
 
+def finger_names(item, devices, path, where):
+    """The fingers of an array item by device name, each device with as many as its ng."""
+    names = item["centroid"] if "centroid" in item else item["devices"]
+    for name in names:
+        if name not in devices:
+            raise LayoutError(f"{where}: {name} is no device of {path}")
+    if "devices" in item:
+        return [name for name in names for _ in range(devices[name].fingers)]
+
+    first, second = names
+    unit = item["unit"]
+    counts = (devices[first].fingers, devices[second].fingers)
+    if counts[0] != counts[1] or counts[0] % (2 * unit):
+        raise LayoutError(f"{where}: {first} and {second} form a common centroid of {unit}-finger units and need "
+                          f"equal ng that is a multiple of {2 * unit}, but {path} gives {first} ng={counts[0]} "
+                          f"and {second} ng={counts[1]}")
+    pattern = [first] * unit + [second] * (2 * unit) + [first] * unit
+    return pattern * (counts[0] // (2 * unit))
+
+
 def orient(fingers, devices, first, where):
-    """Strip nets for a finger sequence, each finger turned so that neighbours share a strip."""
+    """The fingers in runs on one diffusion each, with the strip nets of every run. Each finger is turned so that
+    it shares a strip with the one before; where neither way does, a new run starts."""
     ends = [(devices[name].nets[0], devices[name].nets[2]) for name in fingers]
-    starts = [first] if first else sorted({net for pair in ends[:1] for net in pair})
+    if first and first not in ends[0]:
+        raise LayoutError(f"{where}: {fingers[0]} has no drain or source on {first}")
 
-    def walk(index, net):
-        if index == len(ends):
-            return [net]
-        drain, source = ends[index]
-        if net not in (drain, source):
-            return None
-        rest = walk(index + 1, source if net == drain else drain)
-        return [net] + rest if rest else None
+    def walk(start, net):
+        strips = [net]
+        for drain, source in ends[start:]:
+            if net not in (drain, source):
+                break
+            net = source if net == drain else drain
+            strips.append(net)
+        return strips
 
-    for start in starts:
-        strips = walk(0, start)
-        if strips:
-            return strips
-    raise LayoutError(f"{where}: the fingers {' '.join(fingers)} cannot share their diffusion in this order")
+    runs, start = [], 0
+    while start < len(fingers):
+        nets = sorted(set(ends[start]))
+        if start == 0 and first:
+            nets.remove(first)
+            nets.insert(0, first)
+        # the longest run wins, and the given first net on a tie
+        strips = max((walk(start, net) for net in nets), key=len)
+        runs.append((fingers[start:start + len(strips) - 1], strips))
+        start += len(strips) - 1
+    return runs
 
 
 def make_arrays(rows, devices, path):
@@ -193,11 +223,8 @@ def make_arrays(rows, devices, path):
         built = []
         for position, item in enumerate(row["items"]):
             where = f"row {row['name']}, item {position + 1}"
-            if "fingers" in item:
-                names = item["fingers"]
-                for name in names:
-                    if name not in devices:
-                        raise LayoutError(f"{where}: {name} is no device of {path}")
+            if "devices" in item or "centroid" in item:
+                names = finger_names(item, devices, path, where)
                 kinds = {devices[name].kind for name in names}
                 kind = item.get("well", row["kind"])
                 if kinds != {kind}:
@@ -206,11 +233,12 @@ def make_arrays(rows, devices, path):
                 lengths = {devices[name].length for name in names}
                 if len(widths) != 1 or len(lengths) != 1:
                     raise LayoutError(f"{where}: {' '.join(sorted(set(names)))} differ in finger width or length")
+                width, length = widths.pop(), lengths.pop()
                 for name in names:
                     placed[name] = placed.get(name, 0) + 1
-                strips = orient(names, devices, item.get("first"), where)
-                gates = [devices[name].nets[1] for name in names]
-                built.append(Array(kind, names, gates, strips, widths.pop(), lengths.pop(), item))
+                for run, strips in orient(names, devices, item.get("first"), where):
+                    gates = [devices[name].nets[1] for name in run]
+                    built.append(Array(kind, run, gates, strips, width, length, item))
             elif "resistor" in item:
                 name = item["resistor"]
                 if name not in devices or devices[name].kind != "resistor":
@@ -220,7 +248,7 @@ def make_arrays(rows, devices, path):
             elif "dummy" in item:
                 built.append(item)
             else:
-                raise LayoutError(f"{where}: an item needs fingers, resistor or dummy")
+                raise LayoutError(f"{where}: an item needs devices, centroid, resistor or dummy")
         # dummies copy the finger size of their neighbour
         for position, item in enumerate(built):
             if isinstance(item, dict):
@@ -235,8 +263,10 @@ def make_arrays(rows, devices, path):
         if device.kind in ("nmos", "pmos"):
             if device.multiplier != 1:
                 raise LayoutError(f"{path}:{device.line}: {name} has m={device.multiplier}; give it as fingers")
-            if placed.get(name, 0) != device.fingers:
-                raise LayoutError(f"{name} has ng={device.fingers} in {path} and {placed.get(name, 0)} fingers in the rows")
+            if name not in placed:
+                raise LayoutError(f"{name} of {path} is placed in no row")
+            if placed[name] != device.fingers:
+                raise LayoutError(f"{name} has ng={device.fingers} in {path} and {placed[name]} fingers in the rows")
         elif device.kind == "resistor" and name not in placed:
             raise LayoutError(f"{name} of {path} is placed in no row")
 
@@ -360,17 +390,15 @@ def build(circuit, gds_path, lef_path):
     for row in ROWS:
         place_row(row, canvas)
     inner = push_right(ROWS)
-    capacitors = [devices[name] for name in CAPACITORS if name in devices]
-    missing = [name for name, device in devices.items() if device.kind == "capacitor" and name not in CAPACITORS]
-    if missing or len(capacitors) != len(CAPACITORS):
-        raise LayoutError(f"the capacitor array is {' '.join(CAPACITORS)}, the schematic has "
-                          f"{' '.join(name for name, d in devices.items() if d.kind == 'capacitor')}")
+    capacitors = [device for device in devices.values() if device.kind == "capacitor"]
+    if not capacitors:
+        raise LayoutError(f"{circuit.path} has no cap_cmim unit for the compensation capacitor")
     if set(circuit.ports) != set(PORTS):
         raise LayoutError(f"the ports of {circuit.path} are {' '.join(circuit.ports)}, the layout's {' '.join(PORTS)}")
     sizes = {(device.width, device.length, device.nets) for device in capacitors}
     if len(sizes) != 1:
         raise LayoutError("the capacitor units differ in size or nets")
-    floor = Floor(canvas, circuit, inner)
+    floor = Floor(canvas, circuit, inner, capacitors)
     floor.draw()
     write(canvas, floor, gds_path, lef_path)
 
@@ -378,18 +406,20 @@ def build(circuit, gds_path, lef_path):
 class Floor:
     """Vertical stacking, channels, tracks and everything drawn outside the arrays."""
 
-    def __init__(self, canvas, circuit, inner):
+    def __init__(self, canvas, circuit, inner, capacitors):
         self.canvas, self.circuit = canvas, circuit
         self.devices = circuit.devices
         self.ring_left = 0.0
         self.column_left = TAP + 1.2
         self.rows_left = self.column_left + TAP + 1.4
         self.inner = inner
-        self.capacitor = self.devices[CAPACITORS[0]]
-        count = len(CAPACITORS)
+        self.capacitor = capacitors[0]
+        self.units = count = len(capacitors)
         self.cap_width = count * self.capacitor.width + (count - 1) * MIM_SPACE + 2 * PLATE_MARGIN
         # the bottom plate may lie over the ring
         self.width = max(self.rows_left + inner + 1.4 + TAP + 1.2, self.cap_width + 0.4)
+        self.plate_left = (self.width - self.cap_width) / 2
+        self.plate_right = self.plate_left + self.cap_width
 
     # pins and channels
 
@@ -447,19 +477,25 @@ class Floor:
             for (net, zone), xs in channel["tracks"].items():
                 where.setdefault(net, []).append((k, zone, xs))
         self.vertical = {}
-        taken = []
         for net in sorted(where, key=lambda net: -len(where[net])):
-            if len(where[net]) < 2 and net not in self.capacitor.nets:
+            plate = net in self.capacitor.nets
+            if len(where[net]) < 2 and not plate:
                 continue
+            low, high = self.rows_left, self.rows_left + self.inner
+            # The capacitor's wires rise into the plate and its bus, which can be narrower than the rows, and
+            # they stay 3 um apart for the bottom plate's tab.
+            if plate:
+                low, high = max(low, self.plate_left + 1.0), min(high, self.plate_right - 1.0)
+            apart = [(other, 3.0 if plate and other_net in self.capacitor.nets else VERTICAL_PITCH)
+                     for other_net, other in self.vertical.items()]
             xs = sorted(x for _, _, group in where[net] for x in group if x not in self.fixed)
-            target = xs[len(xs) // 2]
+            target = min(max(xs[len(xs) // 2], low), high)
             candidates = sorted((target + step * VERTICAL_PITCH / 2 for step in range(-200, 201)), key=lambda x: abs(x - target))
             for x in candidates:
-                if self.rows_left <= x <= self.rows_left + self.inner and all(abs(x - other) >= VERTICAL_PITCH for other in taken):
+                if low <= x <= high and all(abs(x - other) >= space for other, space in apart):
                     break
             else:
                 raise LayoutError(f"no room for the Metal4 wire of {net}")
-            taken.append(x)
             self.vertical[net] = x
             for k, zone, group in where[net]:
                 group.append(x)
@@ -736,10 +772,10 @@ class Floor:
         canvas = self.canvas
         capacitor = self.capacitor
         cell = canvas.pcell("cmim", {"w": microns(capacitor.width), "l": microns(capacitor.length)})
-        left = (self.width - self.cap_width) / 2 + PLATE_MARGIN
-        plate_left, plate_right = left - PLATE_MARGIN, left + self.cap_width - PLATE_MARGIN
+        plate_left, plate_right = self.plate_left, self.plate_right
+        left = plate_left + PLATE_MARGIN
         bus = (self.island[0], self.island[1])
-        for n in range(len(CAPACITORS)):
+        for n in range(self.units):
             x = left + n * (capacitor.width + MIM_SPACE)
             canvas.place(cell, x, self.mim_bottom)
             middle = x + capacitor.width / 2

@@ -6,13 +6,13 @@ MACRO two_stage_opamp
   CLASS BLOCK ;
   FOREIGN two_stage_opamp 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 92.080 BY 73.590 ;
+  SIZE 92.640 BY 73.670 ;
   PIN INN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 50.650 1.030 50.950 ;
+        RECT 0.000 50.730 1.030 51.030 ;
     END
   END INN
   PIN INP
@@ -20,7 +20,7 @@ MACRO two_stage_opamp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 34.540 1.030 34.840 ;
+        RECT 0.000 34.620 1.030 34.920 ;
     END
   END INP
   PIN OUT
@@ -28,7 +28,7 @@ MACRO two_stage_opamp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 91.050 11.030 92.080 11.330 ;
+        RECT 91.610 11.030 92.640 11.330 ;
     END
   END OUT
   PIN IBIAS
@@ -44,7 +44,7 @@ MACRO two_stage_opamp
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 31.360 1.030 32.360 ;
+        RECT 0.000 31.440 1.030 32.440 ;
     END
   END VDD
   PIN VSS
@@ -57,29 +57,29 @@ MACRO two_stage_opamp
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 73.670 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 73.670 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 92.080 9.540 ;
-      RECT 1.280 9.540 92.080 10.340 ;
-      RECT 0.000 10.340 92.080 10.780 ;
-      RECT 0.000 10.780 90.800 11.580 ;
-      RECT 0.000 11.580 92.080 13.880 ;
-      RECT 1.280 13.880 92.080 15.380 ;
-      RECT 0.000 15.380 92.080 31.110 ;
-      RECT 1.280 31.110 92.080 32.610 ;
-      RECT 0.000 32.610 92.080 34.290 ;
-      RECT 1.280 34.290 92.080 35.090 ;
-      RECT 0.000 35.090 92.080 50.400 ;
-      RECT 1.280 50.400 92.080 51.200 ;
-      RECT 0.000 51.200 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 9.540 ;
+      RECT 1.280 9.540 92.640 10.340 ;
+      RECT 0.000 10.340 92.640 10.780 ;
+      RECT 0.000 10.780 91.360 11.580 ;
+      RECT 0.000 11.580 92.640 13.880 ;
+      RECT 1.280 13.880 92.640 15.380 ;
+      RECT 0.000 15.380 92.640 31.190 ;
+      RECT 1.280 31.190 92.640 32.690 ;
+      RECT 0.000 32.690 92.640 34.370 ;
+      RECT 1.280 34.370 92.640 35.170 ;
+      RECT 0.000 35.170 92.640 50.480 ;
+      RECT 1.280 50.480 92.640 51.280 ;
+      RECT 0.000 51.280 92.640 73.670 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 73.670 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 73.670 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 92.080 73.590 ;
+      RECT 0.000 0.000 92.640 73.670 ;
   END
 END two_stage_opamp
 

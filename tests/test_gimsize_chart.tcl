@@ -73,7 +73,10 @@ test export-header {the CSV header names every column with its unit} -body {
     set table [synthetic export]
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
     lindex [lines $file] 0
-} -result l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz
+} -result [join {
+    l_um vsb_v vds_v vgs_v id_a gm_s gds_s gmb_s cgg_f cgd_f cgs_f cdb_f vth_v vdsat_v sid_a2_hz sfl_a2_hz fug_hz
+    cdg_f cdd_f cds_f csg_f csd_f css_f cjd_f cjs_f
+} ,]
 
 test export-rows {one row a grid point, in the table's order} -body {
     set table [synthetic export]

@@ -17,11 +17,13 @@ set quiet {apply {{line} {}}}
 # synthetic grid, uneven on purpose
 set synthetic [dict create \
     length {0.5 1.0 2.0 5.0} vsb {0.0 1.0 2.0} vds {0.0 0.5 1.5 3.0} vgs {0.0 0.5 1.0 2.0 3.0}]
-set names {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug}
+set names {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug cdg cdd cds csg csd css cjd cjs}
 
 # Known quantities of the synthetic tables. Each is an affine function of VDS times the exponential of an
 # affine function of VGS, VSB and log(L), so the lookup returns it exactly between grid points too, except
-# sid (1 + VGS squared), which shows the weighted mean of logarithms. ID and gm are zero at VDS = 0.
+# sid (1 + VGS squared), which shows the weighted mean of logarithms. ID and gm are zero at VDS = 0. cds is
+# negative and bilinear in VDS and VGS, and csd changes sign at VDS = 1.2 V, so both are blended plainly where
+# they are not positive and still come back exactly.
 proc known {length vsb vds vgs} {
     set x [expr {log($length)}]
     return [dict create \
@@ -37,7 +39,15 @@ proc known {length vsb vds vgs} {
         vdsat [expr {0.1 * exp(0.5 * $vgs)}] \
         sid [expr {1e-24 * (1 + $vgs * $vgs)}] \
         sfl [expr {1e-20 * $length}] \
-        fug [expr {1e9 * (1 + $vds) * exp(0.6 * $vgs)}]]
+        fug [expr {1e9 * (1 + $vds) * exp(0.6 * $vgs)}] \
+        cdg [expr {1e-15 * exp(0.2 * $vgs + 0.05 * $x)}] \
+        cdd [expr {1e-15 * (1 + 0.1 * $vds)}] \
+        cds [expr {-1e-15 * (1 + 0.5 * $vds) * (2 + $vgs)}] \
+        csg [expr {2e-15 * exp(0.3 * $vgs)}] \
+        csd [expr {1e-16 * ($vds - 1.2)}] \
+        css [expr {3e-15 * exp(0.25 * $vgs - 0.02 * $vsb)}] \
+        cjd [expr {2e-15 * (1 - 0.05 * $vds) * exp(-0.1 * $vsb)}] \
+        cjs [expr {2.5e-15 * exp(-0.1 * $vsb)}]]
 }
 
 # gm/ID of the synthetic tables where VDS > 0, falling in VGS from its peak at VGS = 0
@@ -257,6 +267,15 @@ test deck-nmos-quantities {the id and cgg expressions of the PSP operating point
 } -result [list {let q_id = @n.xm1.nsg13_hv_nmos[ids]} "let q_cgg = [join {
     @n.xm1.nsg13_hv_nmos[cgg] @n.xm1.nsg13_hv_nmos[cgsol] @n.xm1.nsg13_hv_nmos[cgdol] @n.xm1.nsg13_hv_nmos[lp_cgbov]
 } { + }]"]
+
+test deck-capacitance-matrix {the drain and source rows of the charge matrix, with the overlaps where they belong} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_pmos tt 27 1.0 0.0 [gimsize::tables::grid]] \n]
+    lmap name {cdg cdd cds csg csd css cjd cjs} {
+        string map {@n.xm1.nsg13_hv_pmos P} [lsearch -inline -glob $deck "let q_$name *"]
+    }
+} -result [list {let q_cdg = P[cdg] + P[cgdol]} {let q_cdd = P[cdd] + P[cgdol]} {let q_cds = P[cds]} \
+    {let q_csg = P[csg] + P[cgsol]} {let q_csd = P[csd]} {let q_css = P[css] + P[cgsol]} {let q_cjd = P[cjd]} \
+    {let q_cjs = P[cjs]}]
 
 # exact values on grid points
 test exact-grid-points {every stored quantity at every grid point is returned exactly} -body {
@@ -493,6 +512,31 @@ test peak-pmos-magnitudes {PMOS quantities are magnitudes: ID and VTH are positi
         [expr {[gimsize::gmid::lookup $table vth 1.0 1.5 1.65 0] > 0}]
 } -result {1 1}
 
+# The stored cdb is cdd + cjd - cgd of PSP, and cdd and cgd both hold cgdol, so the three columns must agree at
+# every point. The capacitances keep PSP's signs for both devices: in saturation cds is negative.
+foreach {device corner temperature} {sg13_hv_nmos tt 27 sg13_hv_pmos ss 125} {
+    test capacitance-$device "cdb of $device $corner $temperature C is cdd + cjd - cgd, and cds is negative in saturation" -body {
+        set table [real_table $device $corner $temperature]
+        set wrong {}
+        foreach il {0 3 8} {
+            foreach ib {0 2} {
+                foreach id {0 1 16 34} {
+                    foreach ig {0 40 60 132} {
+                        set values [gimsize::tables::at $table $il $ib $id $ig]
+                        lassign [lmap name {cdb cdd cjd cgd} {lindex $values [lsearch $names $name]}] cdb cdd cjd cgd
+                        if {abs($cdd + $cjd - $cgd - $cdb) > 1e-9 * (abs($cdd) + abs($cjd) + abs($cgd))} {
+                            lappend wrong [list $il $ib $id $ig $cdb [expr {$cdd + $cjd - $cgd}]]
+                        }
+                    }
+                }
+            }
+        }
+        set point [gimsize::gmid::lookup_all $table 1.0 1.5 1.65 0]
+        list [lrange $wrong 0 2] [expr {[dict get $point cds] < 0}] [expr {[dict get $point cdg] > 0}] \
+            [expr {[dict get $point csg] > [dict get $point cdg]}]
+    } -result {{} 1 1 1}
+}
+
 # tables that cannot be used
 test table-missing {a missing table fails and says how to build it} -body {
     set folder [makeDirectory missing]
@@ -522,12 +566,12 @@ test table-stale-no-definition {a table without a definition line fails as stale
 
 foreach {name text options words} {
     first-line {the first line is not the format's} {-first {gimsize table 2}} {{the first line is not 'gimsize table 1'}}
-    no-end {the header has no end and no data follows} {-end {} -cut 24960} {{the header has no end}}
+    no-end {the header has no end and no data follows} {-end {} -cut 40320} {{the header has no end}}
     no-end-data {the end line is lost and data follows} {-end {}} {}
     header-list {a header line is no list} {-extra {{device "sg13_hv_nmos}}} {{header line 16 is garbled}}
     header-key {the header has no vgs line} {-drop vgs} {{the header has no vgs}}
-    data-short {the data part is 5 bytes short} {-cut 5} {{24955 bytes of data where the grid needs 24960}}
-    data-long {the data part has 3 bytes to spare} {-spare 3} {{24963 bytes of data where the grid needs 24960}}
+    data-short {the data part is 5 bytes short} {-cut 5} {{40315 bytes of data where the grid needs 40320}}
+    data-long {the data part has 3 bytes to spare} {-spare 3} {{40323 bytes of data where the grid needs 40320}}
     axis-text {a VDS value is no number} {-extra {{vds 0.0 abc 1.5 3.0}}} {{vds value 'abc'}}
     axis-order {the VGS values do not rise} {-extra {{vgs 0.0 1.0 0.5 2.0 3.0}}} {{the vgs values do not rise}}
     axis-single {the VSB axis has one point} {-extra {{vsb 0.0}}} {{the vsb values do not rise}}
@@ -639,6 +683,7 @@ test build-fake {a build with the fake ngspice packs every value at its grid poi
 } -body {
     set folder [makeDirectory build_fake]
     set path [gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 2 -progress $quiet]
+    set numbers [lmap name $names {expr {[lsearch $names $name] + 1}}]
     set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
     set wrong {}
     set points 0
@@ -651,7 +696,7 @@ test build-fake {a build with the fake ngspice packs every value at its grid poi
                 for {set ig 0} {$ig < [llength $vgs]} {incr ig} {
                     set sum [expr {10 * [lindex $length $il] + 100 * [lindex $vsb $ib]
                         + 1000 * [lindex $vds $id] + 10000 * [lindex $vgs $ig]}]
-                    foreach value [gimsize::tables::at $table $il $ib $id $ig] q {1 2 3 4 5 6 7 8 9 10 11 12 13} {
+                    foreach value [gimsize::tables::at $table $il $ib $id $ig] q $numbers {
                         if {![near $value [expr {$q + $sum}]]} {
                             lappend wrong [list $il $ib $id $ig $q $value]
                         }

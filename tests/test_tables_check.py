@@ -402,6 +402,18 @@ def sid_as_root(header, data):
     return header, data
 
 
+def negate_cds_csd(header, data):
+    data[..., [tables.QUANTITIES.index("cds"), tables.QUANTITIES.index("csd")]] *= -1
+    return header, data
+
+
+def exchange_drain_source(header, data):
+    drain = [tables.QUANTITIES.index(name) for name in ("cdg", "cdd", "cds", "cjd")]
+    source = [tables.QUANTITIES.index(name) for name in ("csg", "css", "csd", "cjs")]
+    data[..., drain + source] = data[..., source + drain]
+    return header, data
+
+
 def exchange_vgs_vds(header, data):
     lines = header.split(b"\n")
     vds = next(i for i, line in enumerate(lines) if line.startswith(b"vds "))
@@ -414,6 +426,8 @@ def exchange_vgs_vds(header, data):
     (double_cgd, {"cgd"}, set()),
     (swap_gm_gmb, {"gm", "gmb", "gmid", "ft", "gain"}, {"weak inversion"}),
     (sid_as_root, {"sid"}, {": sid "}),
+    (negate_cds_csd, {"cds", "csd"}, set()),
+    (exchange_drain_source, {"cdg", "cdd", "cds", "csg", "csd", "css", "cjd", "cjs"}, set()),
     (exchange_vgs_vds, None, {"weak inversion", ": sid ", ": sfl "}),
 ], ids=lambda value: getattr(value, "__name__", None))
 def test_planted_fault_fails(tmp_path, fault, failing, cross_failing):

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Stands in for ngspice on a gimsize sweep deck: answers -v, and writes each wrdata file of the deck with the
-# rows of the dc sweeps in ngspice's order, where quantity Q (1 to 13) is Q + 10 L + 100 VSB + 1000 |VDS| +
-# 10000 |VGS|.
+# rows of the dc sweeps in ngspice's order, where quantity Q (1 to the number that wrdata names) is Q + 10 L +
+# 100 VSB + 1000 |VDS| + 10000 |VGS|.
 [ "$1" = -v ] && echo 'ngspice-45 : fake' && exit 0
 exec awk '
 function magnitude(x) { return x < 0 ? -x : x }
@@ -33,7 +33,7 @@ function magnitude(x) { return x < 0 ? -x : x }
         for (i = 0; i <= gates; i++) {
             vg = gate_start + i * gate_step
             line = sprintf("%.15e %.15e %.15e", vg, vg, vd)
-            for (q = 1; q <= 13; q++) {
+            for (q = 1; q <= NF - 4; q++) {
                 line = line sprintf(" %.15e", q + 10 * len + 100 * vsb + 1000 * magnitude(vd) + 10000 * magnitude(vg))
             }
             print line > file

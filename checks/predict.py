@@ -1,0 +1,825 @@
+#!/usr/bin/env python3
+"""Holds gimsize's predictions for the two-stage op-amp to within 25% of ngspice.
+
+Every corner of the limits file is simulated from the schematic netlist twice: an operating point of the op-amp as a
+unity-gain buffer gives each MOS device's gm and id and the supply current, and the project's ac bench gives the
+gain, the unity-gain frequency and the phase margin. The offset bench is run for 200 seeds, and the sample sigma of
+their offsets is held to the predicted sigma like any other figure. Signoff's figures of the extracted netlist are the
+second source, where the predicted sigma must lie within the 99% confidence interval of the true sigma behind
+signoff's few samples. A prediction fails when it is off by more than 25%, or outside that interval, or has nothing to
+be compared with, and so does anything that cannot be read or run.
+"""
+
+import argparse
+import collections
+import concurrent.futures
+import csv
+import math
+import os
+import pathlib
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCK = "two_stage_opamp"
+PORTS = ("INN", "INP", "OUT", "IBIAS", "VDD", "VSS")
+NGSPICE = "ngspice"
+TIMEOUT = 300
+TOLERANCE = 0.25
+SOURCES = ("schematic", "extracted")
+
+PROCESSES = ("tt", "ss", "ff")
+RC_CORNERS = ("typ", "wcs", "bcs")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS_PATTERN = re.compile(r"^sg13_\w*[np]mos$", re.I)
+
+# quantities of the predict file and their units
+DEVICE_UNITS = {"gm": "S", "id": "A", "gds": "S", "gmid": "1/V"}
+FIGURE_UNITS = {
+    "gain_db": "dB",
+    "ugf_mhz": "MHz",
+    "gm1_cc_mhz": "MHz",
+    "pm_deg": "deg",
+    "slew_v_us": "V/us",
+    "idd_ua": "uA",
+    "vos_sigma_mv": "mV",
+    "vn_10k_nv": "nV/rtHz",
+}
+
+# predicted quantities left out, with the reason printed
+NOT_COMPARED = {
+    "gm1_cc_mhz": "gm1/(2 pi Cc) is not the unity-gain frequency of the amplifier",
+    "gds": "of the devices only gm and id are held to 25%",
+    "gmid": "gm/ID follows from the gm and id compared",
+}
+
+# compared quantities by run
+OP_QUANTITIES = ("gm", "id", "idd_ua")
+AC_FIGURES = {"gain_db": "gain_db", "ugf_mhz": "gbw_mhz", "pm_deg": "pm_deg"}
+SIGNOFF_ROWS = {
+    "gain_db": "dc_gain",
+    "ugf_mhz": "gbw",
+    "pm_deg": "phase_margin",
+    "slew_v_us": "slew_rate",
+    "idd_ua": "supply_current",
+    "vn_10k_nv": "noise",
+}
+OFFSET_ROW = "offset"
+OFFSET_WHERE = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+KINDS = ("gm", "id", "gain", "ugf", "pm", "slew", "idd", "noise", "offset")
+FIGURE_KINDS = {
+    "gain_db": "gain",
+    "ugf_mhz": "ugf",
+    "pm_deg": "pm",
+    "slew_v_us": "slew",
+    "idd_ua": "idd",
+    "vn_10k_nv": "noise",
+    "vos_sigma_mv": "offset",
+}
+
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+# offset bench
+OWN_SEED = re.compile(r"^[ \t]*\.options?\s.*\bseed\s*=|^[^*\n]*\bsetseed\b", re.I | re.M)
+MISMATCH_LIBRARIES = {"process": r"cornerMOShv\.lib mos_(\w+)_mismatch", "res": r"cornerRES\.lib res_(\w+)_mismatch",
+                      "cap": r"cornerCAP\.lib cap_(\w+)_mismatch"}
+DEFAULT_TEMPERATURE = 27
+
+# 200 seeds, none of them signoff's 1 to 40, so that the sample sigma scatters by about 5%
+SEEDS = range(1001, 1201)
+
+# standard normal quantile at 0.995, the bound of a two-sided 99% interval
+NORMAL_QUANTILE = 2.5758
+
+Row = collections.namedtuple("Row", "source corner device quantity predicted simulated ratio passed samples interval",
+                             defaults=(None, None))
+
+
+class CheckError(Exception):
+    pass
+
+
+def number(text):
+    """A finite float, or None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+# predict file
+
+def read_predict(path):
+    """Returns the block and the predictions by (corner, device, quantity), the device '' for a figure."""
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}")
+    block = None
+    ended = False
+    predictions = {}
+    for count, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{count}"
+        if ended:
+            raise CheckError(f"{where}: a line after end: {line.strip()}")
+        if block is None:
+            if len(words) != 2 or words[0] != "block":
+                raise CheckError(f"{where}: expected 'block NAME', found: {line.strip()}")
+            block = words[1]
+            continue
+        if words == ["end"]:
+            ended = True
+            continue
+
+        if len(words) == 6 and words[1] == "device":
+            corner, _, device, quantity, value, unit = words
+            units = DEVICE_UNITS
+        elif len(words) == 5 and words[1] == "figure":
+            corner, _, quantity, value, unit = words
+            device = ""
+            units = FIGURE_UNITS
+        else:
+            raise CheckError(f"{where}: unparsed line: {line.strip()}")
+        if quantity not in units:
+            raise CheckError(f"{where}: unknown {words[1]} quantity {quantity}")
+        if unit != units[quantity]:
+            raise CheckError(f"{where}: {quantity} in {unit}, expected {units[quantity]}")
+        if number(value) is None:
+            raise CheckError(f"{where}: unparsed value {value}")
+        key = (corner, device, quantity)
+        if key in predictions:
+            raise CheckError(f"{where}: a second {' '.join(filter(None, key))}")
+        predictions[key] = number(value)
+
+    if block is None:
+        raise CheckError(f"{path}: no block line")
+    if not ended:
+        raise CheckError(f"{path}: no end line (truncated)")
+    return block, predictions
+
+
+def at_corner(predictions, corner, quantities):
+    """The predictions of QUANTITIES at CORNER, by (device, quantity)."""
+    return {(device, quantity): value for (where, device, quantity), value in predictions.items()
+            if where == corner and quantity in quantities}
+
+
+# limits, netlist and signoff values
+
+def read_limits(path):
+    """Returns the corners as dicts of name, process, res, cap, vdd and temp."""
+    try:
+        with open(path, "rb") as file:
+            limits = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}")
+    tables = limits.get("corner")
+    if not isinstance(tables, list) or not tables or not all(isinstance(table, dict) for table in tables):
+        raise CheckError(f"{path}: no [[corner]] tables")
+    corners = []
+    for table in tables:
+        corner = {"name": table.get("name"), "process": table.get("process"), "res": table.get("res", "typ"),
+                  "cap": table.get("cap", "typ"), "vdd": table.get("vdd"), "temp": table.get("temp")}
+        name = corner["name"]
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise CheckError(f"{path}: a corner named {name!r}")
+        if name in (other["name"] for other in corners):
+            raise CheckError(f"{path}: a second corner {name}")
+        if corner["process"] not in PROCESSES:
+            raise CheckError(f"{path}: corner {name} has process {corner['process']!r}")
+        for part in ("res", "cap"):
+            if corner[part] not in RC_CORNERS:
+                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
+        for part in ("vdd", "temp"):
+            if isinstance(corner[part], bool) or not isinstance(corner[part], (int, float)):
+                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
+        corners.append(corner)
+    return corners
+
+
+def read_netlist(path):
+    """Returns the subcircuit's name and its MOS devices as (name without the X, model)."""
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}")
+
+    # continuation lines
+    lines = []
+    for count, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((count, line))
+
+    name = None
+    inside = False
+    devices = []
+    for count, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and name is None and len(words) >= 2:
+            name, ports = words[1], tuple(words[2:])
+            if ports != PORTS:
+                raise CheckError(f"{path}:{count}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+            inside = True
+        elif head == ".ends" and inside:
+            inside = False
+        elif head == ".end" and not inside:
+            continue
+        elif head.startswith("x") and inside:
+            positional = [word for word in words if "=" not in word]
+            model = positional[-1]
+            if not MOS_PATTERN.match(model):
+                continue
+            if model.lower() not in MOS_MODELS:
+                raise CheckError(f"{path}:{count}: model {model} is not simulated here")
+            if len(positional) != 6:
+                raise CheckError(f"{path}:{count}: a MOS device without four terminals: {line.strip()}")
+            device = words[0][1:]
+            if device.lower() in (other.lower() for other, _ in devices):
+                raise CheckError(f"{path}:{count}: a second {words[0]}")
+            devices.append((device, model.lower()))
+        else:
+            raise CheckError(f"{path}:{count}: unparsed line: {line.strip()}")
+    if name is None:
+        raise CheckError(f"{path}: no subcircuit")
+    if inside:
+        raise CheckError(f"{path}: no .ends")
+    if not devices:
+        raise CheckError(f"{path}: no MOS devices")
+    return name, devices
+
+
+def read_values(path):
+    """Returns signoff's figures by (corner, figure) and the offset's count of samples by corner. The offset's sigma
+    is (high - low) / 6 of its two rows, the mean less and plus 3 sigma."""
+    try:
+        with open(path, newline="") as file:
+            rows = list(csv.reader(file))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise CheckError(f"cannot read {path}: {error}")
+    if not rows or rows[0] != VALUES_HEADER:
+        raise CheckError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+
+    figures = {row: figure for figure, row in SIGNOFF_ROWS.items()}
+    values = {}
+    offsets = {}
+    samples = {}
+    for count, row in enumerate(rows[1:], 2):
+        if not row:
+            continue
+        where = f"{path}:{count}"
+        if len(row) != len(VALUES_HEADER) or number(row[2]) is None:
+            raise CheckError(f"{where}: unparsed line: {','.join(row)}")
+        name, place, value, unit, netlist = row
+        if name == OFFSET_ROW:
+            match = OFFSET_WHERE.match(place)
+            if not match:
+                raise CheckError(f"{where}: offset at '{place}', expected 'CORNER, 3sigma of N samples'")
+            figure, corner = "vos_sigma_mv", match.group(1)
+            if samples.setdefault(corner, int(match.group(2))) != int(match.group(2)):
+                raise CheckError(f"{where}: offset of {match.group(2)} samples at {corner}, the other row of "
+                                 f"{samples[corner]}")
+        elif name in figures:
+            figure, corner = figures[name], place
+        else:
+            continue
+        if unit != FIGURE_UNITS[figure]:
+            raise CheckError(f"{where}: {name} in {unit}, expected {FIGURE_UNITS[figure]}")
+        if netlist != "layout":
+            raise CheckError(f"{where}: {name} of the {netlist} netlist, expected layout")
+        if figure == "vos_sigma_mv":
+            offsets.setdefault(corner, []).append(number(value))
+            continue
+        if (corner, figure) in values:
+            raise CheckError(f"{where}: a second {name} at {corner}")
+        values[(corner, figure)] = number(value)
+
+    if not offsets:
+        raise CheckError(f"{path}: no offset rows")
+    for corner, pair in offsets.items():
+        if len(pair) != 2:
+            raise CheckError(f"{path}: {len(pair)} offset rows at {corner}, expected the low and the high")
+        # count fit for an interval
+        sigma_interval(1.0, samples[corner])
+        values[(corner, "vos_sigma_mv")] = (max(pair) - min(pair)) / 6
+    return values, samples
+
+
+# decks
+
+def library_lines(corner):
+    return [f".lib cornerMOShv.lib mos_{corner['process']}", f".lib cornerRES.lib res_{corner['res']}",
+            f".lib cornerCAP.lib cap_{corner['cap']}"]
+
+
+def vector(device, model):
+    return f"@n.xdut.x{device.lower()}.n{model}"
+
+
+def op_deck(netlist, name, devices, corner):
+    """The op-amp as a unity-gain buffer at 1.65 V with 5 pF and 10 uA of bias, and the names it prints."""
+    if re.search(r"\s", str(netlist)):
+        raise CheckError(f"cannot include {netlist}, a path with a space")
+    names = ["-i(vdd)"]
+    lines = [f"* {name}: operating point at {corner['name']}", *library_lines(corner), f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", f".include {netlist}", "",
+             "VDD vdd 0 {vdd}", "IB vdd ib 10u", "VIN inp 0 1.65", f"XDUT out inp out ib vdd 0 {name}",
+             "CL out 0 5p", "",
+             ".control", "set num_threads=1", "set numdgt=12", "op", "print -i(vdd)"]
+    for device, model in devices:
+        pair = [f"{vector(device, model)}[gm]", f"{vector(device, model)}[ids]"]
+        lines.append("print " + " ".join(pair))
+        names += pair
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def ac_deck(template, corner):
+    """The ac bench with the corner's libraries, supply and temperature, and the names it prints."""
+    lines = template.splitlines()
+    replacements = dict(zip([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
+                             ".lib cornerCAP.lib cap_typ", ".param vdd=3.3"],
+                            library_lines(corner) + [f".param vdd={corner['vdd']}"]))
+    for old, new in replacements.items():
+        places = [k for k, line in enumerate(lines) if line.strip() == old]
+        if len(places) != 1:
+            raise CheckError(f"the ac deck holds '{old}' {len(places)} times, expected once")
+        lines[places[0]] = new
+
+    # temperature, in place of the deck's comment
+    temperature = f".temp {corner['temp']}"
+    places = [k for k, line in enumerate(lines) if re.match(r"^\*?\s*\.temp\b", line.strip(), re.I)]
+    if len(places) > 1:
+        raise CheckError(f"the ac deck holds {len(places)} .temp lines")
+    if places:
+        lines[places[0]] = temperature
+    else:
+        lines.insert(lines.index(replacements[".lib cornerCAP.lib cap_typ"]) + 1, temperature)
+
+    controls = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise CheckError(f"the ac deck has {len(controls)} control blocks, expected one")
+    if not any(line.strip() == "set num_threads=1" for line in lines):
+        lines.insert(controls[0] + 1, "set num_threads=1")
+    return "\n".join(lines) + "\n", list(AC_FIGURES.values())
+
+
+def offset_deck(template, seed):
+    """The offset bench with SEED on the line after the title, as scripts/plain.sh runs it."""
+    if OWN_SEED.search(template):
+        raise CheckError("the offset deck carries a seed of its own")
+    title, _, rest = template.partition("\n")
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def offset_corner(template, corners):
+    """The corner of the limits that the offset bench is at, from its mismatch libraries, supply and temperature."""
+    lines = [line.strip() for line in template.splitlines()]
+    found = {}
+    for part, pattern in MISMATCH_LIBRARIES.items():
+        matches = [match for line in lines if (match := re.fullmatch(r"\.lib\s+" + pattern, line, re.I))]
+        if len(matches) != 1:
+            raise CheckError(f"the offset deck holds {len(matches)} {part} mismatch libraries, expected one")
+        found[part] = matches[0].group(1).lower()
+    for part, pattern, default in (("vdd", r"\.param\s+vdd\s*=\s*(\S+)", None),
+                                   ("temp", r"\.temp\s+(\S+)", DEFAULT_TEMPERATURE)):
+        matches = [match for line in lines if (match := re.fullmatch(pattern, line, re.I))]
+        if len(matches) > 1 or (default is None and not matches):
+            raise CheckError(f"the offset deck sets {part} {len(matches)} times, expected once")
+        found[part] = number(matches[0].group(1)) if matches else default
+        if found[part] is None:
+            raise CheckError(f"the offset deck sets {part} to {matches[0].group(1)}")
+
+    for corner in corners:
+        if all(corner[part] == value for part, value in found.items()):
+            return corner["name"]
+    raise CheckError(f"the offset deck is at {found['process']}, res {found['res']}, cap {found['cap']}, "
+                     f"{found['vdd']} V and {found['temp']} C, at no corner of the limits")
+
+
+# ngspice
+
+def spiceinit():
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise CheckError(f"the kit's {path} is missing")
+    return path
+
+
+def reported_error(line):
+    # The circuit line repeats the deck's title, which may hold any word. Notes and warnings are passed over, because
+    # ngspice warns when gmin stepping fails even where source stepping then finds the operating point.
+    if line.startswith("Circuit:") or line.lstrip().startswith(("Note:", "Warning:")):
+        return False
+    return re.search(r"error|aborted|failed|is not available|no such vector", line, re.I) is not None
+
+
+def run_ngspice(rundir, text, timeout=None):
+    """Runs the deck TEXT in a fresh RUNDIR; returns ngspice's output."""
+    timeout = TIMEOUT if timeout is None else timeout
+    try:
+        if rundir.exists():
+            shutil.rmtree(rundir)
+        rundir.mkdir(parents=True)
+        shutil.copy(spiceinit(), rundir / ".spiceinit")
+        (rundir / "check.spice").write_text(text)
+    except OSError as error:
+        raise CheckError(f"cannot set up {rundir}: {error}")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    log = rundir / "ngspice.out"
+    try:
+        with open(log, "w") as output:
+            status = subprocess.run([NGSPICE, "-b", "check.spice"], cwd=rundir, stdout=output,
+                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout).returncode
+    except (FileNotFoundError, PermissionError):
+        raise CheckError(f"cannot start {NGSPICE}")
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"ngspice timed out after {timeout} s (see {log})")
+    output = log.read_text(errors="replace")
+    if status != 0:
+        raise CheckError(f"ngspice exited {status} (see {log})")
+    if any(reported_error(line) for line in output.splitlines()):
+        raise CheckError(f"ngspice reported an error (see {log})")
+    return output
+
+
+def parse(text, names):
+    """Returns the printed values of NAMES. Every name must be printed once, as a finite number."""
+    wanted = set(names)
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in wanted:
+            continue
+        match = VALUE.match(line.strip())
+        value = number(match.group(2)) if match else None
+        if value is None:
+            raise CheckError(f"unparsed ngspice line: {line.strip()}")
+        if words[0] in values:
+            raise CheckError(f"ngspice printed {words[0]} twice")
+        values[words[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CheckError(f"no ngspice value of {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else ""))
+    return values
+
+
+def op_figures(values, devices):
+    """The operating point's values by (device, quantity), the device '' for the supply current."""
+    figures = {}
+    for device, model in devices:
+        figures[(device, "gm")] = values[f"{vector(device, model)}[gm]"]
+        figures[(device, "id")] = values[f"{vector(device, model)}[ids]"]
+    figures[("", "idd_ua")] = values["-i(vdd)"] * 1e6
+    return figures
+
+
+def ac_values(values):
+    return {("", figure): values[name] for figure, name in AC_FIGURES.items()}
+
+
+def offsets(template, seeds, run, jobs):
+    """Runs the offset bench once per seed, each in its own folder offset_SEED under RUN; returns the vos_mv or the
+    error by seed."""
+    def simulate(seed):
+        return parse(run_ngspice(run / f"offset_{seed}", offset_deck(template, seed)), ["vos_mv"])["vos_mv"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {seed: pool.submit(simulate, seed) for seed in seeds}
+    results = {}
+    for seed, future in futures.items():
+        try:
+            results[seed] = future.result()
+        except CheckError as error:
+            results[seed] = error
+    return results
+
+
+# confidence interval of a sigma
+
+def chi_square_quantile(normal, degrees):
+    """The quantile of the chi-square distribution of DEGREES of freedom at the probability whose standard normal
+    quantile is NORMAL, by the Wilson-Hilferty approximation."""
+    spread = 2 / (9 * degrees)
+    return degrees * (1 - spread + normal * math.sqrt(spread)) ** 3
+
+
+def sigma_interval(sigma, samples):
+    """The 99% confidence interval of the true sigma, given the sample sigma of SAMPLES samples."""
+    degrees = samples - 1
+    lower = chi_square_quantile(-NORMAL_QUANTILE, degrees) if degrees > 0 else 0
+    if lower <= 0:
+        raise CheckError(f"{samples} samples are too few for a 99% interval of the sigma")
+    upper = chi_square_quantile(NORMAL_QUANTILE, degrees)
+    return sigma * math.sqrt(degrees / upper), sigma * math.sqrt(degrees / lower)
+
+
+def within_interval(row, samples):
+    """ROW, a compared sigma, with the verdict of the 99% interval in place of the 25% rule."""
+    low, high = sigma_interval(row.simulated, samples)
+    return row._replace(samples=samples, interval=(low, high), passed=low <= row.predicted <= high)
+
+
+# comparison
+
+def ratio(quantity, predicted, simulated):
+    """PREDICTED / SIMULATED, for a gain in dB the ratio of the gains in V/V."""
+    if quantity == "gain_db":
+        return 10 ** ((predicted - simulated) / 20)
+    if simulated == 0:
+        return math.inf
+    return predicted / simulated
+
+
+def holds(value):
+    return abs(value - 1) <= TOLERANCE
+
+
+def compare(source, corner, predicted, simulated, required=()):
+    """One row per quantity of either side or of REQUIRED, by (device, quantity). A quantity that lacks a side
+    fails."""
+    rows = []
+    for device, quantity in dict.fromkeys([*required, *simulated, *predicted]):
+        mine = predicted.get((device, quantity))
+        theirs = simulated.get((device, quantity))
+        value = None if mine is None or theirs is None else ratio(quantity, mine, theirs)
+        rows.append(Row(source, corner, device, quantity, mine, theirs, value, value is not None and holds(value)))
+    return rows
+
+
+def kind(row):
+    return row.quantity if row.device else FIGURE_KINDS[row.quantity]
+
+
+def worst(rows):
+    """The row whose ratio is furthest from 1, the first of equals."""
+    return max(rows, key=lambda row: abs(row.ratio - 1))
+
+
+def label(row):
+    if row.device:
+        return f"{row.quantity} {row.device}"
+    if row.quantity == "ugf_mhz":
+        return "ugf_mhz vs gbw"
+    return row.quantity
+
+
+def unit(row):
+    return DEVICE_UNITS[row.quantity] if row.device else FIGURE_UNITS[row.quantity]
+
+
+def verdict(passed):
+    return "pass" if passed else "FAIL"
+
+
+def render(row):
+    where = f"{row.source}, {row.corner}, {label(row)}"
+    if row.simulated is None:
+        return f"{where}: predicted {row.predicted:.4g} {unit(row)}, no simulated value: FAIL"
+    if row.predicted is None:
+        return f"{where}: simulated {row.simulated:.4g} {unit(row)}, no prediction: FAIL"
+    scale = " in V/V" if row.quantity == "gain_db" else ""
+    sample = f" (sigma of {row.samples} samples)" if row.samples else ""
+    interval = ""
+    if row.interval:
+        interval = (f", 99% interval of the true sigma {row.interval[0]:.4g} to {row.interval[1]:.4g} "
+                    f"{unit(row)}")
+    return (f"{where}: predicted {row.predicted:.4g} {unit(row)}, simulated {row.simulated:.4g} {unit(row)}{sample}, "
+            f"ratio {row.ratio:.3f}{scale}{interval}: {verdict(row.passed)}")
+
+
+def summary(rows):
+    """The worst ratio of each kind and where. A kind passes when each of its rows does, so an offset held by its
+    interval passes at any ratio."""
+    lines = []
+    for name in KINDS:
+        compared = [row for row in rows if row.ratio is not None and kind(row) == name]
+        if not compared:
+            lines.append(f"worst {name}: none compared")
+            continue
+        row = worst(compared)
+        lines.append(f"worst {name}: ratio {row.ratio:.3f} at {row.source}, {row.corner}, {label(row)}: "
+                     f"{verdict(all(other.passed for other in compared))}")
+    return lines
+
+
+# sources
+
+def schematic(options, block, corners, predictions):
+    """Returns the rows and the failing lines of the op and ac runs at every corner."""
+    name, devices = read_netlist(options.netlist)
+    if name != block:
+        raise CheckError(f"the netlist holds {name}, the predictions {block}")
+    try:
+        template = options.ac.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {options.ac}: {error}")
+
+    decks = {}
+    for corner in corners:
+        decks[(corner["name"], "op")] = op_deck(options.netlist, name, devices, corner)
+        decks[(corner["name"], "ac")] = ac_deck(template, corner)
+
+    def simulate(key):
+        text, names = decks[key]
+        return parse(run_ngspice(options.run / "_".join(key), text), names)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = {key: pool.submit(simulate, key) for key in decks}
+    results = {}
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except CheckError as error:
+            results[key] = error
+
+    rows, lines = [], []
+    for deck, quantities in (("op", OP_QUANTITIES), ("ac", tuple(AC_FIGURES))):
+        for corner in corners:
+            result = results[(corner["name"], deck)]
+            if isinstance(result, CheckError):
+                lines.append(f"schematic {deck}, {corner['name']}: cannot run: {result}: FAIL")
+                continue
+            simulated = op_figures(result, devices) if deck == "op" else ac_values(result)
+            rows += compare(f"schematic {deck}", corner["name"], at_corner(predictions, corner["name"], quantities),
+                            simulated)
+
+    try:
+        found, problems = schematic_offset(options, corners, predictions)
+    except CheckError as error:
+        found, problems = [], [f"schematic offset: cannot check: {error}: FAIL"]
+    return rows + found, lines + problems
+
+
+def schematic_offset(options, corners, predictions):
+    """Returns the row of the offset's sample sigma over SEEDS at the offset bench's corner, and the failing lines.
+    A prediction of the sigma at any other corner has no simulated value."""
+    try:
+        template = options.offset.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {options.offset}: {error}")
+    where = offset_corner(template, corners)
+
+    results = offsets(template, SEEDS, options.run, options.jobs)
+    failed = [(seed, result) for seed, result in results.items() if isinstance(result, CheckError)]
+    if failed:
+        seed, error = failed[0]
+        more = f" and {len(failed) - 1} more" if len(failed) > 1 else ""
+        return [], [f"schematic offset, {where}: cannot run seed {seed}{more}: {error}: FAIL"]
+
+    sigma = statistics.stdev(results.values())
+    rows = []
+    for corner in corners:
+        simulated = {("", "vos_sigma_mv"): sigma} if corner["name"] == where else {}
+        found = compare("schematic offset", corner["name"], at_corner(predictions, corner["name"], ("vos_sigma_mv",)),
+                        simulated)
+        rows += [row._replace(samples=len(results)) if row.simulated is not None else row for row in found]
+    return rows, []
+
+
+def extracted(options, corners, predictions):
+    """Returns the rows of signoff's figures at every corner and the failing lines."""
+    values, samples = read_values(options.values)
+    names = [corner["name"] for corner in corners]
+    lines = [f"extracted, {corner}: {figure} at a corner the limits do not hold: FAIL"
+             for corner, figure in values if corner not in names]
+    rows = []
+    for corner in names:
+        required = [("", figure) for figure in SIGNOFF_ROWS]
+        if (corner, "vos_sigma_mv") in values:
+            required.append(("", "vos_sigma_mv"))
+        simulated = {("", figure): value for (where, figure), value in values.items() if where == corner}
+        quantities = tuple(SIGNOFF_ROWS) + ("vos_sigma_mv",)
+        for row in compare("extracted", corner, at_corner(predictions, corner, quantities), simulated, required):
+            if row.quantity == "vos_sigma_mv" and row.ratio is not None:
+                row = within_interval(row, samples[corner])
+            rows.append(row)
+    return rows, lines
+
+
+def skipped(predictions, sources):
+    """Lines for the predicted quantities not compared, with the reason."""
+    lines = []
+    for (corner, device, quantity), value in predictions.items():
+        if quantity == "gm1_cc_mhz":
+            lines.append(f"{corner}, {quantity}: predicted {value:.4g} {FIGURE_UNITS[quantity]}, not compared: "
+                         f"{NOT_COMPARED[quantity]}")
+    for quantity in ("gds", "gmid"):
+        keys = [key for key in predictions if key[2] == quantity]
+        if keys:
+            lines.append(f"{quantity} of {len({key[1] for key in keys})} devices at {len({key[0] for key in keys})} "
+                         f"corners: not compared: {NOT_COMPARED[quantity]}")
+
+    compared = set()
+    if "schematic" in sources:
+        compared |= set(OP_QUANTITIES) | set(AC_FIGURES) | {"vos_sigma_mv"}
+    if "extracted" in sources:
+        compared |= set(SIGNOFF_ROWS) | {"vos_sigma_mv"}
+    left = [quantity for quantity in dict.fromkeys(key[2] for key in predictions)
+            if quantity not in compared and quantity not in NOT_COMPARED]
+    if left:
+        lines.append(f"{', '.join(left)}: not compared in this run (--only {' '.join(sources)})")
+    return lines
+
+
+def check(options):
+    """Returns the report lines and whether every prediction holds."""
+    sources = [options.only] if options.only else list(SOURCES)
+    try:
+        block, predictions = read_predict(options.predict)
+        corners = read_limits(options.limits)
+    except CheckError as error:
+        return [f"predict: cannot check: {error}: FAIL"], False
+
+    names = [corner["name"] for corner in corners]
+    lines = [f"predictions at {corner}, a corner the limits do not hold: FAIL"
+             for corner in dict.fromkeys(key[0] for key in predictions) if corner not in names]
+    lines += [f"{corner}: no predictions: FAIL" for corner in names
+              if not any(key[0] == corner for key in predictions)]
+
+    rows = []
+    for source in sources:
+        try:
+            if source == "schematic":
+                found, problems = schematic(options, block, corners, predictions)
+            else:
+                found, problems = extracted(options, corners, predictions)
+        except CheckError as error:
+            found, problems = [], [f"{source}: cannot check: {error}: FAIL"]
+        lines += [render(row) for row in found] + problems
+        rows += found
+
+    lines += skipped(predictions, sources)
+    lines += summary(rows)
+    passed = bool(rows) and not any(line.endswith(": FAIL") for line in lines)
+    lines.append(f"predict: {'PASS' if passed else 'FAIL'} ({len(rows)} quantities, "
+                 f"{sum(not row.passed for row in rows)} failing)")
+    return lines, passed
+
+
+def write_report(path, lines):
+    """Writes LINES to PATH through a temporary file, so that a reader never sees half a report."""
+    temporary = path.with_name(path.name + ".tmp")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text("\n".join(lines) + "\n")
+        os.replace(temporary, path)
+    except OSError as error:
+        raise CheckError(f"cannot write {path}: {error}")
+
+
+def jobs(text):
+    value = int(text) if text.isdigit() else 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive whole number")
+    return value
+
+
+def main(arguments):
+    build = ROOT / "build"
+    parser = argparse.ArgumentParser(prog="predict.py",
+                                     description="Holds gimsize's predictions to within 25% of ngspice.")
+    files = (("predict", build / "sizing" / f"{BLOCK}.predict", "gimsize's predictions"),
+             ("netlist", build / "netlist" / f"{BLOCK}.spice", "schematic netlist"),
+             ("ac", build / "benches" / BLOCK / "ac.spice", "ac bench deck"),
+             ("offset", build / "benches" / BLOCK / "offset.spice", "offset bench deck, run once per seed"),
+             ("values", build / "signoff" / BLOCK / "spec" / "values.csv", "signoff's figures of the layout"),
+             ("limits", ROOT / "signoff" / f"{BLOCK}.limits.toml", "corners"),
+             ("run", build / "check" / "predict", "folder of the ngspice runs, one CORNER_DECK or offset_SEED each"),
+             ("report", build / "check" / "predict.txt", "report"))
+    for name, default, about in files:
+        parser.add_argument(f"--{name}", type=pathlib.Path, default=default, metavar="DIR" if name == "run" else "FILE",
+                            help=f"{about} (default: {default.relative_to(ROOT)})")
+    parser.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), metavar="N",
+                        help="ngspice runs at once (default: cores)")
+    parser.add_argument("--only", choices=SOURCES, help="one source, for working; the check needs both")
+    options = parser.parse_args(arguments)
+    for name, _, _ in files:
+        setattr(options, name, getattr(options, name).resolve())
+
+    lines, passed = check(options)
+    print("\n".join(lines), flush=True)
+    try:
+        write_report(options.report, lines)
+    except CheckError as error:
+        print(f"predict: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,1238 @@
+# Two-stage op-amp with a class-AB output: sizing from the gm/ID tables, and the predictions of each corner.
+# The sizing follows the binding corners: gm1 from the GBW row at the corner whose Cc is high, the output
+# devices from the swing rows at every corner, the pair's and mirror's areas from the offset row, RZ from a
+# left-half-plane zero placed below the second pole, and every W from the current density at its gm/ID and L.
+# A prediction solves the operating point from the tables and takes gain, unity-gain frequency and phase
+# margin from the whole small-signal network (both stages, the class-AB control, RZ, Cc and the mirror).
+
+namespace eval gimsize::opamp {
+    variable pi 3.141592653589793
+    variable boltzmann 1.380649e-23
+
+    # name: kind, group, drain, gate, source; NMOS bulks at VSS, PMOS bulks at VDD
+    variable devices {
+        MB1  {nmos reference IBIAS IBIAS VSS}
+        MB2  {nmos reference VBP IBIAS VSS}
+        MN12 {nmos reference VCP IBIAS VSS}
+        MN17 {nmos sink VBN VBN VSS}
+        MN9  {nmos sink N1 VBN VSS}
+        MN3  {nmos mirror N3 N3 VSS}
+        MN4  {nmos mirror N1 N3 VSS}
+        MN13 {nmos stack Y1 Y1 VSS}
+        MN14 {nmos control VCN VCN Y1}
+        MNC  {nmos control N2 VCN N1}
+        MN7  {nmos output OUT N1 VSS}
+        MB3  {pmos source VBP VBP VDD}
+        MP5  {pmos source TAIL VBP VDD}
+        MP1  {pmos pair N3 INN TAIL}
+        MP2  {pmos pair N1 INP TAIL}
+        MP8  {pmos source N2 VBP VDD}
+        MP16 {pmos source VBN VBP VDD}
+        MP15 {pmos source VCN VBP VDD}
+        MP10 {pmos stack X1 X1 VDD}
+        MP11 {pmos control VCP VCP X1}
+        MPC  {pmos control N1 VCP N2}
+        MP6  {pmos output OUT N2 VDD}
+    }
+
+    # matched pairs of the offset: each device of a pair against the other, referred through gm/gm1
+    variable matched {{MP1 MP2} {MN3 MN4} {MP8 MP16} {MN9 MN17}}
+
+    # nodes solved in the small-signal network; every other node is an AC ground
+    variable nodes {N3 N1 N2 NZ OUT TAIL}
+
+    # tables by corner, passives by corner
+    variable tables
+    variable passives
+    array set tables {}
+    array set passives {}
+    variable folder ""
+    variable jobs 1
+}
+
+proc gimsize::opamp::fail {message} {
+    return -code error -errorcode {GIMSIZE SIZING} $message
+}
+
+proc gimsize::opamp::device_kind {name} {
+    variable devices
+    return [lindex [dict get $devices $name] 0]
+}
+
+# Tables and passives
+
+# The tables of a corner, built first where missing.
+proc gimsize::opamp::corner_tables {corner} {
+    variable tables
+    variable folder
+    variable jobs
+    set key [dict get $corner process],[dict get $corner temp]
+    if {![info exists tables($key)]} {
+        set found {}
+        foreach device {nmos pmos} {
+            set model sg13_hv_$device
+            set temperature [dict get $corner temp]
+            set path [gimsize::tables::path $folder $model [dict get $corner process] $temperature]
+            if {![gimsize::tables::current $path]} {
+                puts "building the table of $model [dict get $corner process] $temperature C, which sizing reads"
+                gimsize::tables::build $folder $model [dict get $corner process] $temperature -jobs $jobs
+            }
+            dict set found $device [gimsize::tables::open_table $folder $model [dict get $corner process] $temperature]
+        }
+        set tables($key) $found
+    }
+    return $tables($key)
+}
+
+# Unit capacitance of one Cc unit and the rppd line R = a + b L of RZ's width, from one ngspice run of the
+# kit's resistor and capacitor models at the corner.
+proc gimsize::opamp::corner_passives {corner design} {
+    variable passives
+    set unit [dict get $design compensation unit]
+    set width [dict get $design compensation rz_width]
+    set key [dict get $corner res],[dict get $corner cap],[dict get $corner temp],$unit,$width
+    if {[info exists passives($key)]} {
+        return $passives($key)
+    }
+    set run [file join [file dirname $gimsize::opamp::folder] sizing passives_[pid]]
+    file delete -force $run
+    file mkdir $run
+    file copy -force [file join [gimsize::tables::kit] .spiceinit] [file join $run .spiceinit]
+    set lines [list "* gimsize: Cc unit and rppd line" \
+        ".lib cornerRES.lib res_[dict get $corner res]" ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]" \
+        "I1 0 r1 1u" "XR1 r1 0 0 rppd w=${width}u l=5u b=0" \
+        "I2 0 r2 1u" "XR2 r2 0 0 rppd w=${width}u l=20u b=0" \
+        "V3 c 0 dc 0 ac 1" "XC3 c 0 cap_cmim w=${unit}u l=${unit}u" \
+        ".control" "set num_threads=1" "op" "print v(r1) v(r2)" "ac lin 1 1meg 1meg" \
+        "print imag(i(v3))" ".endc" ".end"]
+    set channel [open [file join $run passives.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set here [pwd]
+    cd $run
+    set failed [catch {exec env PDK=ihp-sg13g2 ngspice -b passives.spice 2>@1} output]
+    cd $here
+    foreach {name pattern} {r1 {v\(r1\)\s*=\s*(\S+)} r2 {v\(r2\)\s*=\s*(\S+)} admittance {imag\(i\(v3\)\)\s*=\s*(\S+)}} {
+        if {![regexp $pattern $output -> value] || ![string is double -strict $value]} {
+            fail "ngspice gave no $name for the passives of [dict get $corner res]/[dict get $corner cap] in $run"
+        }
+        set $name $value
+    }
+    file delete -force $run
+    # 1 uA gives volts as megaohm; the admittance is 2 pi f C
+    set r1 [expr {$r1 * 1e6}]
+    set r2 [expr {$r2 * 1e6}]
+    variable pi
+    set capacitance [expr {abs($admittance) / (2 * $pi * 1e6)}]
+    set slope [expr {($r2 - $r1) / 15.0}]
+    set result [dict create unit $capacitance offset [expr {$r1 - 5 * $slope}] slope $slope]
+    set passives($key) $result
+    return $result
+}
+
+# Device points
+
+# quantities of a device at a bias point, scaled from the table's width to the device's
+proc gimsize::opamp::point {tabs size name vgs vds vsb} {
+    set table [dict get $tabs [device_kind $name]]
+    set scale [expr {[dict get $size w] / [dict get $table width]}]
+    set vsb [expr {max(0.0, $vsb)}]
+    set vds [expr {max(0.0, $vds)}]
+    set values [gimsize::gmid::stored $table [dict get $size l] $vgs $vds $vsb]
+    set result [dict create vgs $vgs vds $vds vsb $vsb]
+    dict for {quantity value} $values {
+        if {$quantity in {vth vdsat fug}} {
+            dict set result $quantity $value
+        } else {
+            dict set result $quantity [expr {$value * $scale}]
+        }
+    }
+    set ng [dict get $size ng]
+    foreach quantity {cdb cjd} {
+        dict set result $quantity [expr {[dict get $result $quantity] * [drain_share $ng]}]
+    }
+    dict set result cjs [expr {[dict get $result cjs] * [source_share $ng]}]
+    return $result
+}
+
+# Source area against the table's single finger: two outer strips and the shared ones between, for an
+# even count.
+proc gimsize::opamp::source_share {ng} {
+    set outer 0.34
+    set shared 0.38
+    if {$ng % 2} {
+        set area [expr {($outer + ($ng - 1) / 2.0 * $shared) / $ng}]
+    } else {
+        set area [expr {(2 * $outer + max(0, ($ng - 2) / 2.0) * $shared) / $ng}]
+    }
+    return [expr {$area / $outer}]
+}
+
+# Drain area of a device of NG fingers against the table's single finger, from the kit's rule for the
+# drain strips (0.34 um outer and 0.38 um shared). The junction is most of the drain capacitance in
+# saturation, so the table's cdb is scaled by this.
+proc gimsize::opamp::drain_share {ng} {
+    set outer 0.34
+    set shared 0.38
+    if {$ng % 2} {
+        set area [expr {($outer + ($ng - 1) / 2.0 * $shared) / $ng}]
+    } else {
+        set area [expr {$shared / 2.0}]
+    }
+    return [expr {$area / $outer}]
+}
+
+proc gimsize::opamp::current {tabs size name vgs vds vsb} {
+    set table [dict get $tabs [device_kind $name]]
+    set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] [expr {max(0.0, $vsb)}]]
+    return [expr {$value * [dict get $size w] / [dict get $table width]}]
+}
+
+# VGS at which a device carries CURRENT; a diode has VDS = VGS
+proc gimsize::opamp::vgs_for {tabs size name target vds vsb {diode 0}} {
+    set low 0.0
+    set high 3.3
+    if {$diode} {
+        set top [current $tabs $size $name $high $high $vsb]
+    } else {
+        set top [current $tabs $size $name $high $vds $vsb]
+    }
+    if {$top < $target} {
+        fail "$name cannot carry [format %.3g $target] A: [format %.3g $top] A at VGS 3.3 V"
+    }
+    for {set step 0} {$step < 36} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set drain [expr {$diode ? $middle : $vds}]
+        if {[current $tabs $size $name $middle $drain $vsb] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Operating point
+
+# Node voltages and the bias point of every device at a corner, for the block as a unity-gain buffer at
+# the common mode with no output current.
+proc gimsize::opamp::operating_point {spec sizes corner} {
+    set tabs [corner_tables $corner]
+    set vdd [dict get $corner vdd]
+    set vcm [lindex [dict get $spec conditions common_mode] 0]
+    set bias [lindex [dict get $spec conditions bias] 0]
+    set s [dict get $sizes devices]
+
+    # reference and PMOS bias line
+    set vref [vgs_for $tabs [dict get $s MB1] MB1 $bias 0 0 1]
+    set vsg3 1.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set line [current $tabs [dict get $s MB2] MB2 $vref [expr {$vdd - $vsg3}] 0]
+        set vsg3 [vgs_for $tabs [dict get $s MB3] MB3 $line 0 0 1]
+    }
+    set v(VBP) [expr {$vdd - $vsg3}]
+
+    # sink bias through MP16 and MN17
+    set vbn 0.8
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set i16 [current $tabs [dict get $s MP16] MP16 $vsg3 [expr {$vdd - $vbn}] 0]
+        set vbn [vgs_for $tabs [dict get $s MN17] MN17 $i16 0 0 1]
+    }
+
+    # class-AB stacks
+    set vcp [expr {$vdd - 1.6}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set i12 [current $tabs [dict get $s MN12] MN12 $vref $vcp 0]
+        set vsg10 [vgs_for $tabs [dict get $s MP10] MP10 $i12 0 0 1]
+        set vsg11 [vgs_for $tabs [dict get $s MP11] MP11 $i12 0 $vsg10 1]
+        set vcp [expr {$vdd - $vsg10 - $vsg11}]
+    }
+    set vcn 1.6
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set i15 [current $tabs [dict get $s MP15] MP15 $vsg3 [expr {$vdd - $vcn}] 0]
+        set vgs13 [vgs_for $tabs [dict get $s MN13] MN13 $i15 0 0 1]
+        set vgs14 [vgs_for $tabs [dict get $s MN14] MN14 $i15 0 $vgs13 1]
+        set vcn [expr {$vgs13 + $vgs14}]
+    }
+
+    # input pair and mirror
+    set tail [expr {$vcm + 0.9}]
+    set n3 0.8
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set i5 [current $tabs [dict get $s MP5] MP5 $vsg3 [expr {$vdd - $tail}] 0]
+        set half [expr {$i5 / 2}]
+        set n3 [vgs_for $tabs [dict get $s MN3] MN3 $half 0 0 1]
+        set vsg1 [vgs_for $tabs [dict get $s MP1] MP1 $half [expr {$tail - $n3}] [expr {$vdd - $tail}]]
+        set tail [expr {$vcm + $vsg1}]
+    }
+
+    # output stage: N1 and N2 such that MP6 and MN7 carry equal currents and MPC and MNC share MP8's
+    set n1 [solve_output $tabs $s $vdd $vcm $vsg3 $vcp $vcn]
+    set n2 [output_gate $tabs $s $vdd $vcm $n1]
+
+    set v(VDD) $vdd
+    set v(VSS) 0.0
+    set v(IBIAS) $vref
+    set v(VBN) $vbn
+    set v(VCP) $vcp
+    set v(VCN) $vcn
+    set v(X1) [expr {$vdd - $vsg10}]
+    set v(Y1) $vgs13
+    set v(TAIL) $tail
+    set v(N3) $n3
+    set v(N1) $n1
+    set v(N2) $n2
+    set v(INP) $vcm
+    set v(INN) $vcm
+    set v(OUT) $vcm
+    set v(NZ) $vcm
+
+    variable devices
+    set points {}
+    dict for {name device} $devices {
+        lassign $device kind group drain gate source
+        if {$kind eq "nmos"} {
+            set vgs [expr {$v($gate) - $v($source)}]
+            set vds [expr {$v($drain) - $v($source)}]
+            set vsb $v($source)
+        } else {
+            set vgs [expr {$v($source) - $v($gate)}]
+            set vds [expr {$v($source) - $v($drain)}]
+            set vsb [expr {$vdd - $v($source)}]
+        }
+        dict set points $name [point $tabs [dict get $s $name] $name $vgs $vds $vsb]
+    }
+    return [dict create voltages [array get v] devices $points corner $corner]
+}
+
+# VSG of MP6 that matches MN7's current at N1 = X
+proc gimsize::opamp::output_gate {tabs s vdd vcm x} {
+    set target [current $tabs [dict get $s MN7] MN7 $x $vcm 0]
+    set vsg [vgs_for $tabs [dict get $s MP6] MP6 $target [expr {$vdd - $vcm}] 0]
+    return [expr {$vdd - $vsg}]
+}
+
+proc gimsize::opamp::solve_output {tabs s vdd vcm vsg3 vcp vcn} {
+    set low 0.2
+    set high [expr {$vdd - 1.0}]
+    for {set step 0} {$step < 30} {incr step} {
+        set x [expr {($low + $high) / 2}]
+        set y [output_gate $tabs $s $vdd $vcm $x]
+        set supply [current $tabs [dict get $s MP8] MP8 $vsg3 [expr {$vdd - $y}] 0]
+        set drop [expr {max(0.0, $y - $x)}]
+        set through [expr {[current $tabs [dict get $s MPC] MPC [expr {$y - $vcp}] $drop [expr {$vdd - $y}]]
+            + [current $tabs [dict get $s MNC] MNC [expr {$vcn - $x}] $drop $x]}]
+        if {$through > $supply} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Small-signal network
+
+# complex numbers as {re im}
+proc gimsize::opamp::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc gimsize::opamp::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc gimsize::opamp::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc gimsize::opamp::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {double($br * $br + $bi * $bi)}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc gimsize::opamp::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Gaussian elimination with partial pivoting
+proc gimsize::opamp::csolve {matrix rhs} {
+    set n [llength $rhs]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        set best [cabs [lindex $matrix $k $k]]
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set size [cabs [lindex $matrix $i $k]]
+            if {$size > $best} {
+                set best $size
+                set pivot $i
+            }
+        }
+        if {$best == 0} {
+            fail "the small-signal network is singular"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $rhs $k]
+            lset rhs $k [lindex $rhs $pivot]
+            lset rhs $pivot $value
+        }
+        set head [lindex $matrix $k $k]
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [cdiv [lindex $matrix $i $k] $head]
+            if {[lindex $factor 0] == 0 && [lindex $factor 1] == 0} {
+                continue
+            }
+            for {set j $k} {$j < $n} {incr j} {
+                lset matrix $i $j [csub [lindex $matrix $i $j] [cmul $factor [lindex $matrix $k $j]]]
+            }
+            lset rhs $i [csub [lindex $rhs $i] [cmul $factor [lindex $rhs $k]]]
+        }
+    }
+    set result [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $rhs $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [csub $sum [cmul [lindex $matrix $i $j] [lindex $result $j]]]
+        }
+        lset result $i [cdiv $sum [lindex $matrix $i $i]]
+    }
+    return $result
+}
+
+# Branches of the network: conductances {G a b}, capacitances {C a b}, transconductances
+# {M out_plus out_minus control_plus control_minus gm} (current gm (v(cp) - v(cm)) from out_plus to out_minus),
+# and each device's charges {Q terminals matrix}, with matrix(X, Y) = dQx/dVy over gate, drain, source and
+# bulk. The charge matrix is not symmetric in saturation (the drain's charge follows the gate far more
+# than the gate's follows the drain), and a reciprocal model read the phase margin 8 to 13 degrees high.
+proc gimsize::opamp::branches {spec sizes op} {
+    variable devices
+    set list {}
+    dict for {name device} $devices {
+        lassign $device kind group drain gate source
+        set bulk [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+        set p [dict get $op devices $name]
+        dict with p {
+            lappend list [list M $drain $source $gate $source $gm] [list M $drain $source $bulk $source $gmb] \
+                [list G $drain $source $gds]
+            set rows [list \
+                [list $cgg [expr {-$cgd}] [expr {-$cgs}] [expr {$cgd + $cgs - $cgg}]] \
+                [list [expr {-$cdg}] [expr {$cdd + $cjd}] [expr {-$cds}] [expr {$cdg + $cds - $cdd - $cjd}]] \
+                [list [expr {-$csg}] [expr {-$csd}] [expr {$css + $cjs}] [expr {$csg + $csd - $css - $cjs}]]]
+            lappend rows [lmap g [lindex $rows 0] d [lindex $rows 1] s [lindex $rows 2] {expr {-($g + $d + $s)}}]
+            lappend list [list Q [list $gate $drain $source $bulk] $rows]
+        }
+    }
+    set corner [dict get $op corner]
+    set passive [dict get $op passives]
+    set units [dict get $sizes compensation units]
+    lappend list [list C N1 NZ [expr {$units * [dict get $passive unit]}]]
+    lappend list [list G NZ OUT [expr {1.0 / [rz_value $sizes $passive]}]]
+    set load [lindex [dict get $spec conditions load] 0]
+    foreach pin {INN INP} {
+        if {[dict exists $spec inputs $pin]} {
+            set load [expr {$load + [dict get $spec inputs $pin]}]
+        }
+    }
+    lappend list [list C OUT VSS $load]
+    return $list
+}
+
+proc gimsize::opamp::rz_value {sizes passive} {
+    return [expr {[dict get $passive offset] + [dict get $passive slope] * [dict get $sizes rz l]}]
+}
+
+# Node voltages of the network at FREQUENCY with the given sources: known node -> complex voltage, and
+# injected currents node -> complex current. Nodes in MERGE are tied to another node (feedback).
+proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}} {
+    variable nodes
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set index {}
+    set i 0
+    foreach node $nodes {
+        dict set index $node $i
+        incr i
+    }
+    dict for {from to} $merge {
+        dict set index $from [dict get $index $to]
+    }
+    set n [llength $nodes]
+    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
+    set rhs [lrepeat $n {0.0 0.0}]
+    dict for {node current} $injected {
+        set k [dict get $index $node]
+        lset rhs $k [cadd [lindex $rhs $k] $current]
+    }
+    foreach branch $branches {
+        switch -- [lindex $branch 0] {
+            G - C {
+                lassign $branch type a b value
+                set admittance [expr {$type eq "G" ? [list $value 0.0] : [list 0.0 [expr {$omega * $value}]]}]
+                # current a -> b: y (va - vb)
+                foreach {row sign} [list $a 1 $b -1] {
+                    if {![dict exists $index $row]} {
+                        continue
+                    }
+                    set r [dict get $index $row]
+                    foreach {column weight} [list $a 1 $b -1] {
+                        set term [list [expr {$sign * $weight * [lindex $admittance 0]}] [expr {$sign * $weight * [lindex $admittance 1]}]]
+                        if {[dict exists $index $column]} {
+                            set c [dict get $index $column]
+                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
+                        } elseif {[dict exists $known $column]} {
+                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                        }
+                    }
+                }
+            }
+            Q {
+                lassign $branch type terminals rows
+                foreach row $terminals values $rows {
+                    if {![dict exists $index $row]} {
+                        continue
+                    }
+                    set r [dict get $index $row]
+                    foreach column $terminals value $values {
+                        set term [list 0.0 [expr {$omega * $value}]]
+                        if {[dict exists $index $column]} {
+                            set c [dict get $index $column]
+                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
+                        } elseif {[dict exists $known $column]} {
+                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                        }
+                    }
+                }
+            }
+            M {
+                lassign $branch type plus minus cplus cminus value
+                foreach {row sign} [list $plus 1 $minus -1] {
+                    if {![dict exists $index $row]} {
+                        continue
+                    }
+                    set r [dict get $index $row]
+                    foreach {column weight} [list $cplus 1 $cminus -1] {
+                        set term [list [expr {$sign * $weight * $value}] 0.0]
+                        if {[dict exists $index $column]} {
+                            set c [dict get $index $column]
+                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
+                        } elseif {[dict exists $known $column]} {
+                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    # merged rows are added into the node they are tied to: drop duplicates
+    if {[dict size $merge]} {
+        set keep {}
+        set seen {}
+        foreach node $nodes {
+            set k [dict get $index $node]
+            if {$k ni $seen} {
+                lappend seen $k
+            }
+        }
+        set small [lmap r $seen {lmap c $seen {lindex $matrix $r $c}}]
+        set vector [lmap r $seen {lindex $rhs $r}]
+        set solved [csolve $small $vector]
+        set result {}
+        foreach node $nodes {
+            dict set result $node [lindex $solved [lsearch $seen [dict get $index $node]]]
+        }
+        return $result
+    }
+    set solved [csolve $matrix $rhs]
+    set result {}
+    foreach node $nodes value $solved {
+        dict set result $node $value
+    }
+    return $result
+}
+
+# open-loop gain from INP to OUT
+proc gimsize::opamp::open_loop {branches frequency} {
+    return [dict get [solve_network $branches $frequency {INP {1.0 0.0}} {}] OUT]
+}
+
+proc gimsize::opamp::phase {value} {
+    return [expr {atan2([lindex $value 1], [lindex $value 0]) * 180 / 3.141592653589793}]
+}
+
+# DC gain, the unity-gain frequency of the whole transfer function and the phase there, with the phase
+# followed continuously from 10 Hz
+proc gimsize::opamp::response {branches} {
+    set start [open_loop $branches 10.0]
+    set gain [cabs $start]
+    set previous [phase $start]
+    set unwrapped $previous
+    set low 10.0
+    set low_phase $unwrapped
+    set low_raw $previous
+    set found 0
+    # six points a decade keep the phase step well below 180 degrees
+    for {set k 1} {$k <= 8 * 6} {incr k} {
+        set frequency [expr {10.0 * pow(10, $k / 6.0)}]
+        set value [open_loop $branches $frequency]
+        set now [phase $value]
+        set jump [expr {$now - $previous}]
+        set unwrapped [expr {$unwrapped + $jump - 360 * round($jump / 360)}]
+        set previous $now
+        if {[cabs $value] < 1} {
+            set found 1
+            break
+        }
+        set low $frequency
+        set low_phase $unwrapped
+        set low_raw $now
+    }
+    if {!$found} {
+        fail "the open-loop gain does not fall to 1 below 1 GHz"
+    }
+
+    # bisection in log frequency
+    set high $frequency
+    for {set step 0} {$step < 24} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[cabs [open_loop $branches $middle]] >= 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set unity [expr {sqrt($low * $high)}]
+    set jump [expr {[phase [open_loop $branches $unity]] - $low_raw}]
+    set phase_unity [expr {$low_phase + $jump - 360 * round($jump / 360)}]
+    return [dict create gain $gain unity $unity phase $phase_unity]
+}
+
+# The flicker exponent (efo) of each device kind's PSP model in the kit's parameter file. PSP's sfl is
+# the density at 1 Hz, and the hv PMOS falls as f^-1.15, so sfl/f would read 4 times high at 10 kHz.
+proc gimsize::opamp::flicker_exponents {} {
+    set path [file join [gimsize::tables::kit] models sg13g2_moshv_parm.lib]
+    if {![file readable $path]} {
+        fail "the kit's model parameters $path are missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach kind {nmos pmos} {
+        set start [string first ".model sg13g2_hv_${kind}_psp " $text]
+        if {$start < 0 || ![regexp -start $start {\mefo\s*=\s*([0-9.eE+-]+)} $text -> value]} {
+            fail "$path: no efo of sg13g2_hv_${kind}_psp"
+        }
+        dict set result $kind $value
+    }
+    return $result
+}
+
+# input-referred noise density at FREQUENCY from each device's drain current noise and RZ's thermal noise
+proc gimsize::opamp::noise {spec sizes op branches frequency} {
+    variable devices
+    variable nodes
+    set exponents [flicker_exponents]
+    variable boltzmann
+    set gain [cabs [open_loop $branches $frequency]]
+    set total 0.0
+    dict for {name device} $devices {
+        lassign $device kind group drain gate source
+        set p [dict get $op devices $name]
+        set density [expr {[dict get $p sid] + [dict get $p sfl] / pow($frequency, [dict get $exponents $kind])}]
+        set injected [dict create]
+        if {$drain in $nodes} {
+            dict set injected $drain {-1.0 0.0}
+        }
+        if {$source in $nodes} {
+            dict set injected $source {1.0 0.0}
+        }
+        if {[dict size $injected] == 0} {
+            continue
+        }
+        set out [cabs [dict get [solve_network $branches $frequency {} $injected] OUT]]
+        set total [expr {$total + $density * $out * $out}]
+    }
+    set kelvin [expr {[dict get $op corner temp] + 273.15}]
+    set rz [rz_value $sizes [dict get $op passives]]
+    set out [cabs [dict get [solve_network $branches $frequency {} {NZ {1.0 0.0} OUT {-1.0 0.0}}] OUT]]
+    set total [expr {$total + 4 * $boltzmann * $kelvin / $rz * $out * $out}]
+    return [expr {sqrt($total) / $gain}]
+}
+
+# closed-loop output impedance as a unity-gain buffer
+proc gimsize::opamp::output_impedance {branches frequency} {
+    set result [solve_network $branches $frequency {} {OUT {1.0 0.0}} {}]
+    return [cabs [dict get $result OUT]]
+}
+
+# Offset
+
+# the kit's one-sigma mismatch of threshold (V um) and current factor (um) for each device kind
+proc gimsize::opamp::mismatch {} {
+    set path [file join [gimsize::tables::kit] models sg13g2_moshv_mismatch.lib]
+    if {![file readable $path]} {
+        fail "the kit's mismatch file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach kind {nmos pmos} {
+        foreach {key parameter} {vt delvto_mm beta factuo_mm} {
+            if {![regexp "\\.param\\s+sg13g2_hv_${kind}_${parameter}\\s*=\\s*(\\S+)" $text -> value]} {
+                fail "$path: no sg13g2_hv_${kind}_$parameter"
+            }
+            dict set result $kind $key $value
+        }
+    }
+    return $result
+}
+
+# one-sigma input offset: each matched pair through its gm over gm1
+proc gimsize::opamp::offset_sigma {sizes op} {
+    variable matched
+    set kit [mismatch]
+    set gm1 [dict get $op devices MP2 gm]
+    set total 0.0
+    set terms {}
+    foreach pair $matched {
+        set sum 0.0
+        foreach name $pair {
+            set size [dict get $sizes devices $name]
+            set area [expr {[dict get $size w] * [dict get $size l]}]
+            set p [dict get $op devices $name]
+            set kind [device_kind $name]
+            set vt [expr {[dict get $kit $kind vt] / sqrt($area)}]
+            set beta [expr {[dict get $kit $kind beta] / sqrt($area) / ([dict get $p gm] / [dict get $p id])}]
+            set referred [expr {[dict get $p gm] / $gm1}]
+            set sum [expr {$sum + ($vt * $vt + $beta * $beta) * $referred * $referred}]
+        }
+        dict set terms [join $pair /] [expr {sqrt($sum)}]
+        set total [expr {$total + $sum}]
+    }
+    return [list [expr {sqrt($total)}] $terms]
+}
+
+# Predictions of one corner
+
+proc gimsize::opamp::predict_corner {spec sizes corner} {
+    variable pi
+    set op [operating_point $spec $sizes $corner]
+    dict set op passives [corner_passives $corner [dict get $spec design]]
+    set branches [branches $spec $sizes $op]
+    set response [response $branches]
+    set cc [expr {[dict get $sizes compensation units] * [dict get $op passives unit]}]
+    set gm1 [dict get $op devices MP2 gm]
+    set tail [dict get $op devices MP5 id]
+    set supply [lindex [dict get $spec conditions bias] 0]
+    foreach name {MB3 MP5 MP8 MP16 MP15 MP10 MP6} {
+        set supply [expr {$supply + [dict get $op devices $name id]}]
+    }
+    lassign [offset_sigma $sizes $op] sigma terms
+    set figures [dict create \
+        gain_db [expr {20 * log10([dict get $response gain])}] \
+        ugf_mhz [expr {[dict get $response unity] / 1e6}] \
+        gm1_cc_mhz [expr {$gm1 / (2 * $pi * $cc) / 1e6}] \
+        pm_deg [expr {180 + [dict get $response phase]}] \
+        slew_v_us [expr {$tail / $cc / 1e6}] \
+        idd_ua [expr {$supply * 1e6}] \
+        vos_sigma_mv [expr {$sigma * 1e3}]]
+    if {[dict exists $spec rows noise]} {
+        set at [expr {[dict exists $spec rows noise at] ? [dict get $spec rows noise at] : 1e4}]
+        dict set figures noise_nv [expr {[noise $spec $sizes $op $branches $at] * 1e9}]
+        dict set figures noise_at $at
+    }
+    if {[dict exists $spec rows output_impedance]} {
+        set up_to [dict get $spec rows output_impedance up_to]
+        set worst 0.0
+        foreach k {0 1 2 3 4 5 6 7 8 9 10} {
+            set frequency [expr {$up_to * pow(10, ($k - 10) / 5.0)}]
+            set worst [expr {max($worst, [output_impedance $branches $frequency])}]
+        }
+        dict set figures zout_ohm $worst
+    }
+    dict set op figures $figures
+    dict set op offset_terms $terms
+    return $op
+}
+
+# Sizing
+
+proc gimsize::opamp::choice {spec group key} {
+    set design [dict get $spec design]
+    if {![dict exists $design $group $key]} {
+        fail "[dict get $spec path]: design $group has no $key"
+    }
+    set value [dict get $design $group $key]
+    if {$key in {corner gbw_corner pm_corner}} {
+        if {![dict exists $spec corners $value]} {
+            fail "[dict get $spec path]: design $group: no corner '$value' in the limits file"
+        }
+        return $value
+    }
+    return [gimsize::spec::number $value "design $group $key"]
+}
+
+proc gimsize::opamp::row {spec figure bound} {
+    if {![dict exists $spec rows $figure $bound]} {
+        fail "[dict get $spec path]: the $figure row has no $bound"
+    }
+    return [dict get $spec rows $figure $bound]
+}
+
+# current per um of a device kind at a gm/ID, L and bias, at a corner; a diode has VDS = VGS
+proc gimsize::opamp::density {spec kind corner gmid length vds vsb {diode 0}} {
+    set table [dict get [corner_tables [dict get $spec corners $corner]] $kind]
+    if {$diode} {
+        set vds 1.0
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set vds [gimsize::gmid::solve $table $length $gmid $vds $vsb]
+        }
+    }
+    return [gimsize::gmid::at_gmid $table idw $length $gmid $vds $vsb]
+}
+
+# current per um of a device kind at a given VGS and VDS
+proc gimsize::opamp::drive {spec kind corner length vgs vds} {
+    set table [dict get [corner_tables [dict get $spec corners $corner]] $kind]
+    return [gimsize::gmid::lookup $table idw $length $vgs $vds 0]
+}
+
+proc gimsize::opamp::micron {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
+# bias of a device at its sizing corner from an earlier pass, or a first guess
+proc gimsize::opamp::bias_of {previous name vds vsb} {
+    if {[dict exists $previous points $name]} {
+        return [list [dict get $previous points $name vds] [dict get $previous points $name vsb]]
+    }
+    return [list $vds $vsb]
+}
+
+# One pass of the sizing. PREVIOUS holds each device's VDS and VSB at its sizing corner from the pass
+# before, so that the second pass sizes at the bias the first one reaches.
+proc gimsize::opamp::size_pass {spec previous} {
+    set unit [choice $spec bias unit]
+    set bias [lindex [dict get $spec conditions bias] 0]
+    set load_current_ratio [expr {$bias / $unit}]
+    if {abs($load_current_ratio - round($load_current_ratio)) > 1e-6} {
+        fail "the bias current [format %g $bias] A is no whole number of units of [format %g $unit] A"
+    }
+    set bias_fingers [expr {int(round($load_current_ratio))}]
+    set devices {}
+    set notes {}
+
+    # reference: MB1 and MB2 of bias_fingers unit fingers, MN12 of one
+    set corner [choice $spec reference corner]
+    set length [choice $spec reference l]
+    lassign [bias_of $previous MB1 1.0 0] vds vsb
+    set finger [micron [expr {$unit / [density $spec nmos $corner [choice $spec reference gmid] $length $vds $vsb 1]}]]
+    foreach name {MB1 MB2} {
+        dict set devices $name [dict create w [expr {$finger * $bias_fingers}] l $length ng $bias_fingers]
+    }
+    dict set devices MN12 [dict create w $finger l $length ng 1]
+
+    # PMOS sources: one unit a finger
+    set corner [choice $spec source corner]
+    set length [choice $spec source l]
+    lassign [bias_of $previous MB3 1.0 0] vds vsb
+    set source_finger [micron [expr {$unit / [density $spec pmos $corner [choice $spec source gmid] $length $vds $vsb 1]}]]
+    dict set devices MB3 [dict create w [expr {$source_finger * $bias_fingers}] l $length ng $bias_fingers]
+    foreach name {MP8 MP16 MP15} {
+        dict set devices $name [dict create w $source_finger l $length ng 1]
+    }
+
+    # sink of N1 and its diode
+    set corner [choice $spec sink corner]
+    set length [choice $spec sink l]
+    lassign [bias_of $previous MN17 1.0 0] vds vsb
+    set width [micron [expr {$unit / [density $spec nmos $corner [choice $spec sink gmid] $length $vds $vsb 1]}]]
+    foreach name {MN17 MN9} {
+        dict set devices $name [dict create w $width l $length ng 1]
+    }
+
+    # Cc from the GBW row where Cc is high, tail from gm1 and the slew rate
+    set gbw_corner [choice $spec compensation gbw_corner]
+    set passive [corner_passives [dict get $spec corners $gbw_corner] [dict get $spec design]]
+    set units [expr {int([choice $spec compensation units])}]
+    set cc [expr {$units * [dict get $passive unit]}]
+    variable pi
+    set gbw [expr {[row $spec gbw min] * 1e6 * [choice $spec compensation gbw_margin]}]
+    set gm1 [expr {2 * $pi * $gbw * $cc}]
+    # whole units of tail current: the count whose pair gm/ID comes nearest the design's, within the slew row
+    set gmid [choice $spec pair gmid]
+    set slew [expr {[row $spec slew min] * 1e6 * [choice $spec compensation slew_margin] * $cc}]
+    set ideal [expr {2 * $gm1 / $gmid / $unit}]
+    set tail_fingers ""
+    foreach count [list [expr {int(floor($ideal))}] [expr {int(ceil($ideal))}]] {
+        if {$count < 1 || $count * $unit < $slew} {
+            continue
+        }
+        if {$tail_fingers eq "" || abs(2 * $gm1 / ($count * $unit) - $gmid) < abs(2 * $gm1 / ($tail_fingers * $unit) - $gmid)} {
+            set tail_fingers $count
+        }
+    }
+    if {$tail_fingers eq ""} {
+        set tail_fingers [expr {int(ceil($slew / $unit - 1e-9))}]
+    }
+    set tail [expr {$tail_fingers * $unit}]
+    set gmid [expr {2 * $gm1 / $tail}]
+
+    # the supply that the tail alone already commits: reference, bias line, tail, three sources, the
+    # control stack and the output's idle current
+    if {[dict exists $spec rows supply max]} {
+        set committed [expr {(2 * $bias + $tail + 4 * $unit + [choice $spec output ratio] * $unit) * 1e6}]
+        if {$committed > [dict get $spec rows supply max]} {
+            return -code error -errorcode {GIMSIZE INFEASIBLE} \
+                "supply at $gbw_corner: [format %.0f $committed] uA before the output swings, above the limit of [dict get $spec rows supply max], for a tail of [format %.0f [expr {$tail * 1e6}]] uA that gm1 of [format %.0f [expr {$gm1 * 1e6}]] uS needs"
+        }
+    }
+    dict set devices MP5 [dict create w [expr {$source_finger * $tail_fingers}] l [choice $spec source l] ng $tail_fingers]
+    lappend notes "gm1 [format %.1f [expr {$gm1 * 1e6}]] uS from GBW [format %.3g [expr {$gbw / 1e6}]] MHz and Cc [format %.3g [expr {$cc * 1e12}]] pF at $gbw_corner; tail $tail_fingers units"
+
+    # input pair at that gm/ID at its sizing corner, in steps of whole fingers
+    set corner [choice $spec pair corner]
+    set length [choice $spec pair l]
+    set corner_vdd [dict get $spec corners $corner vdd]
+    lassign [bias_of $previous MP1 0.8 [expr {$corner_vdd - 2.6}]] vds vsb
+    set vsb [expr {max(0.0, $vsb)}]
+    set width [expr {$tail / 2 / [density $spec pmos $corner $gmid $length $vds $vsb]}]
+    set finger [choice $spec pair finger]
+    set step [expr {int([choice $spec pair step])}]
+    set pair_fingers [expr {$step * max(1, int(round($width / $finger / $step)))}]
+    foreach name {MP1 MP2} {
+        dict set devices $name [dict create w [expr {$finger * $pair_fingers}] l $length ng $pair_fingers]
+    }
+
+    # mirror at its gm/ID, with its fingers
+    set corner [choice $spec mirror corner]
+    set length [choice $spec mirror l]
+    lassign [bias_of $previous MN3 1.0 0] vds vsb
+    set fingers [expr {int([choice $spec mirror fingers])}]
+    set width [expr {$tail / 2 / [density $spec nmos $corner [choice $spec mirror gmid] $length $vds $vsb 1]}]
+    set finger [micron [expr {$width / $fingers}]]
+    foreach name {MN3 MN4} {
+        dict set devices $name [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
+    }
+
+    # class-AB control at half a unit each, its stack devices at a unit and twice as wide
+    set corner [choice $spec control corner]
+    set length [choice $spec control l]
+    set gmid [choice $spec control gmid]
+    lassign [bias_of $previous MPC 0.4 0.6] vds vsb
+    set width [micron [expr {$unit / 2 / [density $spec pmos $corner $gmid $length $vds $vsb]}]]
+    dict set devices MPC [dict create w $width l $length ng 1]
+    dict set devices MP11 [dict create w [expr {2 * $width}] l $length ng 1]
+    lassign [bias_of $previous MNC 0.4 0.8] vds vsb
+    set width [micron [expr {$unit / 2 / [density $spec nmos $corner $gmid $length $vds $vsb]}]]
+    dict set devices MNC [dict create w $width l $length ng 1]
+    dict set devices MN14 [dict create w [expr {2 * $width}] l $length ng 1]
+
+    # output devices: the idle current at the output gm/ID, or the swing current at the gate drive
+    set length [choice $spec output l]
+    set ratio [choice $spec output ratio]
+    set idle [expr {$ratio * $unit}]
+    set corner [choice $spec output corner]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [lindex [dict get $spec conditions common_mode] 0]
+    set gmid [choice $spec output gmid]
+    set needed [pole_gmid $spec $previous $idle]
+    set ceiling [choice $spec output gmid_max]
+    if {$needed ne "" && $needed > $gmid} {
+        if {$needed > $ceiling} {
+            lappend notes "output gm/ID [format %.2f $needed] wanted for the second pole, held at the design's most, $ceiling"
+            set needed $ceiling
+        } else {
+            lappend notes "output gm/ID [format %.2f $needed] for the second pole, above the design's $gmid"
+        }
+        set gmid $needed
+    }
+    set up [expr {$idle / [density $spec pmos $corner $gmid $length [expr {$vdd - $vcm}] 0]}]
+    set down [expr {$idle / [density $spec nmos $corner $gmid $length $vcm 0]}]
+    lassign [dict get $spec conditions swing_load] resistance level
+    set gate [choice $spec output drive]
+    set margin [choice $spec output margin]
+    dict for {name corner} [dict get $spec corners] {
+        set vdd [dict get $corner vdd]
+        set headroom [row $spec swing_high max]
+        set floor [row $spec swing_low max]
+        set source [expr {$margin * ($vdd - $headroom - $level) / $resistance}]
+        set sink [expr {$margin * ($level - $floor) / $resistance}]
+        set up [expr {max($up, $source / [drive $spec pmos $name $length $gate $headroom])}]
+        set down [expr {max($down, $sink / [drive $spec nmos $name $length $gate $floor])}]
+    }
+    foreach {name width finger_key mirror} [list MP6 $up finger_p MP10 MN7 $down finger_n MN13] {
+        set finger [choice $spec output $finger_key]
+        set count [expr {int(ceil($width / $finger - 1e-9))}]
+        dict set devices $name [dict create w [expr {$finger * $count}] l $length ng $count]
+        dict set devices $mirror [dict create w [micron [expr {$finger * $count / $ratio}]] l $length ng 1]
+    }
+
+    set sizes [dict create devices $devices compensation [dict create units $units unit [choice $spec compensation unit]] \
+        rz [dict create w [choice $spec compensation rz_width] l 10.0] notes $notes]
+    return [place_zero $spec $sizes]
+}
+
+# N1's capacitance and the output's load at an operating point
+proc gimsize::opamp::pole_capacitances {spec op} {
+    set first 0.0
+    foreach {device terms} {MP2 {cdb cgd} MN4 {cdb cgd} MN9 {cdb cgd} MPC {cdb cgd} MNC {cgs} MN7 {cgg}} {
+        foreach term $terms {
+            set first [expr {$first + [dict get $op devices $device $term]}]
+        }
+    }
+    set load [expr {[lindex [dict get $spec conditions load] 0] + [dict get $op devices MP6 cdb] + [dict get $op devices MN7 cdb]}]
+    foreach pin {INN INP} {
+        if {[dict exists $spec inputs $pin]} {
+            set load [expr {$load + [dict get $spec inputs $pin]}]
+        }
+    }
+    return [list $first $load]
+}
+
+# The gm/ID of the output devices at the idle current that puts the second pole at the design's multiple
+# of gm1/(2 pi Cc), at the corner of the margin, with the capacitances of the pass before. Empty in the
+# first pass.
+proc gimsize::opamp::pole_gmid {spec previous idle} {
+    variable pi
+    if {![dict exists $previous sizes]} {
+        return ""
+    }
+    set sizes [dict get $previous sizes]
+    set corner [dict get $spec corners [choice $spec compensation pm_corner]]
+    set op [operating_point $spec $sizes $corner]
+    set passive [corner_passives $corner [dict get $spec design]]
+    set cc [expr {[dict get $sizes compensation units] * [dict get $passive unit]}]
+    lassign [pole_capacitances $spec $op] first load
+    set unity [expr {[dict get $op devices MP2 gm] / (2 * $pi * $cc)}]
+    set pole [expr {[choice $spec compensation p2] * $unity}]
+    set gm_out [expr {2 * $pi * $pole * ($first * $load + $cc * ($first + $load)) / $cc}]
+    return [expr {$gm_out / (2 * $idle)}]
+}
+
+# RZ: the left-half-plane zero at the design's fraction of the second pole, at the corner of the margin
+proc gimsize::opamp::place_zero {spec sizes} {
+    variable pi
+    set name [choice $spec compensation pm_corner]
+    set corner [dict get $spec corners $name]
+    set op [operating_point $spec $sizes $corner]
+    dict set op passives [corner_passives $corner [dict get $spec design]]
+    set ratio [choice $spec compensation zero]
+    set sizes [resistor_for $spec $sizes $op $ratio]
+    set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
+    lassign [pole_capacitances $spec $op] first load
+    set cc [expr {[dict get $sizes compensation units] * [dict get $op passives unit]}]
+    set pole [expr {$gm_out * $cc / ($first * $load + $cc * ($first + $load)) / (2 * $pi)}]
+    dict lappend sizes notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $name (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF); zero at $ratio of it, RZ l [dict get $sizes rz l] um"
+    return $sizes
+}
+
+# The zero's place below the second pole: of the ratios from 0.3 to 1 in steps of 0.05, the one with the
+# largest least margin over the corners, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays
+# below the design's plateau at every corner. Near 1 the gain flattens at the crossing and the unity-gain
+# frequency moves far for a small change. The operating points do not depend on RZ, so only the network
+# is solved again.
+proc gimsize::opamp::tune_zero {spec sizes} {
+    set plateau [choice $spec compensation plateau]
+    set ops {}
+    dict for {name corner} [dict get $spec corners] {
+        set op [operating_point $spec $sizes $corner]
+        dict set op passives [corner_passives $corner [dict get $spec design]]
+        dict set ops $name $op
+    }
+    set margin_corner [choice $spec compensation pm_corner]
+    set best ""
+    for {set step 0} {$step <= 14} {incr step} {
+        set ratio [expr {0.3 + 0.05 * $step}]
+        set trial [resistor_for $spec $sizes [dict get $ops $margin_corner] $ratio]
+        set least ""
+        set flat 0.0
+        dict for {name op} $ops {
+            set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
+            set level [expr {[dict get $op devices MP2 gm] * ([rz_value $trial [dict get $op passives]] - 1.0 / $gm_out)}]
+            set flat [expr {max($flat, $level)}]
+            set margin [expr {180 + [dict get [response [branches $spec $trial $op]] phase]}]
+            if {$least eq "" || $margin < $least} {
+                set least $margin
+            }
+        }
+        if {$flat > $plateau} {
+            continue
+        }
+        if {$best eq "" || $least > [lindex $best 1]} {
+            set best [list $trial $least $ratio $flat]
+        }
+    }
+    if {$best eq ""} {
+        return -code error -errorcode {GIMSIZE INFEASIBLE} \
+            "phase_margin: no RZ keeps the gain above the zero below [format %g $plateau] at every corner"
+    }
+    lassign $best trial least ratio flat
+    dict lappend trial notes "zero at [format %.2f $ratio] of the second pole, RZ l [dict get $trial rz l] um: least margin [format %.1f $least] deg, gain above the zero up to [format %.2f $flat]"
+    return $trial
+}
+
+# RZ's length for the zero at RATIO of the second pole at the margin corner's operating point
+proc gimsize::opamp::resistor_for {spec sizes op ratio} {
+    variable pi
+    set passive [dict get $op passives]
+    set cc [expr {[dict get $sizes compensation units] * [dict get $passive unit]}]
+    set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
+    lassign [pole_capacitances $spec $op] first load
+    set pole [expr {$gm_out * $cc / ($first * $load + $cc * ($first + $load)) / (2 * $pi)}]
+    set resistance [expr {1.0 / $gm_out + 1.0 / (2 * $pi * $ratio * $pole * $cc)}]
+    set length [micron [expr {($resistance - [dict get $passive offset]) / [dict get $passive slope]}]]
+    if {$length < 1.0} {
+        fail "RZ of [format %.0f $resistance] Ohm needs an rppd shorter than 1 um at width [dict get $sizes rz w] um"
+    }
+    dict set sizes rz l $length
+    dict set sizes rz ratio $ratio
+    return $sizes
+}
+
+# each device's VDS and VSB at its group's sizing corner
+proc gimsize::opamp::biases {spec sizes} {
+    variable devices
+    set result [dict create sizes $sizes]
+    set ops {}
+    dict for {name device} $devices {
+        set group [lindex $device 1]
+        if {$group in {stack output}} {
+            continue
+        }
+        if {$group eq "pair"} {
+            set corner [choice $spec pair corner]
+        } else {
+            set corner [choice $spec $group corner]
+        }
+        if {![dict exists $ops $corner]} {
+            dict set ops $corner [operating_point $spec $sizes [dict get $spec corners $corner]]
+        }
+        set point [dict get $ops $corner devices $name]
+        dict set result points $name [dict create vds [dict get $point vds] vsb [dict get $point vsb]]
+    }
+    return $result
+}
+
+# Offset: the largest term is enlarged until the sum fits the row with the design's margin; the pair
+# takes more fingers, the mirror a longer L at the same gm/ID.
+proc gimsize::opamp::fit_offset {spec sizes} {
+    set limit [expr {[row $spec offset max] / 3.0 / [choice $spec offset margin] * 1e-3}]
+    set corner [dict get $spec corners [choice $spec offset corner]]
+    for {set round 0} {$round < 20} {incr round} {
+        set op [operating_point $spec $sizes $corner]
+        lassign [offset_sigma $sizes $op] sigma terms
+        if {$sigma <= $limit} {
+            return $sizes
+        }
+        set largest ""
+        dict for {pair term} $terms {
+            if {$largest eq "" || $term > [dict get $terms $largest]} {
+                set largest $pair
+            }
+        }
+        switch -- $largest {
+            MP1/MP2 {
+                set step [expr {int([choice $spec pair step])}]
+                foreach name {MP1 MP2} {
+                    set ng [expr {[dict get $sizes devices $name ng] + $step}]
+                    dict set sizes devices $name w [expr {[choice $spec pair finger] * $ng}]
+                    dict set sizes devices $name ng $ng
+                }
+            }
+            MN3/MN4 {
+                foreach name {MN3 MN4} {
+                    set size [dict get $sizes devices $name]
+                    dict set sizes devices $name l [micron [expr {[dict get $size l] * 1.25}]]
+                    dict set sizes devices $name w [micron [expr {[dict get $size w] * 1.25}]]
+                }
+            }
+            default {
+                fail "offset sigma [format %.3f [expr {$sigma * 1e3}]] mV exceeds [format %.3f [expr {$limit * 1e3}]] mV, most of it from $largest, which the sizing does not enlarge"
+            }
+        }
+    }
+    fail "offset: no fit in 20 rounds"
+}
+
+# Sizes the block of SPEC: two passes, the offset fit, and the predictions at every corner. Returns
+# sizes, predictions by corner and the sizing's notes.
+#
+# gm1 is sized on gm1/(2 pi Cc), and the unity-gain frequency of the whole transfer function can fall
+# below it when the second pole comes down (a larger load, say). Where it misses the GBW row at the GBW
+# corner, the margin on gm1 is raised by 10% and the block sized again, up to five times.
+proc gimsize::opamp::size {spec} {
+    set corner [choice $spec compensation gbw_corner]
+    set wanted [row $spec gbw min]
+    set margin [choice $spec compensation gbw_margin]
+    for {set round 0} {$round <= 5} {incr round} {
+        set trial $spec
+        dict set trial design compensation gbw_margin $margin
+        set sizes [size_pass $trial {}]
+        set sizes [size_pass $trial [biases $trial $sizes]]
+        set sizes [size_pass $trial [biases $trial $sizes]]
+        set sizes [fit_offset $trial $sizes]
+        set sizes [tune_zero $trial $sizes]
+        set predictions {}
+        dict for {name values} [dict get $spec corners] {
+            dict set predictions $name [predict_corner $trial $sizes $values]
+        }
+        set unity [dict get $predictions $corner figures ugf_mhz]
+        if {$unity >= $wanted} {
+            break
+        }
+        dict lappend sizes notes "unity-gain frequency [format %.2f $unity] MHz at $corner below [format %g $wanted] MHz with gm1 margin [format %.3g $margin]"
+        set margin [expr {$margin * 1.1}]
+    }
+    return [dict create sizes $sizes predictions $predictions]
+}
+
+# Figures against the rows: a list of {figure corner value bound limit} that fail
+proc gimsize::opamp::misses {spec predictions} {
+    set misses {}
+    set pm_target [choice $spec compensation pm]
+    dict for {corner op} $predictions {
+        set figures [dict get $op figures]
+        foreach {figure key bound} {gain gain_db min gbw ugf_mhz min slew slew_v_us min supply idd_ua max} {
+            if {![dict exists $spec rows $figure $bound]} {
+                continue
+            }
+            set limit [dict get $spec rows $figure $bound]
+            set value [dict get $figures $key]
+            if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
+                lappend misses [list $figure $corner $value $bound $limit]
+            }
+        }
+        if {[dict get $figures pm_deg] < $pm_target} {
+            lappend misses [list phase_margin $corner [dict get $figures pm_deg] min $pm_target]
+        }
+        if {[dict exists $spec supply_budget] && [dict get $figures idd_ua] > [dict get $spec supply_budget] * 1e6} {
+            lappend misses [list supply_budget $corner [dict get $figures idd_ua] max [expr {[dict get $spec supply_budget] * 1e6}]]
+        }
+        set stretch [expr {[dict exists $spec rows noise stretch] && [dict get $spec rows noise stretch]}]
+        if {[dict exists $spec rows noise max] && [dict exists $figures noise_nv] && !$stretch
+                && [dict get $figures noise_nv] > [dict get $spec rows noise max]} {
+            lappend misses [list noise $corner [dict get $figures noise_nv] max [dict get $spec rows noise max]]
+        }
+        if {[dict exists $figures zout_ohm] && [dict get $figures zout_ohm] > [dict get $spec rows output_impedance max]} {
+            lappend misses [list output_impedance $corner [dict get $figures zout_ohm] max [dict get $spec rows output_impedance max]]
+        }
+    }
+    if {[dict exists $spec rows offset max]} {
+        set corner [choice $spec offset corner]
+        set three [expr {3 * [dict get $predictions $corner figures vos_sigma_mv]}]
+        if {$three > [dict get $spec rows offset max]} {
+            lappend misses [list offset $corner $three max [dict get $spec rows offset max]]
+        }
+    }
+    return $misses
+}

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Stand-in ngspice for the tests of checks/predict.py: ngspice -b DECK prints a canned output
+
+# An offset deck is answered before any delay, so that the time-out test waits on the op and ac decks only.
+if grep -q '^print vos_mv$' "$2"; then
+    # 0.65 mV, the sign by the seed's parity
+    seed=$(sed -n 's/^\.option seed=//p' "$2")
+    [ "$seed" != "${PREDICT_FAILING_SEED:-}" ] || exit 1
+    [ "$seed" = "${PREDICT_SILENT_SEED:-}" ] || echo "vos_mv = $(( seed % 2 ? 65 : -65 ))e-2"
+    exit "${PREDICT_STATUS:-0}"
+fi
+[ -z "${PREDICT_DELAY:-}" ] || exec sleep "$PREDICT_DELAY"
+if grep -q '^op$' "$2"; then
+    cat "$PREDICT_OP_OUTPUT"
+else
+    cat "$PREDICT_AC_OUTPUT"
+fi
+exit "${PREDICT_STATUS:-0}"

@@ -1,0 +1,2 @@
+block two_stage_opamp
+set channel [open /etc/hostname]

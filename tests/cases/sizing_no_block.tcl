@@ -1,0 +1,3 @@
+topology two_stage
+schematic design/two_stage_opamp.sch
+limits signoff/two_stage_opamp.limits.toml

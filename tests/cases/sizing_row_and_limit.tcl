@@ -1,0 +1,6 @@
+block two_stage_opamp
+topology two_stage
+schematic design/two_stage_opamp.sch
+limits signoff/two_stage_opamp.limits.toml
+row gbw gbw
+limit gbw min 12 MHz

@@ -1,0 +1,3 @@
+block two_stage_opamp
+topology two_stage
+gain_db 70

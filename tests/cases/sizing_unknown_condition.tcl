@@ -1,0 +1,2 @@
+block two_stage_opamp
+condition temperature 27

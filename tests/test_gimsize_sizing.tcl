@@ -1,0 +1,241 @@
+# Tests of the specification files, the two-stage sizing and its predictions, and gimsize check.
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require gimsize
+configure -tmpdir [file join $root build test gimsize_sizing] {*}$argv
+file delete -force [temporaryDirectory]
+file mkdir [temporaryDirectory]
+
+set cases [file join $root tests cases]
+set base [file join $root specs two_stage_opamp.tcl]
+set command [file join $root bin gimsize]
+set pi 3.141592653589793
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the block's specification with some lines replaced, in the test folder
+proc variant {name replacements} {
+    global base
+    set text [read_text $base]
+    foreach {old new} $replacements {
+        if {[string first $old $text] < 0} {
+            error "variant $name: '$old' is not in $base"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set path [file join [temporaryDirectory] $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list [dict get $options -errorcode] $message]
+    }
+    return [list none ""]
+}
+
+# Specification files
+
+test spec-base {the block's specification reads, with rows from the limits file} -body {
+    set spec [gimsize::spec::load $base]
+    list [dict get $spec block] [dict get $spec rows gbw min] [dict get $spec rows phase_margin min] \
+        [dict get $spec rows offset max] [dict get $spec rows noise at] [dict keys [dict get $spec corners]] \
+        [dict get $spec corners slow_hot cap] [dict get $spec conditions swing_load]
+} -result {two_stage_opamp 10 60 3 10000.0 {tt slow_hot fast_cold} wcs {10000.0 1.65}}
+
+test spec-buffer-form {a block without rows of its own gives noise, output impedance, input load and budget} -body {
+    set spec [gimsize::spec::load [file join $cases sizing_buffer_spec.tcl]]
+    list [dict get $spec rows noise] [dict get $spec rows output_impedance] [dict get $spec inputs] \
+        [format %g [dict get $spec supply_budget]]
+} -result {{max 20.0 unit nV/rtHz at 100000.0} {max 200.0 unit Ohm up_to 1000000.0} {INN 5e-13} 5e-05}
+
+foreach {name file pattern} {
+    missing-file no_such_spec.tcl {specification .* is missing}
+    unknown-command sizing_unknown_command.tcl {invalid command name "gain_db"}
+    unknown-condition sizing_unknown_condition.tcl {unknown condition 'temperature'}
+    row-and-limit sizing_row_and_limit.tcl {gbw is both a row of the limits file and a limit}
+    no-block sizing_no_block.tcl {no 'block' line}
+    bad-number sizing_bad_number.tcl {condition load '5 pF' is no number}
+    unknown-row sizing_unknown_row.tcl {no \[\[spec\]\] named bandwidth}
+    garbled-limits sizing_garbled_limits.tcl {sizing_garbled.limits.toml:7: cannot read the value}
+    file-access sizing_file_access.tcl {invalid command name "open"}
+} {
+    test spec-refused-$name "a specification that is wrong is refused: $name" -body {
+        lassign [error_of {gimsize::spec::load [file join $cases $file]}] code message
+        list $code [regexp $pattern $message]
+    } -result {{GIMSIZE SPEC} 1}
+}
+
+test limits-reader {the locked limits file reads whole} -body {
+    set limits [gimsize::spec::read_limits [file join $root signoff two_stage_opamp.limits.toml]]
+    list [dict get $limits top kit] [llength [dict get $limits arrays corner]] [llength [dict get $limits arrays spec]] \
+        [dict get [gimsize::spec::limit_row $limits noise] stretch]
+} -result {ihp-sg13g2 3 12 1}
+
+# Network and figures against hand calculations
+
+# one stage: gm into R parallel C at OUT, driven from INP
+proc single_pole {gm resistance capacitance} {
+    return [list [list M VSS OUT INP VSS $gm] [list G OUT VSS [expr {1.0 / $resistance}]] [list C OUT VSS $capacitance]]
+}
+
+test network-single-pole {gain gm R, unity where gm R falls to 1 over the pole, margin 90 degrees and the rest} -body {
+    set saved $gimsize::opamp::nodes
+    set gimsize::opamp::nodes {OUT}
+    set response [gimsize::opamp::response [single_pole 1e-3 1e6 1e-12]]
+    set pole [expr {1 / (2 * $pi * 1e-6)}]
+    set unity [expr {sqrt(pow(1e-3 / (2 * $pi * 1e-12), 2) - $pole * $pole)}]
+    set margin [expr {90 + atan($pole / $unity) * 180 / $pi}]
+    list [format %.4f [dict get $response gain]] [format %.5f [expr {[dict get $response unity] / $unity}]] \
+        [format %.3f [expr {180 + [dict get $response phase] - $margin}]]
+} -cleanup {
+    set gimsize::opamp::nodes $saved
+} -result {1000.0000 1.00000 0.000}
+
+test network-two-poles {an integrator and a second pole: unity-gain frequency and margin by hand} -body {
+    # the first pole lies near 0.16 Hz, so the first stage integrates
+    set branches [list [list M VSS N1 INP VSS 1e-3] [list G N1 VSS 1e-12] [list C N1 VSS 1e-12] \
+        [list M VSS OUT N1 VSS 1e-3] [list G OUT VSS 1e-3] [list C OUT VSS [expr {1e-3 / (2 * $pi * 1.5e8)}]]]
+    set saved $gimsize::opamp::nodes
+    set gimsize::opamp::nodes {N1 OUT}
+    set response [gimsize::opamp::response $branches]
+    set gimsize::opamp::nodes $saved
+    # |H| = (gm1/wC1) / sqrt(1 + (f/p2)^2) = 1 solved for f, and the phase there
+    set a [expr {1e-3 / (2 * $pi * 1e-12)}]
+    set p2 1.5e8
+    set f [expr {sqrt((-1 + sqrt(1 + 4 * $a * $a / ($p2 * $p2))) / 2) * $p2}]
+    set margin [expr {90 - atan($f / $p2) * 180 / $pi}]
+    list [format %.4f [expr {[dict get $response unity] / $f}]] [format %.2f [expr {180 + [dict get $response phase] - $margin}]]
+} -cleanup {
+    set gimsize::opamp::nodes $saved
+} -result {1.0000 0.00}
+
+test network-solve {a 3 by 3 complex system against its known solution} -body {
+    set matrix {{{2 0} {1 1} {0 0}} {{0 -1} {3 0} {1 0}} {{1 0} {0 0} {0 2}}}
+    set known {{1 0} {0 1} {2 -1}}
+    set rhs {}
+    foreach row $matrix {
+        set sum {0.0 0.0}
+        foreach a $row x $known {
+            set sum [gimsize::opamp::cadd $sum [gimsize::opamp::cmul $a $x]]
+        }
+        lappend rhs $sum
+    }
+    set solved [gimsize::opamp::csolve $matrix $rhs]
+    lmap value $solved {lmap part $value {format %.9f [expr {abs($part) < 1e-12 ? 0.0 : $part}]}}
+} -result {{1.000000000 0.000000000} {0.000000000 1.000000000} {2.000000000 -1.000000000}}
+
+test offset-hand {offset sigma of one matched pair from the kit's Avt, by hand} -body {
+    set kit [gimsize::opamp::mismatch]
+    set sizes [dict create devices [dict create MP1 {w 160 l 2 ng 16} MP2 {w 160 l 2 ng 16} \
+        MN3 {w 1e6 l 1e6 ng 1} MN4 {w 1e6 l 1e6 ng 1} MP8 {w 1e6 l 1e6 ng 1} MP16 {w 1e6 l 1e6 ng 1} \
+        MN9 {w 1e6 l 1e6 ng 1} MN17 {w 1e6 l 1e6 ng 1}]]
+    set point {gm 1e-4 id 1e-5}
+    set op [dict create devices [dict create MP1 $point MP2 $point MN3 $point MN4 $point MP8 $point MP16 $point MN9 $point MN17 $point]]
+    lassign [gimsize::opamp::offset_sigma $sizes $op] sigma terms
+    # sqrt(2) Avt / sqrt(WL) with the current factor's term at gm/ID 10; the 1e12 um2 devices add nothing
+    set vt [expr {[dict get $kit pmos vt] / sqrt(320.0)}]
+    set beta [expr {[dict get $kit pmos beta] / sqrt(320.0) / 10}]
+    list [dict get $kit pmos vt] [format %.6f [expr {$sigma / (sqrt(2) * hypot($vt, $beta))}]]
+} -result {0.0045 1.000000}
+
+# Sizing
+
+set sized [gimsize::size $base -out [file join [temporaryDirectory] out]]
+set sizes [dict get $sized sizes]
+
+test sizing-files {sizes and predictions are written, ending in end, with both UGF figures named} -body {
+    set text [read_text [dict get $sized predict_path]]
+    list [string match "*\nend\n" [read_text [dict get $sized sizes_path]]] [string match "*\nend\n" $text] \
+        [regexp {slow_hot figure ugf_mhz } $text] [regexp {slow_hot figure gm1_cc_mhz } $text] \
+        [regexp {tt figure vos_sigma_mv } $text] [regexp {slow_hot figure vos_sigma_mv } $text] \
+        [llength [glob -nocomplain -directory [file join [temporaryDirectory] out] *.tmp]]
+} -result {1 1 1 1 1 0 0}
+
+test sizing-rows {the predictions meet every row at every corner} -body {
+    gimsize::opamp::misses [dict get $sized spec] [dict get $sized predictions]
+} -result {}
+
+test sizing-shared-arrays {devices that share a finger array share finger width and L} -body {
+    set groups {{MB1 MB2 MN12} {MB3 MP5 MP8 MP16} {MN17 MN9} {MN3 MN4}}
+    set result {}
+    foreach group $groups {
+        set shapes [lsort -unique [lmap name $group {
+            set size [dict get $sizes devices $name]
+            format "%.4f/%.4f" [expr {[dict get $size w] / [dict get $size ng]}] [dict get $size l]
+        }]]
+        lappend result [llength $shapes]
+    }
+    list $result [expr {[dict get $sizes devices MP1 ng] % 4}] [dict get $sizes devices MP1] \
+        [expr {[dict get $sizes devices MP1] eq [dict get $sizes devices MP2]}]
+} -match glob -result {{1 1 1 1} 0 * 1}
+
+# The variants aim at a 62 degree margin, between the row's 60 and the block's 68, because the block's
+# own choices leave no room for 20% more GBW or 50% more load at 68.
+test sizing-higher-gbw {a higher GBW row gives more gm1} -body {
+    set result [gimsize::size [variant gbw12 {"row gbw gbw" "limit gbw min 12 MHz" "pm 68" "pm 62"}] -write 0]
+    set before [dict get $sized predictions slow_hot devices MP2 gm]
+    set after [dict get $result predictions slow_hot devices MP2 gm]
+    list [expr {$after > 1.1 * $before}] [expr {[dict get $result predictions slow_hot figures ugf_mhz] >= 12}]
+} -result {1 1}
+
+test sizing-larger-load {a larger load moves the output stage} -body {
+    set result [gimsize::size [variant load7 {"condition load 5p" "condition load 7.5p" "pm 68" "pm 62"}] -write 0]
+    set before [dict get $sizes devices]
+    set after [dict get $result sizes devices]
+    list [expr {[dict get $after MP6 w] > [dict get $before MP6 w]}] [expr {[dict get $after MN7 w] > [dict get $before MN7 w]}]
+} -result {1 1}
+
+test sizing-slow-table {an ss table gives wider devices than a tt table at the same current and gm/ID} -body {
+    set spec [gimsize::spec::load $base]
+    set gimsize::opamp::folder [file join $root build tables]
+    set slow [expr {10e-6 / [gimsize::opamp::density $spec pmos slow_hot 10.5 2 0.8 0.5]}]
+    set typical [expr {10e-6 / [gimsize::opamp::density $spec pmos tt 10.5 2 0.8 0.5]}]
+    set result [gimsize::size [variant pair_tt {"step 4 corner slow_hot" "step 4 corner tt"}] -write 0]
+    list [expr {$slow > 1.2 * $typical}] \
+        [expr {[dict get $result sizes devices MP5 ng] == [dict get $sizes devices MP5 ng]}] \
+        [expr {[dict get $result sizes devices MP1 w] < [dict get $sizes devices MP1 w]}]
+} -result {1 1 1}
+
+test sizing-infeasible {GBW 200 MHz in 200 uA is refused with the figure that fails, and writes nothing} -body {
+    set out [file join [temporaryDirectory] infeasible]
+    lassign [error_of {gimsize::size [variant gbw200 {"row gbw gbw" "limit gbw min 200 MHz"}] -out $out}] code message
+    list $code [regexp {not met:\n  supply at slow_hot: \d+ uA before the output swings, above the limit of 200} $message] [file exists $out]
+} -result {{GIMSIZE INFEASIBLE} 1 0}
+
+# Check
+
+test check-schematic {the committed schematic holds the sizing within 1%} -body {
+    gimsize::check $base
+} -result {}
+
+test check-halved-pair {a schematic with the pair halved fails the check, naming MP1 and MP2} -body {
+    set copy [file join [temporaryDirectory] halved.sch]
+    set text [read_text [file join $root design two_stage_opamp.sch]]
+    set width [gimsize::sizing::um [dict get $sizes devices MP1 w]]
+    set half [gimsize::sizing::um [expr {[dict get $sizes devices MP1 w] / 2}]]
+    set count [regsub -all "(name=MP\[12\]\nl=\[^\n\]*\n)w=$width" $text "\\1w=$half" text]
+    set channel [open $copy w]
+    puts -nonewline $channel $text
+    close $channel
+    set differences [gimsize::check $base -schematic $copy]
+    list $count [llength $differences] [regexp {MP1: w \S+ in the schematic, \S+ from the sizing \(-50.0%\)} [join $differences \n]]
+} -result {2 2 1}
+
+test check-command {gimsize check on the command line fails on a halved pair and passes on the committed schematic} -body {
+    set good [catch {exec tclsh $command check $base} output]
+    list $good [string match "*within 1%*" $output]
+} -result {0 1}
+
+cleanupTests

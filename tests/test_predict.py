@@ -1,0 +1,562 @@
+"""The predict check: its 25% rule, its reading of each file, whole runs on hand-made inputs with a stand-in ngspice,
+one real operating point and eight real offset runs."""
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CHECK = ROOT / "checks" / "predict.py"
+NETLIST = ROOT / "build" / "netlist" / "two_stage_opamp.spice"
+OFFSET = ROOT / "build" / "benches" / "two_stage_opamp" / "offset.spice"
+LIMITS = ROOT / "signoff" / "two_stage_opamp.limits.toml"
+
+GOOD = CASES / "predict_good.predict"
+VALUES = CASES / "predict_values.csv"
+CASE_NETLIST = CASES / "predict_netlist.spice"
+CASE_AC = CASES / "predict_ac.spice"
+CASE_OFFSET = CASES / "predict_offset.spice"
+CASE_LIMITS = CASES / "predict_limits.toml"
+FAKE = CASES / "predict_fake_ngspice.sh"
+
+sys.path.insert(0, str(CHECK.parent))
+import predict  # noqa: E402
+
+SEEDS = predict.SEEDS
+
+
+def variant(tmp_path, source, old, new):
+    """A copy of SOURCE with the one line that begins with OLD replaced by NEW (dropped when NEW is None). OLD ends
+    where a word or a CSV field ends."""
+    lines = source.read_text().splitlines(keepends=True)
+    places = [k for k, line in enumerate(lines) if line.startswith(old) and line[len(old)] in " ,\n"]
+    assert len(places) == 1, old
+    lines[places[0]:places[0] + 1] = [] if new is None else [new + "\n"]
+    path = tmp_path / source.name
+    path.write_text("".join(lines))
+    return path
+
+
+def row(ratio, corner="tt", device="MP1", quantity="gm"):
+    return predict.Row("schematic op", corner, device, quantity, ratio, 1.0, ratio, predict.holds(ratio))
+
+
+def offset_values(tmp_path, rows):
+    """A copy of the values file with its offset rows replaced by ROWS, each a (where, value)."""
+    lines = [line for line in VALUES.read_text().splitlines() if not line.startswith("offset,")]
+    lines += [f'offset,"{where}",{value},mV,layout' for where, value in rows]
+    path = tmp_path / VALUES.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    monkeypatch.setattr(predict, "NGSPICE", str(FAKE))
+    monkeypatch.setenv("PREDICT_OP_OUTPUT", str(CASES / "predict_ngspice_op.out"))
+    monkeypatch.setenv("PREDICT_AC_OUTPUT", str(CASES / "predict_ngspice_ac.out"))
+
+    # Whole runs take four seeds of the offset bench to stay short, and the offset's own tests take every seed.
+    monkeypatch.setattr(predict, "SEEDS", SEEDS[:4])
+    return monkeypatch
+
+
+@pytest.fixture
+def every_seed(fake):
+    fake.setattr(predict, "SEEDS", SEEDS)
+
+
+@pytest.fixture
+def check(tmp_path, capsys):
+    """Runs the check on the hand-made inputs, with any of them replaced; returns the exit status and output."""
+    def run(*arguments, **files):
+        paths = {"predict": GOOD, "values": VALUES, "netlist": CASE_NETLIST, "ac": CASE_AC, "offset": CASE_OFFSET,
+                 "limits": CASE_LIMITS}
+        paths.update(files)
+        options = [word for name, path in paths.items() for word in (f"--{name}", str(path))]
+        status = predict.main(options + ["--run", str(tmp_path / "run"), "--report", str(tmp_path / "predict.txt"),
+                                         "--jobs", "2", *arguments])
+        return status, capsys.readouterr().out
+    return run
+
+
+# 25% rule
+@pytest.mark.parametrize("factor, passes", [(1.26, False), (0.74, False), (1.24, True), (0.76, True)])
+def test_ratio_at_the_tolerance(factor, passes):
+    [compared] = predict.compare("extracted", "tt", {("", "slew_v_us"): 12.5 * factor}, {("", "slew_v_us"): 12.5})
+    assert compared.ratio == pytest.approx(factor)
+    assert compared.passed is passes
+
+
+@pytest.mark.parametrize("factor, passes", [(1.26, False), (0.74, False), (1.24, True), (0.76, True)])
+def test_gain_is_compared_in_volts_per_volt(factor, passes):
+    predicted = 95.0 + 20 * math.log10(factor)
+    [compared] = predict.compare("extracted", "tt", {("", "gain_db"): predicted}, {("", "gain_db"): 95.0})
+    assert compared.ratio == pytest.approx(factor)
+    assert compared.passed is passes
+
+
+def test_zero_simulated_value_fails():
+    [compared] = predict.compare("schematic op", "tt", {("MP1", "gm"): 1e-4}, {("MP1", "gm"): 0.0})
+    assert not compared.passed
+
+
+def test_one_sided_quantities_fail():
+    rows = predict.compare("extracted", "tt", {("", "pm_deg"): 70.0}, {("", "slew_v_us"): 12.0},
+                           [("", "vn_10k_nv")])
+    assert [(compared.quantity, compared.ratio, compared.passed) for compared in rows] == [
+        ("vn_10k_nv", None, False), ("slew_v_us", None, False), ("pm_deg", None, False)]
+
+
+# 99% interval of a sigma
+def test_chi_square_quantiles_of_39_degrees():
+    lower = predict.chi_square_quantile(-predict.NORMAL_QUANTILE, 39)
+    upper = predict.chi_square_quantile(predict.NORMAL_QUANTILE, 39)
+
+    # by hand, 39 (1 - 2/351 - 2.5758 sqrt(2/351))^3 and the same with + 2.5758
+    assert lower == pytest.approx(19.958, abs=1e-3)
+    assert upper == pytest.approx(65.512, abs=1e-3)
+
+    # tabulated quantiles
+    assert lower == pytest.approx(19.996, rel=0.01)
+    assert upper == pytest.approx(65.476, rel=0.01)
+
+
+def test_interval_of_40_samples():
+    # by hand, 0.6 sqrt(39 / 65.512) and 0.6 sqrt(39 / 19.958)
+    assert predict.sigma_interval(0.6, 40) == pytest.approx((0.46294, 0.83874), rel=1e-4)
+
+
+@pytest.mark.parametrize("end, factor, passes", [(0, 0.999, False), (0, 1.001, True), (1, 0.999, True),
+                                                 (1, 1.001, False)],
+                         ids=["below the low end", "above the low end", "below the high end", "above the high end"])
+def test_offset_at_the_ends_of_the_interval(end, factor, passes):
+    predicted = predict.sigma_interval(0.6, 40)[end] * factor
+    [compared] = predict.compare("extracted", "tt", {("", "vos_sigma_mv"): predicted}, {("", "vos_sigma_mv"): 0.6})
+    held = predict.within_interval(compared, 40)
+    assert held.passed is passes
+    assert held.ratio == pytest.approx(predicted / 0.6)
+
+
+def test_too_few_samples_for_an_interval():
+    with pytest.raises(predict.CheckError, match="2 samples are too few"):
+        predict.sigma_interval(0.6, 2)
+
+
+# worst ratio
+@pytest.mark.parametrize("ratios, expected", [
+    ((1.2, 0.7), 0.7),
+    ((0.7, 1.2), 0.7),
+    ((1.3, 0.8), 1.3),
+    ((0.8, 1.3), 1.3),
+], ids=["low after high", "low before high", "high before low", "high after low"])
+def test_worst_is_furthest_from_one(ratios, expected):
+    assert predict.worst([row(ratio) for ratio in ratios]).ratio == expected
+
+
+def test_summary_names_the_worst_and_where():
+    rows = [row(1.2, "tt", "MP1"), row(0.7, "slow_hot", "MN3"), row(1.1, "tt", "", "pm_deg")]
+    lines = predict.summary(rows)
+    assert "worst gm: ratio 0.700 at schematic op, slow_hot, gm MN3: FAIL" in lines
+    assert "worst pm: ratio 1.100 at schematic op, tt, pm_deg: pass" in lines
+    assert "worst slew: none compared" in lines
+
+
+@pytest.mark.parametrize("schematic, expected", [(0.95, "pass"), (1.27, "FAIL")])
+def test_summary_of_an_offset_held_by_its_interval(schematic, expected):
+    [extracted] = predict.compare("extracted", "tt", {("", "vos_sigma_mv"): 0.6328}, {("", "vos_sigma_mv"): 0.4906})
+    rows = [predict.within_interval(extracted, 40),
+            predict.Row("schematic offset", "tt", "", "vos_sigma_mv", schematic, 1.0, schematic,
+                        predict.holds(schematic), 200)]
+    assert predict.summary(rows)[-1] == f"worst offset: ratio 1.290 at extracted, tt, vos_sigma_mv: {expected}"
+
+
+# predict file
+def test_reads_the_predict_file():
+    block, predictions = predict.read_predict(GOOD)
+    assert block == "two_stage_opamp"
+    assert predictions[("tt", "MP1", "gm")] == 2.48e-4
+    assert predictions[("tt", "", "ugf_mhz")] == 24.8
+    assert predictions[("slow_hot", "MN3", "gmid")] == 6.7
+    assert len(predictions) == 31
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tt figure pm_deg", "tt figure pm_deg 60.8", "unparsed line"),
+    ("tt figure pm_deg", "tt figure pm_deg sixty deg", "unparsed value"),
+    ("tt figure pm_deg", "tt figure phase_deg 60.8 deg", "unknown figure quantity phase_deg"),
+    ("tt device MP1 gm", "tt device MP1 gm 2.48e-04 mS", "gm in mS, expected S"),
+    ("tt figure pm_deg", "tt figure slew_v_us 15.5 V/us", "a second tt slew_v_us"),
+    ("end", None, "no end line"),
+    ("block", None, "expected 'block NAME'"),
+], ids=["short line", "value", "unknown quantity", "unit", "twice", "truncated", "no block"])
+def test_faulty_predict_file(tmp_path, old, new, message):
+    with pytest.raises(predict.CheckError, match=message):
+        predict.read_predict(variant(tmp_path, GOOD, old, new))
+
+
+# signoff values
+def test_offset_sigma_is_a_sixth_of_the_spread():
+    values, samples = predict.read_values(VALUES)
+    assert values[("tt", "vos_sigma_mv")] == pytest.approx(0.6)
+    assert samples == {"tt": 40}
+    assert values[("slow_hot", "ugf_mhz")] == 16.0
+    assert ("slow_hot", "vos_sigma_mv") not in values
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("noise,tt", "noise,tt,25 nV,nV/rtHz,layout", "unparsed line"),
+    ("noise,tt", "noise,tt,25,nV/rtHz", "unparsed line"),
+    ("area", "area,the bounding box of two_stage_opamp,,um2,layout", "unparsed line"),
+    ("noise,tt", "noise,tt,25,uV/rtHz,layout", "expected nV/rtHz"),
+    ("noise,tt", "noise,tt,25,nV/rtHz,schematic", "expected layout"),
+    ('offset,"tt, 3sigma of 40 samples",1.7', None, "1 offset rows at tt"),
+    ("row,where", "row,place,value,unit,netlist", "header"),
+], ids=["value", "short row", "row not compared", "unit", "netlist", "one offset row", "header"])
+def test_faulty_values_file(tmp_path, old, new, message):
+    with pytest.raises(predict.CheckError, match=message):
+        predict.read_values(variant(tmp_path, VALUES, old, new))
+
+
+@pytest.mark.parametrize("low, high, message", [
+    ("tt, 3sigma of samples", "tt, 3sigma of samples", "expected 'CORNER, 3sigma of N samples'"),
+    ("tt, 3sigma of forty samples", "tt, 3sigma of forty samples", "expected 'CORNER, 3sigma of N samples'"),
+    ("tt, 3sigma of 40 samples", "tt, 3sigma of 39 samples", "offset of 39 samples at tt, the other row of 40"),
+    ("tt, 3sigma of 2 samples", "tt, 3sigma of 2 samples", "2 samples are too few"),
+], ids=["no count", "count in words", "two counts", "too few"])
+def test_faulty_count_of_samples(tmp_path, low, high, message):
+    with pytest.raises(predict.CheckError, match=message):
+        predict.read_values(offset_values(tmp_path, [(low, -1.9), (high, 1.7)]))
+
+
+# netlist
+def test_reads_the_mos_devices():
+    assert predict.read_netlist(CASE_NETLIST) == ("two_stage_opamp", [("MP1", "sg13_hv_pmos"),
+                                                                      ("MN3", "sg13_hv_nmos")])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XRZ", "R1 OUT NZ 10k", "unparsed line"),
+    (".subckt", ".subckt two_stage_opamp INP INN OUT IBIAS VDD VSS", "ports INP INN"),
+    ("XMN3", "XMN3 N3 N3 VSS VSS sg13_lv_nmos w=8u l=6u ng=2 m=1", "sg13_lv_nmos is not simulated here"),
+    (".ends", None, "no .ends"),
+], ids=["element", "port order", "model", "no end"])
+def test_faulty_netlist(tmp_path, old, new, message):
+    with pytest.raises(predict.CheckError, match=message):
+        predict.read_netlist(variant(tmp_path, CASE_NETLIST, old, new))
+
+
+# decks
+def test_op_deck_at_a_corner():
+    corner = predict.read_limits(CASE_LIMITS)[1]
+    text, names = predict.op_deck(CASE_NETLIST, "two_stage_opamp", [("MP1", "sg13_hv_pmos")], corner)
+    lines = text.splitlines()
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", ".param vdd=3.0", f".include {CASE_NETLIST}", "set num_threads=1",
+                 "XDUT out inp out ib vdd 0 two_stage_opamp"):
+        assert line in lines
+    assert names == ["-i(vdd)", "@n.xdut.xmp1.nsg13_hv_pmos[gm]", "@n.xdut.xmp1.nsg13_hv_pmos[ids]"]
+
+
+def test_ac_deck_takes_the_corner():
+    corner = predict.read_limits(CASE_LIMITS)[1]
+    text, names = predict.ac_deck(CASE_AC.read_text(), corner)
+    lines = text.splitlines()
+    assert lines[0] == CASE_AC.read_text().splitlines()[0]
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", ".param vdd=3.0"):
+        assert lines.count(line) == 1
+    assert not any("mos_tt" in line or "typ" in line or "3.3" in line for line in lines)
+    assert names == ["gain_db", "gbw_mhz", "pm_deg"]
+
+
+def test_ac_deck_without_a_corner_line_fails(tmp_path):
+    template = variant(tmp_path, CASE_AC, ".lib cornerRES.lib", None).read_text()
+    with pytest.raises(predict.CheckError, match="res_typ' 0 times"):
+        predict.ac_deck(template, predict.read_limits(CASE_LIMITS)[0])
+
+
+def test_offset_deck_takes_the_seed_after_the_title():
+    template = CASE_OFFSET.read_text()
+    lines = predict.offset_deck(template, 1001).splitlines()
+    assert lines[1] == ".option seed=1001"
+    assert [lines[0]] + lines[2:] == template.splitlines()
+
+
+@pytest.mark.parametrize("old, new", [
+    (".param vdd=3.3", ".param vdd=3.3\n.option seed=7"),
+    ("op", "setseed 7\nop"),
+], ids=["option", "setseed"])
+def test_offset_deck_with_a_seed_of_its_own_fails(tmp_path, old, new):
+    with pytest.raises(predict.CheckError, match="carries a seed of its own"):
+        predict.offset_deck(variant(tmp_path, CASE_OFFSET, old, new).read_text(), 1001)
+
+
+def test_offset_deck_is_at_the_typical_corner():
+    assert predict.offset_corner(CASE_OFFSET.read_text(), predict.read_limits(CASE_LIMITS)) == "tt"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".lib cornerMOShv.lib", ".lib cornerMOShv.lib mos_ss_mismatch",
+     "at ss, res typ, cap typ, 3.3 V and 27 C, at no corner"),
+    (".lib cornerMOShv.lib", ".lib cornerMOShv.lib mos_tt", "0 process mismatch libraries"),
+    ("* .temp", ".temp 125", "3.3 V and 125.0 C, at no corner"),
+    (".param", None, "sets vdd 0 times"),
+], ids=["process", "no mismatch", "temperature", "no supply"])
+def test_offset_deck_at_no_corner_fails(tmp_path, old, new, message):
+    template = variant(tmp_path, CASE_OFFSET, old, new).read_text()
+    with pytest.raises(predict.CheckError, match=message):
+        predict.offset_corner(template, predict.read_limits(CASE_LIMITS))
+
+
+# ngspice output
+def test_parses_the_operating_point():
+    _, devices = predict.read_netlist(CASE_NETLIST)
+    names = predict.op_deck(CASE_NETLIST, "two_stage_opamp", devices, predict.read_limits(CASE_LIMITS)[0])[1]
+    values = predict.parse((CASES / "predict_ngspice_op.out").read_text(), names)
+    assert predict.op_figures(values, devices) == {("MP1", "gm"): 2e-4, ("MP1", "id"): 1.5e-5, ("MN3", "gm"): 1e-4,
+                                                   ("MN3", "id"): 1.5e-5, ("", "idd_ua"): pytest.approx(150.0)}
+
+
+def test_garbled_ngspice_output_fails():
+    names = ["-i(vdd)", "@n.xdut.xmp1.nsg13_hv_pmos[gm]", "@n.xdut.xmp1.nsg13_hv_pmos[ids]"]
+    with pytest.raises(predict.CheckError, match="unparsed ngspice line"):
+        predict.parse((CASES / "predict_ngspice_garbled.out").read_text(), names)
+
+
+def test_missing_ngspice_value_fails():
+    with pytest.raises(predict.CheckError, match=r"no ngspice value of gain_db"):
+        predict.parse((CASES / "predict_ngspice_op.out").read_text(), ["gain_db"])
+
+
+@pytest.mark.parametrize("line, error", [
+    ("Error: no such vector gain_10", True),
+    ("doAnalyses: iteration limit reached; op simulation(s) aborted", True),
+    ("Circuit: * error budget of the op-amp", False),
+    ("Warning: Dynamic gmin stepping failed", False),
+])
+def test_error_lines(line, error):
+    assert predict.reported_error(line) is error
+
+
+# whole check on the hand-made inputs
+def test_hand_made_inputs_pass(fake, every_seed, check, tmp_path):
+    status, output = check()
+    assert status == 0, output
+    lines = output.splitlines()
+    assert "schematic op, tt, gm MP1: predicted 0.000248 S, simulated 0.0002 S, ratio 1.240: pass" in lines
+    assert "schematic ac, slow_hot, ugf_mhz vs gbw: predicted 17 MHz, simulated 20 MHz, ratio 0.850: pass" in lines
+    assert "extracted, tt, gain_db: predicted 96.8 dB, simulated 95 dB, ratio 1.230 in V/V: pass" in lines
+    assert ("extracted, tt, vos_sigma_mv: predicted 0.744 mV, simulated 0.6 mV (sigma of 40 samples), ratio 1.240, "
+            "99% interval of the true sigma 0.4629 to 0.8387 mV: pass") in lines
+    assert ("schematic offset, tt, vos_sigma_mv: predicted 0.744 mV, simulated 0.6516 mV (sigma of 200 samples), "
+            "ratio 1.142: pass") in lines
+    assert ("tt, gm1_cc_mhz: predicted 21 MHz, not compared: gm1/(2 pi Cc) is not the unity-gain frequency of the "
+            "amplifier") in lines
+    assert "worst gm: ratio 1.240 at schematic op, tt, gm MP1: pass" in lines
+    assert "worst id: ratio 0.760 at schematic op, tt, id MN3: pass" in lines
+    assert lines[-1] == "predict: PASS (30 quantities, 0 failing)"
+    assert (tmp_path / "predict.txt").read_text() == output
+    assert (tmp_path / "run" / "slow_hot_ac" / "check.spice").is_file()
+    for seed in (1001, 1200):
+        assert (tmp_path / "run" / f"offset_{seed}" / "check.spice").read_text().splitlines()[1] == \
+            f".option seed={seed}"
+
+
+def test_past_the_tolerance_fails(fake, check, tmp_path):
+    predictions = variant(tmp_path, GOOD, "tt figure slew_v_us", "tt figure slew_v_us 15.75 V/us")
+    (tmp_path / "low").mkdir()
+    predictions = variant(tmp_path / "low", predictions, "tt figure vn_10k_nv", "tt figure vn_10k_nv 18.5 nV/rtHz")
+    status, output = check(predict=predictions)
+    assert status == 1
+    lines = output.splitlines()
+    assert "extracted, tt, slew_v_us: predicted 15.75 V/us, simulated 12.5 V/us, ratio 1.260: FAIL" in lines
+    assert "extracted, tt, vn_10k_nv: predicted 18.5 nV/rtHz, simulated 25 nV/rtHz, ratio 0.740: FAIL" in lines
+    assert "worst slew: ratio 1.260 at extracted, tt, slew_v_us: FAIL" in lines
+    assert lines[-1] == "predict: FAIL (30 quantities, 2 failing)"
+
+
+@pytest.mark.parametrize("spread, simulated, ratio, interval, status", [
+    (1.71, 0.57, 1.305, "0.4398 to 0.7968", "pass"),
+    (1.0, 0.3333, 2.232, "0.2572 to 0.466", "FAIL"),
+], ids=["past 25% within the interval", "outside the interval"])
+def test_extracted_offset_is_held_by_its_interval(fake, check, tmp_path, spread, simulated, ratio, interval, status):
+    where = "tt, 3sigma of 40 samples"
+    code, output = check(values=offset_values(tmp_path, [(where, -spread), (where, spread)]))
+    assert code == (0 if status == "pass" else 1), output
+    lines = output.splitlines()
+    assert (f"extracted, tt, vos_sigma_mv: predicted 0.744 mV, simulated {simulated} mV (sigma of 40 samples), "
+            f"ratio {ratio}, 99% interval of the true sigma {interval} mV: {status}") in lines
+    assert f"worst offset: ratio {ratio} at extracted, tt, vos_sigma_mv: {status}" in lines
+
+
+def test_garbled_count_of_samples_fails(fake, check, tmp_path):
+    where = "tt, 3sigma of some samples"
+    status, output = check(values=offset_values(tmp_path, [(where, -1.9), (where, 1.7)]))
+    assert status == 1
+    assert "extracted: cannot check: " in output
+    assert "expected 'CORNER, 3sigma of N samples': FAIL" in output
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("slow_hot figure pm_deg", None, "schematic ac, slow_hot, pm_deg: simulated 80 deg, no prediction: FAIL"),
+    ("tt device MN3 gm", None, "schematic op, tt, gm MN3: simulated 0.0001 S, no prediction: FAIL"),
+    ("tt figure vos_sigma_mv", None, "extracted, tt, vos_sigma_mv: simulated 0.6 mV, no prediction: FAIL"),
+    ("tt device MN3 gds", "tt device MP9 gm 1e-4 S",
+     "schematic op, tt, gm MP9: predicted 0.0001 S, no simulated value: FAIL"),
+    ("slow_hot figure gm1_cc_mhz", "slow_hot figure vos_sigma_mv 0.6 mV",
+     "extracted, slow_hot, vos_sigma_mv: predicted 0.6 mV, no simulated value: FAIL"),
+    ("tt figure pm_deg", "tt figure pm_deg", "predict: cannot check: "),
+    ("tt device MP1 id", "fast_cold device MP1 id 1.5e-05 A",
+     "predictions at fast_cold, a corner the limits do not hold: FAIL"),
+], ids=["figure", "device", "offset", "device not in the netlist", "offset at another corner", "unparsed line",
+        "corner not in the limits"])
+def test_faulty_predictions_fail(fake, check, tmp_path, old, new, expected):
+    status, output = check(predict=variant(tmp_path, GOOD, old, new))
+    assert status == 1
+    assert expected in output
+
+
+def test_corner_missing_from_the_predictions_fails(fake, check, tmp_path):
+    kept = [line for line in GOOD.read_text().splitlines(keepends=True) if not line.startswith("slow_hot ")]
+    (tmp_path / "tt_only.predict").write_text("".join(kept))
+    status, output = check(predict=tmp_path / "tt_only.predict")
+    assert status == 1
+    assert "slow_hot: no predictions: FAIL" in output.splitlines()
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("noise,slow_hot", None, "extracted, slow_hot, vn_10k_nv: predicted 30 nV/rtHz, no simulated value: FAIL"),
+    ("gbw,tt", "gbw,tt,20 MHz,MHz,layout", "extracted: cannot check: "),
+    ("cmrr,tt", "dc_gain,fast_cold,96,dB,layout",
+     "extracted, fast_cold: gain_db at a corner the limits do not hold: FAIL"),
+], ids=["row", "unparsed line", "corner not in the limits"])
+def test_faulty_values_fail(fake, check, tmp_path, old, new, expected):
+    status, output = check(values=variant(tmp_path, VALUES, old, new))
+    assert status == 1
+    assert expected in output
+
+
+def test_corner_missing_from_the_values_fails(fake, check, tmp_path):
+    kept = [line for line in VALUES.read_text().splitlines(keepends=True) if ",slow_hot," not in line]
+    (tmp_path / "values.csv").write_text("".join(kept))
+    status, output = check(values=tmp_path / "values.csv")
+    assert status == 1
+    assert "extracted, slow_hot, gain_db: predicted 93 dB, no simulated value: FAIL" in output.splitlines()
+
+
+@pytest.mark.parametrize("variable, error", [
+    ("PREDICT_FAILING_SEED", "ngspice exited 1"),
+    ("PREDICT_SILENT_SEED", "no ngspice value of vos_mv"),
+], ids=["exit", "no value"])
+def test_offset_seed_that_fails(fake, every_seed, check, variable, error):
+    fake.setenv(variable, "1117")
+    status, output = check()
+    assert status == 1
+    assert f"schematic offset, tt: cannot run seed 1117: {error}" in output
+    assert "schematic offset, tt, vos_sigma_mv" not in output
+    assert "worst offset: ratio 1.240 at extracted, tt, vos_sigma_mv: pass" in output
+
+
+def test_offset_deck_with_a_seed_of_its_own_is_not_run(fake, every_seed, check, tmp_path):
+    status, output = check(offset=variant(tmp_path, CASE_OFFSET, ".param vdd=3.3", ".param vdd=3.3\n.option seed=7"))
+    assert status == 1
+    assert ("schematic offset, tt: cannot run seed 1001 and 199 more: the offset deck carries a seed of its own: "
+            "FAIL") in output.splitlines()
+    assert not (tmp_path / "run" / "offset_1001").exists()
+
+
+def test_garbled_ngspice_run_fails(fake, check):
+    fake.setenv("PREDICT_OP_OUTPUT", str(CASES / "predict_ngspice_garbled.out"))
+    status, output = check()
+    assert status == 1
+    assert ("schematic op, tt: cannot run: unparsed ngspice line: @n.xdut.xmp1.nsg13_hv_pmos[gm] = "
+            "2.0000@n.xdut.xmp1.nsg13_hv_pmos[ids] = 1.500000000000e-05: FAIL") in output.splitlines()
+
+
+def test_ngspice_crash_fails(fake, check):
+    fake.setenv("PREDICT_STATUS", "1")
+    status, output = check()
+    assert status == 1
+    assert "schematic ac, tt: cannot run: ngspice exited 1" in output
+
+
+def test_ngspice_time_out_fails(fake, check):
+    fake.setenv("PREDICT_DELAY", "30")
+    fake.setattr(predict, "TIMEOUT", 1)
+    status, output = check("--only", "schematic")
+    assert status == 1
+    assert "schematic op, slow_hot: cannot run: ngspice timed out after 1 s" in output
+
+
+def test_missing_ngspice_fails(fake, check, tmp_path):
+    fake.setattr(predict, "NGSPICE", str(tmp_path / "ngspice"))
+    status, output = check()
+    assert status == 1
+    assert f"schematic op, tt: cannot run: cannot start {tmp_path / 'ngspice'}: FAIL" in output
+
+
+@pytest.mark.parametrize("name", ["predict", "values", "netlist", "ac", "offset", "limits"])
+def test_missing_file_fails(fake, check, tmp_path, name):
+    status, output = check(**{name: tmp_path / "missing"})
+    assert status == 1
+    assert f"cannot read {tmp_path / 'missing'}" in output
+
+
+def test_one_source_for_working(fake, check):
+    status, output = check("--only", "schematic")
+    assert status == 0, output
+    assert "slew_v_us, vn_10k_nv: not compared in this run (--only schematic)" in output
+    assert "extracted" not in output
+
+
+def test_jobs_must_be_positive(check):
+    with pytest.raises(SystemExit) as stop:
+        check("--jobs", "0")
+    assert stop.value.code == 2
+
+
+# real operating point at tt: a stand-in prediction of ngspice's own values holds, one gm 1.3 times off does not
+def test_operating_point_of_the_netlist(tmp_path):
+    assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}: build it with 'make netlists'"
+    name, devices = predict.read_netlist(NETLIST)
+    corner = predict.read_limits(LIMITS)[0]
+    assert corner["name"] == "tt"
+    text, names = predict.op_deck(NETLIST, name, devices, corner)
+    simulated = predict.op_figures(predict.parse(predict.run_ngspice(tmp_path / "tt_op", text), names), devices)
+
+    def held(scale):
+        lines = ["block two_stage_opamp"]
+        for (device, quantity), value in simulated.items():
+            factor = scale if (device, quantity) == ("MP1", "gm") else 1.0
+            if device:
+                lines.append(f"tt device {device} {quantity} {value * factor!r} {predict.DEVICE_UNITS[quantity]}")
+            else:
+                lines.append(f"tt figure {quantity} {value!r} {predict.FIGURE_UNITS[quantity]}")
+        (tmp_path / "standin.predict").write_text("\n".join(lines + ["end"]) + "\n")
+        _, predictions = predict.read_predict(tmp_path / "standin.predict")
+        return predict.compare("schematic op", "tt", predict.at_corner(predictions, "tt", predict.OP_QUANTITIES),
+                               simulated)
+
+    rows = held(1.0)
+    assert len(rows) == 2 * len(devices) + 1
+    assert all(compared.passed and compared.ratio == 1.0 for compared in rows)
+    failing = [(compared.device, compared.quantity, compared.ratio) for compared in held(1.3) if not compared.passed]
+    assert failing == [("MP1", "gm", pytest.approx(1.3))]
+
+
+# real offset bench: eight seeds run apart, and the first as scripts/plain.sh runs it
+def test_offset_bench_for_eight_seeds(tmp_path):
+    assert OFFSET.is_file(), f"no {OFFSET.relative_to(ROOT)}: build it with 'make netlists'"
+    results = predict.offsets(OFFSET.read_text(), range(1001, 1009), tmp_path / "run", 4)
+    assert all(isinstance(value, float) for value in results.values()), results
+    assert len(set(results.values())) == 8
+
+    plain = subprocess.run(["bash", str(ROOT / "scripts" / "plain.sh"), str(OFFSET), str(tmp_path / "plain"), "1001"],
+                           capture_output=True, text=True, timeout=60)
+    assert plain.returncode == 0, plain.stderr
+    assert predict.parse(plain.stdout, ["vos_mv"])["vos_mv"] == results[1001]

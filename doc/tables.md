@@ -34,6 +34,16 @@ Each quantity is an ngspice expression of the PSP operating-point parameters of 
 | sid | A^2/Hz | sid | white noise current spectral density |
 | sfl | A^2/Hz | sfl | flicker noise current spectral density at 1 Hz |
 | fug | Hz | fug | unity-gain frequency as PSP gives it |
+| cdg | F | cdg + cgdol | drain charge against gate voltage, with the gate-drain overlap |
+| cdd | F | cdd + cgdol | drain self capacitance with the gate-drain overlap, without the drain junction |
+| cds | F | cds | drain charge against source voltage |
+| csg | F | csg + cgsol | source charge against gate voltage, with the gate-source overlap |
+| csd | F | csd | source charge against drain voltage |
+| css | F | css + cgsol | source self capacitance with the gate-source overlap, without the source junction |
+| cjd | F | cjd | drain junction capacitance |
+| cjs | F | cjs | source junction capacitance |
+
+cdg to css are the drain and source rows of the device's charge matrix with the overlaps, and cjd and cjs are the junctions, kept apart. The matrix is not reciprocal, so cdg differs from cgd. PSP gives cXY = -dQX/dVY where X and Y differ and cXX = dQX/dVX. So cdg, cdd, csg and css are positive, cds is negative, and csd is close to zero in saturation and negative near VDS = 0. A capacitance keeps its sign when charge and voltage both change sign, so PSP reports the same signs for a PMOS, and the PMOS tables hold the device's own capacitances as PSP gives them, not magnitudes. Because cdd and cgd both hold the gate-drain overlap, the stored cdb equals cdd + cjd - cgd of the stored quantities. cds is negative at every point, so a lookup blends it plainly rather than as a logarithm (see Accuracy).
 
 A lookup also gives quantities made from these:
 
@@ -61,7 +71,7 @@ A table is the file `DEVICE_CORNER_TEMP.tbl` (for example `build/tables/sg13_hv_
 | `quantities` | quantity names in stored order |
 | `order` | `length vsb vds vgs quantity`, the last varying fastest |
 
-The double of grid point (l, b, d, g) and quantity q lies at byte 8 ((((l 5 + b) 35 + d) 133 + g) 13 + q) after the `end` line. The data of one table is 209,475 points of 13 quantities, 21,785,400 bytes, and the header adds about 1.2 kB.
+The double of grid point (l, b, d, g) and quantity q lies at byte 8 ((((l 5 + b) 35 + d) 133 + g) 21 + q) after the `end` line. The data of one table is 209,475 points of 21 quantities, 35,191,800 bytes, and the header adds about 1.2 kB.
 
 A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and both checksums match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and both checksums, and a table built on other model files or with other definitions of its quantities is refused as stale.
 
@@ -101,7 +111,7 @@ As an example, these commands give each quantity at gm/ID = 10 /V, L = 1 um, VDS
 | the lookup scaled to W = 30 um, ng 3, against that device | W scaling at the table's finger width | 0.2% |
 | the lookup against the operating point at the point itself | the interpolation error of the grid | a bound per point, from the table's own second differences |
 
-It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, VGS and VDS exchanged) each fail it.
+It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, cds and csd with their signs changed, the drain and source rows exchanged, VGS and VDS exchanged) each fail it.
 
 The interpolation error is what a user of the tables must keep in mind. The run of `make check` for this release (`build/check/tables.txt`) gave these largest errors of a lookup against the operating point at the point, over the six tables:
 
@@ -119,6 +129,13 @@ The interpolation error is what a user of the tables must keep in mind. The run 
 | vdsat | +9.2% | pmos ff -40 C, L 3.87 um, VSB 0.25 V |
 | sid | +13% | pmos ff -40 C, L 1.73 um, weak inversion |
 | sfl | +49% | nmos ss 125 C, switch point at VDS = 50 mV |
+| cdg, csg, css | -41%, -43%, -44% | pmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
+| cdd | +0.24% | pmos ss 125 C, switch point |
+| cds | -2817% (-3.0 aF against -0.10 aF) | pmos ff -40 C, L 1.73 um, weak inversion |
+| csd | -248% (-1.7 aF against -0.50 aF) | pmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
+| cjd, cjs | +1.7%, +1.9% | pmos ss 125 C, VSB 0.25 V |
+
+The rows of cdg to cjs come from a later run on tables that hold these quantities, built with `bin/gimsize --tables /tmp/helperD/tables --jobs 4 tables --sizing` and checked with `checks/tables.py --out /tmp/helperD/check /tmp/helperD/tables` before they were copied to `build/tables`. Its lines of the other quantities were the same as those of `build/check/tables.txt`. Each of these rows is the largest error over the six points of the six tables, taken from the rows of the check's `comparisons`, whereas the line that the check prints for a quantity is the point nearest its bound. cdg, csg and css are off where cgs is. Near threshold at L 3.87 um they are off by 31% to 44% in the PMOS tables and by 2.6% at most in the NMOS tables, and in weak inversion by up to +17%, +29% and +41% (pmos ss 125 C, L 1.73 um). At the strong-inversion points and the switch point they are within 0.35%. cds, blended plainly, is off by 6.2% at most at the strong-inversion points and the switch point (L 7.07 um, VSB 1.25 V), and by +9.2% near threshold. At the weak-inversion points cds is below 0.3 fF, and a lookup is off by up to several times its value, 0.61 fF at most. csd is 0.1 fF or less in saturation, so its relative error is large there, but a lookup is off by 1.3 aF at most.
 
 The large errors sit in weak inversion between two VSB points (0.5 V apart) or two short lengths (0.45 and 0.6 um), and near VDS = 0 for the flicker density, which goes as VDS squared there. gm/ID, the capacitances in strong inversion and the voltages stay within a few percent. A lookup by gm/ID blends grid lines at the same gm/ID, which keeps gm/ID itself exact. For a device in weak inversion at a VSB off the grid, take currents and conductances from a lookup by gm/ID rather than by VGS, or simulate the device.
 
@@ -145,9 +162,9 @@ The options go before the command: `--tables DIR` reads and builds the tables in
 
 `gimsize::chart::export` writes one row for each grid point, in the table's order, through a temporary file that is renamed when complete. The columns carry their units:
 
-`l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz`
+`l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz,cdg_f,cdd_f,cds_f,csg_f,csd_f,css_f,cjd_f,cjs_f`
 
-PMOS biases are magnitudes, as in the table. Each value is written in the shortest form that reads back as the same double. The tt 27 C NMOS table gives 209,475 rows and 60,213,630 bytes.
+PMOS biases are magnitudes, as in the table. Each value is written in the shortest form that reads back as the same double. The tt 27 C NMOS table gives 209,475 rows and 97,178,330 bytes.
 
 ## Charts at tt, 27 C
 
