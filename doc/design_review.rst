@@ -15,7 +15,7 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - R1
      - A class-A output sourcing 80 uA into 10 kOhm to 1.65 V stops near 2.45 V, and idling at the 165 uA that fast_cold needs puts the supply near 205 uA against 200 uA.
      - blocker
-     - Class-AB output (MP6, MN7) with a floating class-AB control (MPC, MNC) and translinear bias stacks (MP10, MP11, MN13, MN14). It idles near 80 uA and drives the swing rows' currents with under 0.3 V across the output device. The supply is about 153 uA at every corner.
+     - Class-AB output (MP6, MN7) with a floating class-AB control (MPC, MNC) and translinear bias stacks (MP10, MP11, MN13, MN14). It idles near 86 uA, and gimsize sizes the output devices to drive 1.5 times the swing rows' currents with 0.3 V across them. The supply is 158 to 168 uA over the corners in this release's sign-off run.
      - ``swing``, ``op`` and ``ac`` benches at tt, slow_hot and fast_cold in ``signoff run signoff/two_stage_opamp.toml``.
    * - R2
      - Sized at tt, GBW falls to the limit at slow_hot and the margin falls below 60 degrees at fast_cold.

@@ -1019,7 +1019,8 @@ proc gimsize::opamp::pole_gmid {spec previous idle} {
     return [expr {$gm_out / (2 * $idle)}]
 }
 
-# RZ: the left-half-plane zero at the design's fraction of the second pole, at the corner of the margin
+# RZ: the left-half-plane zero at the design's fraction of the second pole, at the corner of the margin,
+# as the passes' first place; tune_zero then chooses the fraction
 proc gimsize::opamp::place_zero {spec sizes} {
     variable pi
     set name [choice $spec compensation pm_corner]
@@ -1032,7 +1033,7 @@ proc gimsize::opamp::place_zero {spec sizes} {
     lassign [pole_capacitances $spec $op] first load
     set cc [expr {[dict get $sizes compensation units] * [dict get $op passives unit]}]
     set pole [expr {$gm_out * $cc / ($first * $load + $cc * ($first + $load)) / (2 * $pi)}]
-    dict lappend sizes notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $name (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF); zero at $ratio of it, RZ l [dict get $sizes rz l] um"
+    dict lappend sizes notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $name (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF)"
     return $sizes
 }
 
@@ -1164,7 +1165,8 @@ proc gimsize::opamp::fit_offset {spec sizes} {
     fail "offset: no fit in 20 rounds"
 }
 
-# Sizes the block of SPEC: two passes, the offset fit, and the predictions at every corner. Returns
+# Sizes the block of SPEC: three passes, the offset fit, the zero's place, and the predictions at every
+# corner. Returns
 # sizes, predictions by corner and the sizing's notes.
 #
 # gm1 is sized on gm1/(2 pi Cc), and the unity-gain frequency of the whole transfer function can fall

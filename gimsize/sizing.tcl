@@ -193,7 +193,7 @@ proc gimsize::sizing::report {spec result misses} {
         [dict get $sizes compensation unit] [dict get $sizes compensation unit] "" [dict get $sizes compensation units]] ""
 
     # figures against the rows
-    set header [format "%-34s %-12s" figure limit]
+    set header [format "%-34s %-18s" figure limit]
     foreach corner $corners {
         append header [format " %10s" $corner]
     }
@@ -215,7 +215,7 @@ proc gimsize::sizing::report {spec result misses} {
         lappend rows zout_ohm "output impedance (Ohm)" [limit_text $spec output_impedance]
     }
     foreach {key label limit} $rows {
-        set line [format "%-34s %-12s" $label $limit]
+        set line [format "%-34s %-18s" $label $limit]
         foreach corner $corners {
             set values [dict get $predictions $corner figures]
             if {$key eq "vos_3sigma_mv"} {

@@ -113,7 +113,7 @@ As an example, these commands give each quantity at gm/ID = 10 /V, L = 1 um, VDS
 
 It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, cds and csd with their signs changed, the drain and source rows exchanged, VGS and VDS exchanged) each fail it.
 
-The interpolation error is what a user of the tables must keep in mind. The run of `make check` for this release (`build/check/tables.txt`) gave these largest errors of a lookup against the operating point at the point, over the six tables:
+The interpolation error is what a user of the tables must keep in mind. For each quantity the check prints the point nearest its bound. The run of `make check` for the first release of the tables (`build/check/tables.txt`) printed these errors of a lookup against the operating point at the point, over the six tables, for the first thirteen quantities; the rows of cdg to cjs are the largest errors, as said below the table:
 
 | quantity | largest error | where |
 |---|---|---|
@@ -135,11 +135,11 @@ The interpolation error is what a user of the tables must keep in mind. The run 
 | csd | -248% (-1.7 aF against -0.50 aF) | pmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
 | cjd, cjs | +1.7%, +1.9% | pmos ss 125 C, VSB 0.25 V |
 
-The rows of cdg to cjs come from a later run on tables that hold these quantities, built with `bin/gimsize --tables /tmp/helperD/tables --jobs 4 tables --sizing` and checked with `checks/tables.py --out /tmp/helperD/check /tmp/helperD/tables` before they were copied to `build/tables`. Its lines of the other quantities were the same as those of `build/check/tables.txt`. Each of these rows is the largest error over the six points of the six tables, taken from the rows of the check's `comparisons`, whereas the line that the check prints for a quantity is the point nearest its bound. cdg, csg and css are off where cgs is. Near threshold at L 3.87 um they are off by 31% to 44% in the PMOS tables and by 2.6% at most in the NMOS tables, and in weak inversion by up to +17%, +29% and +41% (pmos ss 125 C, L 1.73 um). At the strong-inversion points and the switch point they are within 0.35%. cds, blended plainly, is off by 6.2% at most at the strong-inversion points and the switch point (L 7.07 um, VSB 1.25 V), and by +9.2% near threshold. At the weak-inversion points cds is below 0.3 fF, and a lookup is off by up to several times its value, 0.61 fF at most. csd is 0.1 fF or less in saturation, so its relative error is large there, but a lookup is off by 1.3 aF at most.
+The rows of cdg to cjs come from a later run on tables that hold these quantities, built with `bin/gimsize --tables /tmp/helperD/tables --jobs 4 tables --sizing` and checked with `checks/tables.py --out /tmp/helperD/check /tmp/helperD/tables` before they were copied to `build/tables`. Its lines of the other quantities were the same as those of `build/check/tables.txt`. Each of these rows is the largest error over the six points of the six tables, taken from the rows of the check's `comparisons`, whereas the line that the check prints for a quantity is the point nearest its bound. The same run's largest errors of the first thirteen quantities are larger than the lines in the table: id +62% (nmos ff -40 C, L 0.52 um), sfl +161%, gm/gds -44%, cgs -45% (pmos ff -40 C, L 3.87 um), cdb -30%, cgg -12.6% and gm/ID -6.6%. cdg, csg and css are off where cgs is. Near threshold at L 3.87 um they are off by 31% to 44% in the PMOS tables and by 2.6% at most in the NMOS tables, and in weak inversion by up to +17%, +29% and +41% (pmos ss 125 C, L 1.73 um). At the strong-inversion points and the switch point they are within 0.35%. cds, blended plainly, is off by 6.2% at most at the strong-inversion points and the switch point (L 7.07 um, VSB 1.25 V), and by +9.2% near threshold. At the weak-inversion points cds is below 0.3 fF, and a lookup is off by up to several times its value, 0.61 fF at most. csd is 0.1 fF or less in saturation, so its relative error is large there, but a lookup is off by 1.3 aF at most.
 
 The large errors sit in weak inversion between two VSB points (0.5 V apart) or two short lengths (0.45 and 0.6 um), and near VDS = 0 for the flicker density, which goes as VDS squared there. gm/ID, the capacitances in strong inversion and the voltages stay within a few percent. A lookup by gm/ID blends grid lines at the same gm/ID, which keeps gm/ID itself exact. For a device in weak inversion at a VSB off the grid, take currents and conductances from a lookup by gm/ID rather than by VGS, or simulate the device.
 
-The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: with 1.5 um fingers an earlier version of the check found 2.1 times the ID per um of W of a 10 um finger at nmos ff -40 C, L 0.52 um, in weak inversion. Sizing must keep to the table's finger width or build tables at the width it uses.
+The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: with 1.5 um fingers an earlier version of the check found 2.1 times the ID per um of W of a 10 um finger at nmos ff -40 C, L 0.52 um, in weak inversion. The op-amp's sizing keeps fingers of about 10 um for the pair, the bias sources and MP6, but its narrowest single finger (MNC, 0.89 um) reads up to 20% low in gm against ngspice (`doc/sizing.md`).
 
 ## Commands
 
@@ -179,7 +179,7 @@ The charts below were made with `bin/gimsize chart sg13_hv_nmos tt 27` and `bin/
 
 ## Benchmark
 
-Every figure in this section comes from one run of
+The figures of this section are of the tables of thirteen quantities. The tables of twenty-one quantities are 35,193,018 bytes (tt 27) and 35,193,019 bytes, and building the six at four jobs took 93.9 s twice (`bin/gimsize --tables DIR --jobs 4 --force tables --sizing`), against 50.1 and 58.5 s for the thirteen; the extra time is the packing of more text in the one Tcl process. Every other figure in this section comes from one run of
 
     tclsh scripts/table_benchmark.tcl --cores 2,3 --wide 8 /tmp/gimsize_bench/run5
 

@@ -1,0 +1,140 @@
+# Sizing from the tables
+
+`gimsize size specs/two_stage_opamp.tcl` sizes every device of the two-stage op-amp from the gm/ID tables, writes `build/sizing/two_stage_opamp.sizes` and `build/sizing/two_stage_opamp.predict`, and prints a report of the devices and of the predicted figures at each corner against the limits. `gimsize write build/sizing/two_stage_opamp.sizes` then sets W, L and ng in `design/two_stage_opamp.sch`, and `gimsize check specs/two_stage_opamp.tcl` sizes again and fails where the committed schematic differs by more than 1%. The op-amp signed off in this release is the one that gimsize sized (`doc/two_stage_opamp.md`).
+
+In xschem, the menu entry gimsize > Size from specification sizes the open schematic from `specs/NAME.tcl` and reloads it. It refuses a schematic with unsaved changes.
+
+## The specification file
+
+A specification file is a Tcl script, run in a safe interpreter that knows only the commands below. The rows and their limits come from the locked limits file by name, so no limit is typed twice. A block without a limits file of its own, such as the VREF buffer of the auto-zeroed amplifier, gives its corners and limits in the file.
+
+| command | example | meaning |
+|---|---|---|
+| `block` | `block two_stage_opamp` | the cell, which must match the sizes file and the schematic |
+| `topology` | `topology two_stage` | the sizing procedure |
+| `schematic` | `schematic design/two_stage_opamp.sch` | the schematic that `gimsize write` and `gimsize check` use |
+| `limits` | `limits signoff/two_stage_opamp.limits.toml` | the locked specification: corners and rows |
+| `corner` | `corner slow_hot process ss vdd 3.0 temp 125 res wcs cap wcs` | a corner, where there is no limits file |
+| `condition` | `condition load 5p`, `condition swing_load 10k 1.65`, `condition common_mode 1.65`, `condition bias 10u` | the conditions of the rows |
+| `row` | `row noise noise at 10k` | a figure that the sizing meets, from the limits file's row of that name |
+| `limit` | `limit output_impedance max 200 Ohm up_to 1meg` | a figure given in the file |
+| `input_load` | `input_load INN 0.5p` | a capacitance on an input, counted on the output in unity gain |
+| `supply_budget` | `supply_budget 50u` | the current that the block may draw at every corner |
+| `design` | `design pair {l 2 gmid 10.5 finger 10 step 4 corner slow_hot}` | the choices of one device group |
+
+The figures are gain, gbw, phase_margin, slew, supply, swing_low, swing_high, offset, noise and output_impedance. Values take SPICE suffixes.
+
+## Design choices
+
+These are the decisions that a designer makes before sizing. The values are those of `specs/two_stage_opamp.tcl`.
+
+| group | devices | choices |
+|---|---|---|
+| bias | all current sources | a unit of 5 uA, one finger of a mirror |
+| reference | MB1, MB2, MN12 | L 2 um, gm/ID 6 at tt |
+| source | MB3, MP5, MP8, MP16, MP15 | L 2 um, gm/ID 7 at tt, one unit a finger |
+| sink | MN17, MN9 | L 10 um, gm/ID 4 at tt |
+| pair | MP1, MP2 | L 2 um, gm/ID 10.5 at slow_hot, 10 um fingers in steps of 4 |
+| mirror | MN3, MN4 | L 6 um, gm/ID 4.5 at tt, two fingers |
+| control | MPC, MNC, MP11, MN14 | L 1 um, gm/ID 8 at tt |
+| output | MP6, MN7, MP10, MN13 | L 0.5 um, gm/ID 8 at tt (16 at most), class-AB ratio 15, fingers of 10 um (MP6) and 6 um (MN7), 1.5 times the swing current at 1.2 V of gate drive |
+| compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), zero first at 0.55 of the second pole, gain above the zero at most 0.8, margin aim 68 degrees, GBW at slow_hot and margin at fast_cold |
+| offset | | 3 sigma 1.3 times inside the row, at tt |
+
+The margin aim of 68 degrees is 8 above the row, for the extracted wiring and the corners that a review adds. The finger arrays of the layout share finger width and L between the devices of a group (the bias line MP16, MB3, MP5 and MP8, for instance), so a group gets one finger width.
+
+## Procedure
+
+The sizing runs three passes. Each pass sizes every device at a bias point, and the next pass takes each device's VDS and VSB from the operating point that the pass before reached.
+
+1. The unit current gives the finger width of the reference, source and sink groups from the current density at their gm/ID and L.
+2. Cc is five units at the GBW corner (slow_hot, cap wcs, 10% high). gm1 = 2 pi GBW Cc with the margin, and the tail takes the whole number of units whose pair gm/ID comes nearest the design's, but no fewer than the slew row needs. The pair's W comes from the current density at that gm/ID at its corner, in steps of four 10 um fingers, so that the layout's common centroid holds.
+3. The mirror's W comes from the current density at its gm/ID, and the class-AB control devices from half a unit each at theirs, with MP11 and MN14 twice as wide at a whole unit.
+4. The output devices take the widest of three widths: the idle current (15 units through the translinear loops) at the design's gm/ID, the gm/ID at which gm6 + gm7 puts the second pole at twice gm1/(2 pi Cc) at fast_cold (with N1's capacitance and the load of the pass before), and the swing currents at VDS 0.3 V and 1.2 V of gate drive at every corner. MP10 and MN13 are 1/15 of them.
+5. RZ puts the left-half-plane zero at a fraction of the second pole. From 0.3 to 1 in steps of 0.05, the tool takes the fraction with the largest least phase margin over the three corners, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays at 0.8 or less at every corner.
+6. The offset sigma must fit the row with its margin. The largest term is enlarged until it does: the pair by four more fingers, the mirror by a longer L at the same gm/ID.
+7. If the unity-gain frequency of the whole transfer function misses the GBW row at slow_hot, gm1's margin rises by 10% and the block is sized again, up to five times.
+
+The sizing then predicts every corner and refuses the specification, with the figure that fails, where a prediction misses a row or the margin aim. A tail current that alone takes the supply over its row is refused before the rest is sized.
+
+## Predictions
+
+The operating point is solved from the tables for the block as a unity-gain buffer at 1.65 V with no output current: the reference and bias line, the stacks, the pair's tail node with its VSB, and N1 and N2 of the output stage, where MP6 and MN7 carry equal currents and MPC and MNC share MP8's current. Every device's quantities are then looked up at its own VGS, VDS and VSB and scaled to its W, with the drain and source junctions scaled to the drain and source areas of its finger count.
+
+Gain, unity-gain frequency and phase margin come from the small-signal network of the nodes N3, N1, N2, NZ, OUT and TAIL, solved at each frequency. Each device enters with gm, gmb, gds and its full charge matrix. A reciprocal model (cgs, cgd and cdb alone) read the margin of the hand-sized op-amp 8 to 13 degrees high, because the drain's charge follows the gate far more than the gate's follows the drain in saturation. With the full matrix of ngspice's own operating points the network gave 79.7 and 69.9 degrees at tt and fast_cold against ngspice's 79.8 and 70.0. The tool reports both the unity-gain frequency of the whole transfer function (`ugf_mhz`) and gm1/(2 pi Cc) (`gm1_cc_mhz`), and only the first is the figure that the `ac` bench measures.
+
+| figure | from |
+|---|---|
+| gain_db | the network at 10 Hz |
+| ugf_mhz | the network's first crossing of unity, found by a sweep of six points a decade and bisection |
+| pm_deg | 180 degrees plus the phase there, followed continuously from 10 Hz |
+| slew_v_us | the tail current over Cc |
+| idd_ua | the bias current, the bias line, the tail, the three unit sources, the stack and MP6 |
+| vos_sigma_mv | each matched pair (MP1/MP2, MN3/MN4, MP8/MP16, MN9/MN17) from the kit's mismatch parameters (delvto and factuo), referred through gm/gm1 |
+| vn_10k_nv | the network's output noise from each device's sid and sfl, with the kit's flicker exponent (1.15 for the hv PMOS), and RZ's thermal noise, over the gain |
+| zout_ohm | the network in unity gain with a current into OUT, for a block with an output impedance row |
+
+The flicker exponent matters: sfl is the density at 1 Hz, and sfl/f read the noise at 10 kHz 26 to 31% high against the extracted figures.
+
+## Predicted and simulated
+
+`checks/predict.py` (`make check`, run by CI after sign-off) holds every prediction within 25% of ngspice. It runs the schematic's netlist at the three corners (operating points for every device, the `ac` bench, and 200 offset samples with seeds 1001 to 1200), and reads signoff's extracted figures from `build/signoff/two_stage_opamp/spec/values.csv`. The extracted offset is 40 samples, whose sigma scatters by about 11%, so the prediction is held to the 99% interval of the true sigma that those samples give.
+
+The figures below are from the run of `make check` on this release's commit (`build/check/predict.txt`), with the extracted figures of the `signoff run signoff/two_stage_opamp.toml` before it.
+
+| figure | corner | predicted | schematic | extracted |
+|---|---|---|---|---|
+| gain_db | tt | 93.07 | 93.33 | 93.31 |
+| | slow_hot | 91.24 | 91.22 | 91.19 |
+| | fast_cold | 93.63 | 94.22 | 94.20 |
+| ugf_mhz (against gbw_mhz) | tt | 17.55 | 18.46 | 18.62 |
+| | slow_hot | 12.30 | 12.46 | 12.50 |
+| | fast_cold | 23.66 | 25.35 | 25.67 |
+| pm_deg | tt | 76.15 | 76.05 | 76.08 |
+| | slow_hot | 78.41 | 78.66 | 78.70 |
+| | fast_cold | 69.52 | 70.36 | 70.38 |
+| slew_v_us | tt | 15.70 | | 14.69 |
+| | slow_hot | 14.07 | | 13.10 |
+| | fast_cold | 17.72 | | 16.62 |
+| idd_ua | tt | 163.7 | 162.5 | 162.1 |
+| | slow_hot | 158.7 | 158.4 | 158.1 |
+| | fast_cold | 170.2 | 168.3 | 167.8 |
+| vn_10k_nv | tt | 23.45 | | 24.10 |
+| | slow_hot | 29.46 | | 30.78 |
+| | fast_cold | 18.75 | | 19.44 |
+| vos_sigma_mv | tt | 0.633 | 0.635 (200 samples) | 0.491 (40 samples; 99% interval 0.379 to 0.686) |
+
+gm1/(2 pi Cc) is 15.32, 11.19 and 20.49 MHz at tt, slow_hot and fast_cold, 9 to 13% below the predicted unity-gain frequency, because above RZ's zero the open-loop gain flattens near gm1 (RZ - 1/gm_out), up to 0.73 here, instead of falling on Cc's slope.
+
+Worst ratio of predicted to simulated for each kind of figure, over both sources:
+
+| kind | worst ratio | where |
+|---|---|---|
+| gm of a device | 0.797 | MNC at fast_cold, schematic |
+| id of a device | 1.041 | MP2 at tt, schematic |
+| gain (V/V) | 0.934 | fast_cold, schematic |
+| unity-gain frequency | 0.922 | fast_cold, extracted |
+| phase margin | 0.988 | fast_cold, extracted |
+| slew rate | 1.074 | slow_hot, extracted |
+| supply current | 1.015 | fast_cold, extracted |
+| noise at 10 kHz | 0.957 | slow_hot, extracted |
+| offset sigma | 0.997 | tt, schematic, 200 samples |
+
+## Known limits
+
+- The tables are of 10 um fingers. MNC is a single finger of 0.89 um, where the NMOS carries more current per um than a wide finger, and its gm is 10 to 20% below ngspice. The other narrow devices (MN13, MN14, MPC, the reference) are within 10%.
+- The phase margin reads 0.7 to 2.9 degrees high on the hand-sized op-amp and between 0.9 degrees low and 0.1 degrees high on this one, against the schematic. The unity-gain frequency reads 1 to 8% low.
+- The noise counts the drain current noise of every device on the solved nodes. The bias lines VBP, VBN, VCP and VCN are taken as AC grounds, so their own noise is left out.
+- The offset counts the threshold and current-factor mismatch of four matched pairs. The systematic offset (-0.25 mV mean over 900 schematic samples) is not predicted.
+- The swing rows are met by the output devices' drive (1.5 times the swing current at 0.3 V), not predicted as the 1% gain-loss figure that the `swing` bench measures.
+
+## Benchmark
+
+Measured on this machine (AMD EPYC, 8 cores, Tcl 8.6.16, ngspice-45).
+
+| what | time | command |
+|---|---|---|
+| one sizing with the tables built | 6.0 to 6.4 s (three runs) | `taskset -c 0 bin/gimsize size` |
+| first use, building the six tables it needs on two cores, then sizing | 96.2 s (one run, with `/usr/bin/time`) | `taskset -c 0,1 bin/gimsize --tables /tmp/bench_tables --jobs 2 size` |
+
+Most of a sizing is the operating-point solves (about 1,000 VGS solves of 30 ID lookups each) and the network sweeps of the zero's placement (15 fractions at three corners).
