@@ -18,11 +18,12 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
+
+import ngspice
+from ngspice import CheckError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCK = "two_stage_opamp"
@@ -83,8 +84,6 @@ FIGURE_KINDS = {
     "vos_sigma_mv": "offset",
 }
 
-VALUE = re.compile(r"^(\S+) = (\S+)$")
-
 # offset bench
 OWN_SEED = re.compile(r"^[ \t]*\.options?\s.*\bseed\s*=|^[^*\n]*\bsetseed\b", re.I | re.M)
 MISMATCH_LIBRARIES = {"process": r"cornerMOShv\.lib mos_(\w+)_mismatch", "res": r"cornerRES\.lib res_(\w+)_mismatch",
@@ -99,10 +98,6 @@ NORMAL_QUANTILE = 2.5758
 
 Row = collections.namedtuple("Row", "source corner device quantity predicted simulated ratio passed samples interval",
                              defaults=(None, None))
-
-
-class CheckError(Exception):
-    pass
 
 
 def number(text):
@@ -413,13 +408,6 @@ def offset_corner(template, corners):
 
 # ngspice
 
-def spiceinit():
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise CheckError(f"the kit's {path} is missing")
-    return path
-
-
 def reported_error(line):
     # The circuit line repeats the deck's title, which may hold any word. Notes and warnings are passed over, because
     # ngspice warns when gmin stepping fails even where source stepping then finds the operating point.
@@ -428,54 +416,19 @@ def reported_error(line):
     return re.search(r"error|aborted|failed|is not available|no such vector", line, re.I) is not None
 
 
+def output_reports_error(output):
+    return any(reported_error(line) for line in output.splitlines())
+
+
 def run_ngspice(rundir, text, timeout=None):
     """Runs the deck TEXT in a fresh RUNDIR; returns ngspice's output."""
     timeout = TIMEOUT if timeout is None else timeout
-    try:
-        if rundir.exists():
-            shutil.rmtree(rundir)
-        rundir.mkdir(parents=True)
-        shutil.copy(spiceinit(), rundir / ".spiceinit")
-        (rundir / "check.spice").write_text(text)
-    except OSError as error:
-        raise CheckError(f"cannot set up {rundir}: {error}")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    log = rundir / "ngspice.out"
-    try:
-        with open(log, "w") as output:
-            status = subprocess.run([NGSPICE, "-b", "check.spice"], cwd=rundir, stdout=output,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout).returncode
-    except (FileNotFoundError, PermissionError):
-        raise CheckError(f"cannot start {NGSPICE}")
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice timed out after {timeout} s (see {log})")
-    output = log.read_text(errors="replace")
-    if status != 0:
-        raise CheckError(f"ngspice exited {status} (see {log})")
-    if any(reported_error(line) for line in output.splitlines()):
-        raise CheckError(f"ngspice reported an error (see {log})")
-    return output
+    return ngspice.run(rundir, text, NGSPICE, timeout, output_reports_error, "cannot start {}")
 
 
 def parse(text, names):
     """Returns the printed values of NAMES. Every name must be printed once, as a finite number."""
-    wanted = set(names)
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in wanted:
-            continue
-        match = VALUE.match(line.strip())
-        value = number(match.group(2)) if match else None
-        if value is None:
-            raise CheckError(f"unparsed ngspice line: {line.strip()}")
-        if words[0] in values:
-            raise CheckError(f"ngspice printed {words[0]} twice")
-        values[words[0]] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"no ngspice value of {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else ""))
-    return values
+    return ngspice.parse(text, names, listed=3)
 
 
 def op_figures(values, devices):
@@ -498,14 +451,19 @@ def offsets(template, seeds, run, jobs):
     def simulate(seed):
         return parse(run_ngspice(run / f"offset_{seed}", offset_deck(template, seed)), ["vos_mv"])["vos_mv"]
 
+    return run_all(simulate, seeds, jobs)
+
+
+def run_all(simulate, keys, jobs):
+    """SIMULATE of every key of KEYS, JOBS at once; returns its result or its CheckError by key."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {seed: pool.submit(simulate, seed) for seed in seeds}
+        futures = {key: pool.submit(simulate, key) for key in keys}
     results = {}
-    for seed, future in futures.items():
+    for key, future in futures.items():
         try:
-            results[seed] = future.result()
+            results[key] = future.result()
         except CheckError as error:
-            results[seed] = error
+            results[key] = error
     return results
 
 
@@ -638,14 +596,7 @@ def schematic(options, block, corners, predictions):
         text, names = decks[key]
         return parse(run_ngspice(options.run / "_".join(key), text), names)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {key: pool.submit(simulate, key) for key in decks}
-    results = {}
-    for key, future in futures.items():
-        try:
-            results[key] = future.result()
-        except CheckError as error:
-            results[key] = error
+    results = run_all(simulate, decks, options.jobs)
 
     rows, lines = [], []
     for deck, quantities in (("op", OP_QUANTITIES), ("ac", tuple(AC_FIGURES))):

@@ -105,14 +105,15 @@ match the model's within 0.01.
 
 import itertools
 import math
-import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import numpy
+
+import ngspice
+from ngspice import CheckError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NGSPICE = "ngspice"
@@ -182,13 +183,6 @@ NOISE_FREQUENCIES = tuple(10.0 ** k for k in range(10))
 SFL_TOLERANCE = 0.01
 SID_TOLERANCE = 0.02
 EF_TOLERANCE = 0.01
-
-VALUE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class CheckError(Exception):
-    pass
-
 
 # table file
 
@@ -610,63 +604,18 @@ def deck(device, corner, temperature, axes):
 
 # ngspice
 
-def spiceinit():
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise CheckError(f"the kit's {path} is missing")
-    return path
+def output_reports_error(output):
+    return re.search(r"aborted|^Error", output, re.M) is not None
 
 
 def run_ngspice(rundir, text, timeout=TIMEOUT):
     """Runs the deck TEXT in a fresh RUNDIR; returns ngspice's output."""
-    try:
-        if rundir.exists():
-            shutil.rmtree(rundir)
-        rundir.mkdir(parents=True)
-        shutil.copy(spiceinit(), rundir / ".spiceinit")
-        (rundir / "check.spice").write_text(text)
-    except OSError as error:
-        raise CheckError(f"cannot set up {rundir}: {error}")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    log = rundir / "ngspice.out"
-    try:
-        with open(log, "w") as output:
-            status = subprocess.run([NGSPICE, "-b", "check.spice"], cwd=rundir, stdout=output,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout).returncode
-    except FileNotFoundError:
-        raise CheckError(f"{NGSPICE} is not installed")
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice timed out after {timeout} s (see {log})")
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise CheckError(f"ngspice exited {status} (see {log})")
-    if re.search(r"aborted|^Error", text, re.M):
-        raise CheckError(f"ngspice reported an error (see {log})")
-    return text
+    return ngspice.run(rundir, text, NGSPICE, timeout, output_reports_error, "{} is not installed")
 
 
 def parse(text, names):
     """Returns the printed values of NAMES. Every name must be printed once, as a finite number."""
-    wanted = set(names)
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in wanted:
-            continue
-        match = VALUE.match(line.strip())
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CheckError(f"unparsed ngspice line: {line.strip()}")
-        if words[0] in values:
-            raise CheckError(f"ngspice printed {words[0]} twice")
-        values[words[0]] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"no ngspice value of {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
-    return values
+    return ngspice.parse(text, names, listed=5)
 
 
 # comparison

@@ -24,17 +24,23 @@ proc gimsize::spec::number {text {what value}} {
     return [expr {double($mantissa) * $scale}]
 }
 
+# the text of a file, called WHAT where it is missing
+proc gimsize::spec::read_text {path what} {
+    if {![file readable $path]} {
+        fail "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Limits file
 
 # The part of TOML that the locked limits files use: comments, key = value with strings, numbers and
 # booleans, and arrays of tables. Anything else is refused with its line.
 proc gimsize::spec::read_limits {path} {
-    if {![file readable $path]} {
-        fail "limits file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "limits file"]
     set top {}
     set arrays {}
     set current ""
@@ -130,12 +136,7 @@ proc gimsize::spec::limit_row {limits name} {
 # Reads a specification file into a dict: block, topology, schematic, limits (path), corners, conditions,
 # rows (figure -> dict of min/max/unit/at/stretch/row), design (group -> dict), path.
 proc gimsize::spec::load {path} {
-    if {![file readable $path]} {
-        fail "specification $path is missing"
-    }
-    set channel [open $path r]
-    set script [read $channel]
-    close $channel
+    set script [read_text $path specification]
 
     set interp [interp create -safe]
     set state [dict create path $path conditions {} rows {} limits_given {} design {} inputs {}]
