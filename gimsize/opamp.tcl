@@ -449,9 +449,22 @@ proc gimsize::opamp::rz_value {sizes passive} {
     return [expr {[dict get $passive offset] + [dict get $passive slope] * [dict get $sizes rz l]}]
 }
 
+# One term of the nodal equations: TERM times v(COLUMN) in row R, moved to the right-hand side where the
+# column is a known source and dropped where it is an AC ground.
+proc gimsize::opamp::stamp {matrix_name rhs_name index known r column term} {
+    upvar 1 $matrix_name matrix $rhs_name rhs
+    if {[dict exists $index $column]} {
+        set c [dict get $index $column]
+        lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
+    } elseif {[dict exists $known $column]} {
+        lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+    }
+}
+
 # Node voltages of the network at FREQUENCY with the given sources: known node -> complex voltage, and
-# injected currents node -> complex current. Nodes in MERGE are tied to another node (feedback).
-proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}} {
+# injected currents node -> complex current. TIED names nodes outside the solved ones that are wired to
+# one of them (INN to OUT for a unity-gain buffer).
+proc gimsize::opamp::solve_network {branches frequency known injected {tied {}}} {
     variable nodes
     variable pi
     set omega [expr {2 * $pi * $frequency}]
@@ -461,7 +474,10 @@ proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}
         dict set index $node $i
         incr i
     }
-    dict for {from to} $merge {
+    dict for {from to} $tied {
+        if {$from in $nodes} {
+            fail "$from is a solved node and cannot be tied to $to"
+        }
         dict set index $from [dict get $index $to]
     }
     set n [llength $nodes]
@@ -474,21 +490,14 @@ proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}
     foreach branch $branches {
         switch -- [lindex $branch 0] {
             G - C {
-                lassign $branch type a b value
-                set admittance [expr {$type eq "G" ? [list $value 0.0] : [list 0.0 [expr {$omega * $value}]]}]
                 # current a -> b: y (va - vb)
+                lassign $branch type a b value
+                set y [expr {$type eq "G" ? [list $value 0.0] : [list 0.0 [expr {$omega * $value}]]}]
                 foreach {row sign} [list $a 1 $b -1] {
-                    if {![dict exists $index $row]} {
-                        continue
-                    }
-                    set r [dict get $index $row]
-                    foreach {column weight} [list $a 1 $b -1] {
-                        set term [list [expr {$sign * $weight * [lindex $admittance 0]}] [expr {$sign * $weight * [lindex $admittance 1]}]]
-                        if {[dict exists $index $column]} {
-                            set c [dict get $index $column]
-                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
-                        } elseif {[dict exists $known $column]} {
-                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                    if {[dict exists $index $row]} {
+                        foreach {column weight} [list $a 1 $b -1] {
+                            set term [list [expr {$sign * $weight * [lindex $y 0]}] [expr {$sign * $weight * [lindex $y 1]}]]
+                            stamp matrix rhs $index $known [dict get $index $row] $column $term
                         }
                     }
                 }
@@ -496,17 +505,9 @@ proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}
             Q {
                 lassign $branch type terminals rows
                 foreach row $terminals values $rows {
-                    if {![dict exists $index $row]} {
-                        continue
-                    }
-                    set r [dict get $index $row]
-                    foreach column $terminals value $values {
-                        set term [list 0.0 [expr {$omega * $value}]]
-                        if {[dict exists $index $column]} {
-                            set c [dict get $index $column]
-                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
-                        } elseif {[dict exists $known $column]} {
-                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                    if {[dict exists $index $row]} {
+                        foreach column $terminals value $values {
+                            stamp matrix rhs $index $known [dict get $index $row] $column [list 0.0 [expr {$omega * $value}]]
                         }
                     }
                 }
@@ -514,41 +515,14 @@ proc gimsize::opamp::solve_network {branches frequency known injected {merge {}}
             M {
                 lassign $branch type plus minus cplus cminus value
                 foreach {row sign} [list $plus 1 $minus -1] {
-                    if {![dict exists $index $row]} {
-                        continue
-                    }
-                    set r [dict get $index $row]
-                    foreach {column weight} [list $cplus 1 $cminus -1] {
-                        set term [list [expr {$sign * $weight * $value}] 0.0]
-                        if {[dict exists $index $column]} {
-                            set c [dict get $index $column]
-                            lset matrix $r $c [cadd [lindex $matrix $r $c] $term]
-                        } elseif {[dict exists $known $column]} {
-                            lset rhs $r [csub [lindex $rhs $r] [cmul $term [dict get $known $column]]]
+                    if {[dict exists $index $row]} {
+                        foreach {column weight} [list $cplus 1 $cminus -1] {
+                            stamp matrix rhs $index $known [dict get $index $row] $column [list [expr {$sign * $weight * $value}] 0.0]
                         }
                     }
                 }
             }
         }
-    }
-    # merged rows are added into the node they are tied to: drop duplicates
-    if {[dict size $merge]} {
-        set keep {}
-        set seen {}
-        foreach node $nodes {
-            set k [dict get $index $node]
-            if {$k ni $seen} {
-                lappend seen $k
-            }
-        }
-        set small [lmap r $seen {lmap c $seen {lindex $matrix $r $c}}]
-        set vector [lmap r $seen {lindex $rhs $r}]
-        set solved [csolve $small $vector]
-        set result {}
-        foreach node $nodes {
-            dict set result $node [lindex $solved [lsearch $seen [dict get $index $node]]]
-        }
-        return $result
     }
     set solved [csolve $matrix $rhs]
     set result {}
@@ -669,7 +643,7 @@ proc gimsize::opamp::noise {spec sizes op branches frequency} {
 
 # closed-loop output impedance as a unity-gain buffer
 proc gimsize::opamp::output_impedance {branches frequency} {
-    set result [solve_network $branches $frequency {} {OUT {1.0 0.0}} {}]
+    set result [solve_network $branches $frequency {} {OUT {1.0 0.0}} {INN OUT}]
     return [cabs [dict get $result OUT]]
 }
 
@@ -977,9 +951,9 @@ proc gimsize::opamp::size_pass {spec previous} {
         dict set devices $mirror [dict create w [micron [expr {$finger * $count / $ratio}]] l $length ng 1]
     }
 
-    set sizes [dict create devices $devices compensation [dict create units $units unit [choice $spec compensation unit]] \
+    # RZ's length is left to tune_zero, once the devices are sized
+    return [dict create devices $devices compensation [dict create units $units unit [choice $spec compensation unit]] \
         rz [dict create w [choice $spec compensation rz_width] l 10.0] notes $notes]
-    return [place_zero $spec $sizes]
 }
 
 # N1's capacitance and the output's load at an operating point
@@ -1019,22 +993,14 @@ proc gimsize::opamp::pole_gmid {spec previous idle} {
     return [expr {$gm_out / (2 * $idle)}]
 }
 
-# RZ: the left-half-plane zero at the design's fraction of the second pole, at the corner of the margin,
-# as the passes' first place; tune_zero then chooses the fraction
-proc gimsize::opamp::place_zero {spec sizes} {
+# The second pole at an operating point, gm_out Cc / (C1 CL + Cc (C1 + CL)) in Hz: pole, gm_out, C1, CL, Cc
+proc gimsize::opamp::second_pole {spec sizes op} {
     variable pi
-    set name [choice $spec compensation pm_corner]
-    set corner [dict get $spec corners $name]
-    set op [operating_point $spec $sizes $corner]
-    dict set op passives [corner_passives $corner [dict get $spec design]]
-    set ratio [choice $spec compensation zero]
-    set sizes [resistor_for $spec $sizes $op $ratio]
+    set cc [expr {[dict get $sizes compensation units] * [dict get $op passives unit]}]
     set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
     lassign [pole_capacitances $spec $op] first load
-    set cc [expr {[dict get $sizes compensation units] * [dict get $op passives unit]}]
     set pole [expr {$gm_out * $cc / ($first * $load + $cc * ($first + $load)) / (2 * $pi)}]
-    dict lappend sizes notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $name (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF)"
-    return $sizes
+    return [list $pole $gm_out $first $load $cc]
 }
 
 # The zero's place below the second pole: of the ratios from 0.3 to 1 in steps of 0.05, the one with the
@@ -1078,6 +1044,8 @@ proc gimsize::opamp::tune_zero {spec sizes} {
             "phase_margin: no RZ keeps the gain above the zero below [format %g $plateau] at every corner"
     }
     lassign $best trial least ratio flat
+    lassign [second_pole $spec $trial [dict get $ops $margin_corner]] pole gm_out first
+    dict lappend trial notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $margin_corner (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF)"
     dict lappend trial notes "zero at [format %.2f $ratio] of the second pole, RZ l [dict get $trial rz l] um: least margin [format %.1f $least] deg, gain above the zero up to [format %.2f $flat]"
     return $trial
 }
@@ -1086,10 +1054,7 @@ proc gimsize::opamp::tune_zero {spec sizes} {
 proc gimsize::opamp::resistor_for {spec sizes op ratio} {
     variable pi
     set passive [dict get $op passives]
-    set cc [expr {[dict get $sizes compensation units] * [dict get $passive unit]}]
-    set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
-    lassign [pole_capacitances $spec $op] first load
-    set pole [expr {$gm_out * $cc / ($first * $load + $cc * ($first + $load)) / (2 * $pi)}]
+    lassign [second_pole $spec $sizes $op] pole gm_out first load cc
     set resistance [expr {1.0 / $gm_out + 1.0 / (2 * $pi * $ratio * $pole * $cc)}]
     set length [micron [expr {($resistance - [dict get $passive offset]) / [dict get $passive slope]}]]
     if {$length < 1.0} {

@@ -121,6 +121,23 @@ test network-two-poles {an integrator and a second pole: unity-gain frequency an
     set gimsize::opamp::nodes $saved
 } -result {1.0000 0.00}
 
+test network-follower {unity-gain output impedance of one stage is 1/(gm + g), against 1/g open loop} -body {
+    set saved $gimsize::opamp::nodes
+    set gimsize::opamp::nodes {OUT}
+    # gm (v(INP) - v(INN)) into OUT, g from OUT to ground, INN tied to OUT
+    set branches [list [list M VSS OUT INP INN 1e-3] [list G OUT VSS 1e-5]]
+    set closed [gimsize::opamp::output_impedance $branches 1e3]
+    set open [gimsize::opamp::cabs [dict get [gimsize::opamp::solve_network $branches 1e3 {} {OUT {1.0 0.0}}] OUT]]
+    list [format %.6f [expr {$closed * (1e-3 + 1e-5)}]] [format %.6f [expr {$open * 1e-5}]]
+} -cleanup {
+    set gimsize::opamp::nodes $saved
+} -result {1.000000 1.000000}
+
+test network-tied-solved {a solved node cannot be tied to another} -body {
+    lassign [error_of {gimsize::opamp::solve_network {} 1e3 {} {} {N1 OUT}}] code message
+    list $code $message
+} -result {{GIMSIZE SIZING} {N1 is a solved node and cannot be tied to OUT}}
+
 test network-solve {a 3 by 3 complex system against its known solution} -body {
     set matrix {{{2 0} {1 1} {0 0}} {{0 -1} {3 0} {1 0}} {{1 0} {0 0} {0 2}}}
     set known {{1 0} {0 1} {2 -1}}

@@ -38,7 +38,7 @@ These are the decisions that a designer makes before sizing. The values are thos
 | mirror | MN3, MN4 | L 6 um, gm/ID 4.5 at tt, two fingers |
 | control | MPC, MNC, MP11, MN14 | L 1 um, gm/ID 8 at tt |
 | output | MP6, MN7, MP10, MN13 | L 0.5 um, gm/ID 8 at tt (16 at most), class-AB ratio 15, fingers of 10 um (MP6) and 6 um (MN7), 1.5 times the swing current at 1.2 V of gate drive |
-| compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), zero first at 0.55 of the second pole, gain above the zero at most 0.8, margin aim 68 degrees, GBW at slow_hot and margin at fast_cold |
+| compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), gain above the zero at most 0.8, margin aim 68 degrees, GBW at slow_hot and margin at fast_cold |
 | offset | | 3 sigma 1.3 times inside the row, at tt |
 
 The margin aim of 68 degrees is 8 above the row, for the extracted wiring and the corners that a review adds. The finger arrays of the layout share finger width and L between the devices of a group (the bias line MP16, MB3, MP5 and MP8, for instance), so a group gets one finger width.
