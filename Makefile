@@ -4,7 +4,10 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-BLOCKS := two_stage_opamp
+BLOCKS := two_stage_opamp autozero_amp
+# blocks with a layout; the auto-zeroed amplifier is signed off on its schematic until it has one
+LAYOUTS := two_stage_opamp
+CELLS := $(wildcard design/*.sch design/*.sym)
 BENCHES := $(patsubst benches/%.sch,%,$(foreach block,$(BLOCKS),$(wildcard benches/$(block)/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -27,19 +30,19 @@ sizing-check: tables
 # netlists
 netlists: $(BLOCKS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
 
-build/netlist/%.spice: design/%.sch design/%.sym xschemrc
+build/netlist/%.spice: design/%.sch design/%.sym $(CELLS) xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.tmp.spice $<
 	mv build/netlist/$*.tmp.spice $@
 
 # benches by block: benches/BLOCK/BENCH.sch gives build/benches/BLOCK/BENCH.spice
-build/benches/%.spice: benches/%.sch scripts/bench_deck.tcl $(BLOCKS:%=design/%.sym) $(BLOCKS:%=design/%.sch) xschemrc
+build/benches/%.spice: benches/%.sch scripts/bench_deck.tcl $(CELLS) xschemrc
 	@mkdir -p $(dir build/templates/$*) $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(dir build/templates/$*) -N $(notdir $*).spice $<
 	tclsh scripts/bench_deck.tcl build/templates/$*.spice $@
 
 # layout
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/*.py build/netlist/%.spice
 	@mkdir -p build/gds build/lef
@@ -47,7 +50,7 @@ build/gds/%.gds: layout/%.py layout/*.py build/netlist/%.spice
 
 # antenna rules of the kit's deck on every block, one run folder each
 antenna: layout
-	@status=0; for block in $(BLOCKS); do python3 checks/antenna.py build/gds/$$block.gds build/antenna/$$block || status=1; done; exit $$status
+	@status=0; for block in $(LAYOUTS); do python3 checks/antenna.py build/gds/$$block.gds build/antenna/$$block || status=1; done; exit $$status
 
 # sign-off
 signoff: netlists layout
@@ -57,6 +60,11 @@ signoff: netlists layout
 check: tables sizing build/venv/ready
 	build/venv/bin/python checks/tables.py
 	build/venv/bin/python checks/predict.py
+	build/venv/bin/python checks/autozero.py
+
+# the auto-zeroed core's Vout(1) and B against ngspice
+autozero-check: build/venv/ready
+	build/venv/bin/python checks/autozero.py
 
 # tests: the Python ones run in a virtual environment with pytest and NumPy
 test: netlists layout tables build/venv/ready

@@ -8,6 +8,11 @@ their offsets is held to the predicted sigma like any other figure. Signoff's fi
 second source, where the predicted sigma must lie within the 99% confidence interval of the true sigma behind
 signoff's few samples. A prediction fails when it is off by more than 25%, or outside that interval, or has nothing to
 be compared with, and so does anything that cannot be read or run.
+
+The auto-zeroed amplifier has no layout yet, so its one source is its schematic netlist. Its own DC operating point
+defeats ngspice (the clock generator's latch), so its core is solved alone in the auto-zero phase with the block's VREF
+buffer, which gives the devices of both predictions files and the buffer's current. Its amplify and cycle benches give
+the gain, the bandwidth and the supply current at every corner.
 """
 
 import argparse
@@ -22,6 +27,7 @@ import statistics
 import sys
 import tomllib
 
+import autozero
 import ngspice
 from ngspice import CheckError
 
@@ -82,6 +88,93 @@ FIGURE_KINDS = {
     "idd_ua": "idd",
     "vn_10k_nv": "noise",
     "vos_sigma_mv": "offset",
+    "bandwidth_mhz": "bandwidth",
+}
+
+# auto-zeroed amplifier and its VREF buffer
+AUTOZERO = autozero.BLOCK
+BUFFER = "vref_buffer"
+AUTOZERO_FIGURES = {
+    "open_loop_db": "dB",
+    "calibration_gain": "V/V",
+    "gain_db": "dB",
+    "bandwidth_mhz": "MHz",
+    "overshoot_pct": "%",
+    "gm1_cc_mhz": "MHz",
+    "second_pole_mhz": "MHz",
+    "az_unity_mhz": "MHz",
+    "az_margin_deg": "deg",
+    "vout1_mv": "mV",
+    "raw_sigma_mv": "mV",
+    "residual_sigma_uv": "uV",
+    "buffer_left_sigma_uv": "uV",
+    "ktc_uv": "uV",
+    "sampled_uv": "uV",
+    "injection_uv": "uV",
+    "droop_uv": "uV",
+    "offset_3sigma_uv": "uV",
+    "hold_swing_mv": "mV",
+    "compression_pct": "%",
+    "idd_ua": "uA",
+    "vn_100k_nv": "nV/rtHz",
+}
+BUFFER_FIGURES = {
+    "gain_db": "dB",
+    "ugf_mhz": "MHz",
+    "gm1_cc_mhz": "MHz",
+    "pm_deg": "deg",
+    "slew_v_us": "V/us",
+    "idd_ua": "uA",
+    "vos_sigma_mv": "mV",
+    "vn_100k_nv": "nV/rtHz",
+    "zout_ohm": "Ohm",
+}
+AUTOZERO_KINDS = ("gm", "id", "gain", "bandwidth", "idd")
+
+# compared quantities by part: source, deck, predictions file, quantities
+AUTOZERO_PARTS = (
+    ("core op", "op", AUTOZERO, ("gm", "id")),
+    ("buffer op", "op", BUFFER, ("gm", "id", "idd_ua")),
+    ("amplify", "amplify", AUTOZERO, ("gain_db", "bandwidth_mhz")),
+    ("cycle", "cycle", AUTOZERO, ("idd_ua",)),
+)
+BENCH_FIGURES = {deck: quantities for _, deck, _, quantities in AUTOZERO_PARTS if deck != "op"}
+
+# predicted quantities of the auto-zeroed amplifier left out, with the reason printed
+HELD_BY_AUTOZERO = "held by checks/autozero.py in its run of the core in the auto-zero loop"
+LOOP_DYNAMICS = ("a figure of the auto-zero loop's dynamics, which no bench measures yet (checks/autozero.py runs at "
+                 "DC and 1 Hz)")
+OFFSET_TERMS = "the offset terms wait for the cycle bench's mismatch runs"
+AUTOZERO_NOT_COMPARED = {
+    AUTOZERO: {
+        "gds": NOT_COMPARED["gds"],
+        "gmid": NOT_COMPARED["gmid"],
+        "open_loop_db": HELD_BY_AUTOZERO,
+        "calibration_gain": HELD_BY_AUTOZERO,
+        "vout1_mv": HELD_BY_AUTOZERO,
+        "overshoot_pct": "an overshoot near none makes a ratio meaningless; signoff holds its 10% limit",
+        "gm1_cc_mhz": NOT_COMPARED["gm1_cc_mhz"],
+        "second_pole_mhz": "a pole of the model, which no bench measures alone",
+        "az_unity_mhz": LOOP_DYNAMICS,
+        "az_margin_deg": LOOP_DYNAMICS,
+        "raw_sigma_mv": OFFSET_TERMS,
+        "residual_sigma_uv": OFFSET_TERMS,
+        "buffer_left_sigma_uv": OFFSET_TERMS,
+        "ktc_uv": OFFSET_TERMS,
+        "sampled_uv": OFFSET_TERMS,
+        "injection_uv": OFFSET_TERMS,
+        "droop_uv": OFFSET_TERMS,
+        "offset_3sigma_uv": OFFSET_TERMS,
+        "hold_swing_mv": "the calibration pair's range, which no bench measures yet",
+        "compression_pct": "the calibration pair's range, which no bench measures yet",
+        "vn_100k_nv": "waits for the noise bench",
+    },
+    BUFFER: {
+        "gds": NOT_COMPARED["gds"],
+        "gmid": NOT_COMPARED["gmid"],
+        **{figure: "the buffer's own figure at its own conditions, which no bench of the block measures"
+           for figure in BUFFER_FIGURES if figure != "idd_ua"},
+    },
 }
 
 # offset bench
@@ -111,7 +204,7 @@ def number(text):
 
 # predict file
 
-def read_predict(path):
+def read_predict(path, figure_units=FIGURE_UNITS):
     """Returns the block and the predictions by (corner, device, quantity), the device '' for a figure."""
     try:
         text = path.read_text()
@@ -142,7 +235,7 @@ def read_predict(path):
         elif len(words) == 5 and words[1] == "figure":
             corner, _, quantity, value, unit = words
             device = ""
-            units = FIGURE_UNITS
+            units = figure_units
         else:
             raise CheckError(f"{where}: unparsed line: {line.strip()}")
         if quantity not in units:
@@ -202,8 +295,9 @@ def read_limits(path):
     return corners
 
 
-def read_netlist(path):
-    """Returns the subcircuit's name and its MOS devices as (name without the X, model)."""
+def read_cells(path):
+    """Returns every subcircuit of the netlist by name, each as the line that opens it, its ports and its MOS devices
+    as (name without the X, model)."""
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -217,24 +311,21 @@ def read_netlist(path):
         else:
             lines.append((count, line))
 
-    name = None
-    inside = False
-    devices = []
+    cells = {}
+    devices = None
     for count, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
-        if head == ".subckt" and name is None and len(words) >= 2:
-            name, ports = words[1], tuple(words[2:])
-            if ports != PORTS:
-                raise CheckError(f"{path}:{count}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-            inside = True
-        elif head == ".ends" and inside:
-            inside = False
-        elif head == ".end" and not inside:
+        if head == ".subckt" and devices is None and len(words) >= 2 and words[1] not in cells:
+            devices = []
+            cells[words[1]] = (count, tuple(words[2:]), devices)
+        elif head == ".ends" and devices is not None:
+            devices = None
+        elif head == ".end" and devices is None:
             continue
-        elif head.startswith("x") and inside:
+        elif head.startswith("x") and devices is not None:
             positional = [word for word in words if "=" not in word]
             model = positional[-1]
             if not MOS_PATTERN.match(model):
@@ -249,13 +340,32 @@ def read_netlist(path):
             devices.append((device, model.lower()))
         else:
             raise CheckError(f"{path}:{count}: unparsed line: {line.strip()}")
-    if name is None:
+    if not cells:
         raise CheckError(f"{path}: no subcircuit")
-    if inside:
+    if devices is not None:
         raise CheckError(f"{path}: no .ends")
+    return cells
+
+
+def cell_devices(path, cells, name, ports):
+    """The MOS devices of the subcircuit NAME of CELLS, which must have PORTS."""
+    if name not in cells:
+        raise CheckError(f"{path}: no subcircuit {name}")
+    count, found, devices = cells[name]
+    if found != ports:
+        raise CheckError(f"{path}:{count}: ports {' '.join(found)}, expected {' '.join(ports)}")
     if not devices:
-        raise CheckError(f"{path}: no MOS devices")
-    return name, devices
+        raise CheckError(f"{path}: no MOS devices in {name}")
+    return devices
+
+
+def read_netlist(path):
+    """Returns the one subcircuit's name and its MOS devices as (name without the X, model)."""
+    cells = read_cells(path)
+    if len(cells) != 1:
+        raise CheckError(f"{path}: {len(cells)} subcircuits, expected one")
+    name = next(iter(cells))
+    return name, cell_devices(path, cells, name, PORTS)
 
 
 def read_values(path):
@@ -321,8 +431,8 @@ def library_lines(corner):
             f".lib cornerCAP.lib cap_{corner['cap']}"]
 
 
-def vector(device, model):
-    return f"@n.xdut.x{device.lower()}.n{model}"
+def vector(device, model, instance="xdut"):
+    return f"@n.{instance}.x{device.lower()}.n{model}"
 
 
 def op_deck(netlist, name, devices, corner):
@@ -345,6 +455,11 @@ def op_deck(netlist, name, devices, corner):
 
 def ac_deck(template, corner):
     """The ac bench with the corner's libraries, supply and temperature, and the names it prints."""
+    return bench_deck(template, corner, "ac"), list(AC_FIGURES.values())
+
+
+def bench_deck(template, corner, bench):
+    """The bench deck TEMPLATE, built at tt, with the corner's libraries, supply and temperature."""
     lines = template.splitlines()
     replacements = dict(zip([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
                              ".lib cornerCAP.lib cap_typ", ".param vdd=3.3"],
@@ -352,14 +467,14 @@ def ac_deck(template, corner):
     for old, new in replacements.items():
         places = [k for k, line in enumerate(lines) if line.strip() == old]
         if len(places) != 1:
-            raise CheckError(f"the ac deck holds '{old}' {len(places)} times, expected once")
+            raise CheckError(f"the {bench} deck holds '{old}' {len(places)} times, expected once")
         lines[places[0]] = new
 
     # temperature, in place of the deck's comment
     temperature = f".temp {corner['temp']}"
     places = [k for k, line in enumerate(lines) if re.match(r"^\*?\s*\.temp\b", line.strip(), re.I)]
     if len(places) > 1:
-        raise CheckError(f"the ac deck holds {len(places)} .temp lines")
+        raise CheckError(f"the {bench} deck holds {len(places)} .temp lines")
     if places:
         lines[places[0]] = temperature
     else:
@@ -367,10 +482,43 @@ def ac_deck(template, corner):
 
     controls = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(controls) != 1:
-        raise CheckError(f"the ac deck has {len(controls)} control blocks, expected one")
+        raise CheckError(f"the {bench} deck has {len(controls)} control blocks, expected one")
     if not any(line.strip() == "set num_threads=1" for line in lines):
         lines.insert(controls[0] + 1, "set num_threads=1")
-    return "\n".join(lines) + "\n", list(AC_FIGURES.values())
+    return "\n".join(lines) + "\n"
+
+
+def core_deck(netlist, feedback, core, buffer, corner):
+    """The auto-zeroed amplifier's core in the auto-zero phase with the block's VREF buffer, and the names it prints.
+    The core's output is tied to HOLDO, its inputs and HOLDR sit at the reference, R2 and R1 run from its output to
+    the buffer's, and the buffer's IBIAS takes the core's BUFBIAS, as in the block."""
+    if re.search(r"\s", str(netlist)):
+        raise CheckError(f"cannot include {netlist}, a path with a space")
+    feedback_lines = []
+    series = feedback["r2"]
+    nodes = ["out"] + [f"feedback_{k}" for k in range(1, len(series))] + ["tap"]
+    for k, (name, parameters) in enumerate(series):
+        feedback_lines.append(" ".join([name, nodes[k], nodes[k + 1], "0", "rppd", *parameters]))
+    for name, parameters in feedback["r1"]:
+        feedback_lines.append(" ".join([name, "tap", "bufout", "0", "rppd", *parameters]))
+
+    names = ["-i(vbuffer)", "i(vbufbias)"]
+    lines = [f"* {AUTOZERO}: core and {BUFFER} in the auto-zero phase at {corner['name']}", *library_lines(corner),
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".include {netlist}", "",
+             "VDD vdd 0 {vdd}", "IBIAS vdd ibias 10u", f"VREF ref 0 {autozero.REFERENCE}",
+             f"XCORE ref ref out ref out ibias bufbias vdd 0 {autozero.CORE}",
+             "* the buffer's own supply and a 0 V source into its IBIAS, so that its current is told apart",
+             "VBUFFER vbuffer 0 {vdd}", "VBUFBIAS bufbias buffer_bias 0",
+             f"XBUF bufout ref bufout buffer_bias vbuffer 0 {BUFFER}",
+             *feedback_lines, "CL out 0 1p", "",
+             ".control", "set num_threads=1", "set numdgt=12", "op", *(f"print {name}" for name in names)]
+    for instance, devices in (("xcore", core), ("xbuf", buffer)):
+        for device, model in devices:
+            pair = [f"{vector(device, model, instance)}[gm]", f"{vector(device, model, instance)}[ids]"]
+            lines.append("print " + " ".join(pair))
+            names += pair
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
 
 
 def offset_deck(template, seed):
@@ -431,13 +579,27 @@ def parse(text, names):
     return ngspice.parse(text, names, listed=3)
 
 
-def op_figures(values, devices):
-    """The operating point's values by (device, quantity), the device '' for the supply current."""
+def device_values(values, devices, instance="xdut"):
+    """The gm and id of DEVICES of INSTANCE by (device, quantity)."""
     figures = {}
     for device, model in devices:
-        figures[(device, "gm")] = values[f"{vector(device, model)}[gm]"]
-        figures[(device, "id")] = values[f"{vector(device, model)}[ids]"]
+        figures[(device, "gm")] = values[f"{vector(device, model, instance)}[gm]"]
+        figures[(device, "id")] = values[f"{vector(device, model, instance)}[ids]"]
+    return figures
+
+
+def op_figures(values, devices):
+    """The operating point's values by (device, quantity), the device '' for the supply current."""
+    figures = device_values(values, devices)
     figures[("", "idd_ua")] = values["-i(vdd)"] * 1e6
+    return figures
+
+
+def core_figures(values, core, buffer):
+    """The core deck's values by predictions file, each by (device, quantity). The buffer's supply current counts
+    its IBIAS, as its prediction does."""
+    figures = {AUTOZERO: device_values(values, core, "xcore"), BUFFER: device_values(values, buffer, "xbuf")}
+    figures[BUFFER][("", "idd_ua")] = (values["-i(vbuffer)"] + values["i(vbufbias)"]) * 1e6
     return figures
 
 
@@ -452,6 +614,16 @@ def offsets(template, seeds, run, jobs):
         return parse(run_ngspice(run / f"offset_{seed}", offset_deck(template, seed)), ["vos_mv"])["vos_mv"]
 
     return run_all(simulate, seeds, jobs)
+
+
+def simulate_decks(decks, run, jobs):
+    """Runs every deck of DECKS, each a (text, names) by (corner, deck), in its folder CORNER_DECK under RUN; returns
+    the printed values or the CheckError by key."""
+    def simulate(key):
+        text, names = decks[key]
+        return parse(run_ngspice(run / "_".join(key), text), names)
+
+    return run_all(simulate, decks, jobs)
 
 
 def run_all(simulate, keys, jobs):
@@ -537,7 +709,9 @@ def label(row):
 
 
 def unit(row):
-    return DEVICE_UNITS[row.quantity] if row.device else FIGURE_UNITS[row.quantity]
+    if row.device:
+        return DEVICE_UNITS[row.quantity]
+    return {**AUTOZERO_FIGURES, **BUFFER_FIGURES, **FIGURE_UNITS}[row.quantity]
 
 
 def verdict(passed):
@@ -560,17 +734,17 @@ def render(row):
             f"ratio {row.ratio:.3f}{scale}{interval}: {verdict(row.passed)}")
 
 
-def summary(rows):
+def summary(rows, kinds=KINDS, prefix=""):
     """The worst ratio of each kind and where. A kind passes when each of its rows does, so an offset held by its
     interval passes at any ratio."""
     lines = []
-    for name in KINDS:
+    for name in kinds:
         compared = [row for row in rows if row.ratio is not None and kind(row) == name]
         if not compared:
-            lines.append(f"worst {name}: none compared")
+            lines.append(f"{prefix}worst {name}: none compared")
             continue
         row = worst(compared)
-        lines.append(f"worst {name}: ratio {row.ratio:.3f} at {row.source}, {row.corner}, {label(row)}: "
+        lines.append(f"{prefix}worst {name}: ratio {row.ratio:.3f} at {row.source}, {row.corner}, {label(row)}: "
                      f"{verdict(all(other.passed for other in compared))}")
     return lines
 
@@ -591,12 +765,7 @@ def schematic(options, block, corners, predictions):
     for corner in corners:
         decks[(corner["name"], "op")] = op_deck(options.netlist, name, devices, corner)
         decks[(corner["name"], "ac")] = ac_deck(template, corner)
-
-    def simulate(key):
-        text, names = decks[key]
-        return parse(run_ngspice(options.run / "_".join(key), text), names)
-
-    results = run_all(simulate, decks, options.jobs)
+    results = simulate_decks(decks, options.run, options.jobs)
 
     rows, lines = [], []
     for deck, quantities in (("op", OP_QUANTITIES), ("ac", tuple(AC_FIGURES))):
@@ -687,20 +856,91 @@ def skipped(predictions, sources):
     return lines
 
 
-def check(options):
-    """Returns the report lines and whether every prediction holds."""
-    sources = [options.only] if options.only else list(SOURCES)
+def autozero_schematic(options, corners, predictions):
+    """Returns the rows of the core deck and the block's benches at every corner, and the failing lines. PREDICTIONS
+    are by predictions file."""
+    netlist = options.autozero_netlist
+    feedback = autozero.read_netlist(netlist)
+    cells = read_cells(netlist)
+    core = cell_devices(netlist, cells, autozero.CORE, autozero.PORTS)
+    buffer = cell_devices(netlist, cells, BUFFER, PORTS)
+    templates = {}
+    for bench in BENCH_FIGURES:
+        try:
+            templates[bench] = getattr(options, bench).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckError(f"cannot read {getattr(options, bench)}: {error}")
+
+    decks = {}
+    for corner in corners:
+        decks[(corner["name"], "op")] = core_deck(netlist, feedback, core, buffer, corner)
+        for bench, figures in BENCH_FIGURES.items():
+            decks[(corner["name"], bench)] = bench_deck(templates[bench], corner, bench), list(figures)
+    results = simulate_decks(decks, options.run / AUTOZERO, options.jobs)
+
+    simulated, lines = {}, []
+    for deck in ("op", *BENCH_FIGURES):
+        for corner in corners:
+            result = results[(corner["name"], deck)]
+            if isinstance(result, CheckError):
+                lines.append(f"{AUTOZERO} {deck}, {corner['name']}: cannot run: {result}: FAIL")
+            elif deck == "op":
+                simulated[(corner["name"], deck)] = core_figures(result, core, buffer)
+            else:
+                simulated[(corner["name"], deck)] = {AUTOZERO: {("", figure): result[figure]
+                                                                for figure in BENCH_FIGURES[deck]}}
+
+    rows = []
+    for source, deck, name, quantities in AUTOZERO_PARTS:
+        for corner in corners:
+            if (corner["name"], deck) in simulated:
+                rows += compare(f"{AUTOZERO} {source}", corner["name"],
+                                at_corner(predictions[name], corner["name"], quantities),
+                                simulated[(corner["name"], deck)][name])
+    return rows, lines
+
+
+def autozero_skipped(predictions):
+    """Lines for the auto-zeroed amplifier's predicted quantities not compared, those of one reason together."""
+    lines = [f"{AUTOZERO} extracted: not compared: the block has no layout yet"]
+    for name, found in predictions.items():
+        compared = {quantity for _, _, part, quantities in AUTOZERO_PARTS if part == name for quantity in quantities}
+        groups = {}
+        for corner, device, quantity in found:
+            if quantity in compared:
+                continue
+            reason = AUTOZERO_NOT_COMPARED[name][quantity]
+            group = groups.setdefault(reason, {"quantities": {}, "devices": set(), "corners": set()})
+            group["quantities"][quantity] = None
+            group["corners"].add(corner)
+            if device:
+                group["devices"].add(device)
+        for reason, group in groups.items():
+            devices = f" of {len(group['devices'])} devices" if group["devices"] else ""
+            lines.append(f"{name} {', '.join(group['quantities'])}{devices} at {len(group['corners'])} corners: "
+                         f"not compared: {reason}")
+    return lines
+
+
+def corner_lines(predictions, names, prefix=""):
+    """Failing lines for predictions at a corner the limits do not hold, and for a corner without predictions."""
+    lines = [f"{prefix}predictions at {corner}, a corner the limits do not hold: FAIL"
+             for corner in dict.fromkeys(key[0] for key in predictions) if corner not in names]
+    lines += [f"{prefix}{corner}: no predictions: FAIL" for corner in names
+              if not any(key[0] == corner for key in predictions)]
+    return lines
+
+
+# blocks
+
+def opamp_block(options, sources):
+    """Returns the two-stage op-amp's report lines and rows."""
     try:
         block, predictions = read_predict(options.predict)
         corners = read_limits(options.limits)
     except CheckError as error:
-        return [f"predict: cannot check: {error}: FAIL"], False
-
-    names = [corner["name"] for corner in corners]
-    lines = [f"predictions at {corner}, a corner the limits do not hold: FAIL"
-             for corner in dict.fromkeys(key[0] for key in predictions) if corner not in names]
-    lines += [f"{corner}: no predictions: FAIL" for corner in names
-              if not any(key[0] == corner for key in predictions)]
+        return [f"predict: cannot check: {error}: FAIL"], []
+    lines = corner_lines(predictions, [corner["name"] for corner in corners])
 
     rows = []
     for source in sources:
@@ -716,7 +956,60 @@ def check(options):
 
     lines += skipped(predictions, sources)
     lines += summary(rows)
-    passed = bool(rows) and not any(line.endswith(": FAIL") for line in lines)
+    return lines, rows
+
+
+def autozero_block(options, sources):
+    """Returns the auto-zeroed amplifier's report lines and rows, its VREF buffer's included. Its one source is the
+    schematic."""
+    try:
+        corners = read_limits(options.autozero_limits)
+        predictions = {}
+        for name, path, units in ((AUTOZERO, options.autozero_predict, AUTOZERO_FIGURES),
+                                  (BUFFER, options.buffer_predict, BUFFER_FIGURES)):
+            block, predictions[name] = read_predict(path, units)
+            if block != name:
+                raise CheckError(f"{path}: predictions for {block}, expected {name}")
+    except CheckError as error:
+        return [f"{AUTOZERO}: cannot check: {error}: FAIL"], []
+    names = [corner["name"] for corner in corners]
+    lines = []
+    for name, found in predictions.items():
+        lines += corner_lines(found, names, f"{name}, ")
+
+    try:
+        rows, problems = autozero_schematic(options, corners, predictions)
+    except CheckError as error:
+        rows, problems = [], [f"{AUTOZERO} schematic: cannot check: {error}: FAIL"]
+    lines += [render(row) for row in rows] + problems
+
+    lines += autozero_skipped(predictions)
+    lines += summary(rows, AUTOZERO_KINDS, f"{AUTOZERO} ")
+    return lines, rows
+
+
+# blocks, each with its report and its sources
+BLOCKS = {
+    BLOCK: (opamp_block, SOURCES),
+    AUTOZERO: (autozero_block, ("schematic",)),
+}
+
+
+def check(options):
+    """Returns the report lines and whether every prediction of every block chosen holds."""
+    lines, rows = [], []
+    passed = True
+    for block in [options.block] if options.block else BLOCKS:
+        report, sources = BLOCKS[block]
+        chosen = [source for source in sources if source == options.only or not options.only]
+        if not chosen:
+            lines.append(f"{block}: no {options.only} source: FAIL")
+            continue
+        found, compared = report(options, chosen)
+        lines += found
+        rows += compared
+        passed = passed and bool(compared)
+    passed = passed and not any(line.endswith(": FAIL") for line in lines)
     lines.append(f"predict: {'PASS' if passed else 'FAIL'} ({len(rows)} quantities, "
                  f"{sum(not row.passed for row in rows)} failing)")
     return lines, passed
@@ -744,23 +1037,37 @@ def main(arguments):
     build = ROOT / "build"
     parser = argparse.ArgumentParser(prog="predict.py",
                                      description="Holds gimsize's predictions to within 25% of ngspice.")
-    files = (("predict", build / "sizing" / f"{BLOCK}.predict", "gimsize's predictions"),
-             ("netlist", build / "netlist" / f"{BLOCK}.spice", "schematic netlist"),
-             ("ac", build / "benches" / BLOCK / "ac.spice", "ac bench deck"),
-             ("offset", build / "benches" / BLOCK / "offset.spice", "offset bench deck, run once per seed"),
-             ("values", build / "signoff" / BLOCK / "spec" / "values.csv", "signoff's figures of the layout"),
-             ("limits", ROOT / "signoff" / f"{BLOCK}.limits.toml", "corners"),
-             ("run", build / "check" / "predict", "folder of the ngspice runs, one CORNER_DECK or offset_SEED each"),
-             ("report", build / "check" / "predict.txt", "report"))
-    for name, default, about in files:
-        parser.add_argument(f"--{name}", type=pathlib.Path, default=default, metavar="DIR" if name == "run" else "FILE",
-                            help=f"{about} (default: {default.relative_to(ROOT)})")
+    files = {
+        BLOCK: (("predict", build / "sizing" / f"{BLOCK}.predict", "gimsize's predictions"),
+                ("netlist", build / "netlist" / f"{BLOCK}.spice", "schematic netlist"),
+                ("ac", build / "benches" / BLOCK / "ac.spice", "ac bench deck"),
+                ("offset", build / "benches" / BLOCK / "offset.spice", "offset bench deck, run once per seed"),
+                ("values", build / "signoff" / BLOCK / "spec" / "values.csv", "signoff's figures of the layout"),
+                ("limits", ROOT / "signoff" / f"{BLOCK}.limits.toml", "corners")),
+        AUTOZERO: (("autozero_predict", build / "sizing" / f"{AUTOZERO}.predict", "gimsize's predictions"),
+                   ("buffer_predict", build / "sizing" / f"{BUFFER}.predict", "gimsize's predictions of the buffer"),
+                   ("autozero_netlist", build / "netlist" / f"{AUTOZERO}.spice", "schematic netlist"),
+                   ("amplify", build / "benches" / AUTOZERO / "amplify.spice", "amplify bench deck"),
+                   ("cycle", build / "benches" / AUTOZERO / "cycle.spice", "cycle bench deck"),
+                   ("autozero_limits", ROOT / "signoff" / f"{AUTOZERO}.limits.toml", "corners")),
+        "": (("run", build / "check" / "predict",
+              f"folder of the ngspice runs, one CORNER_DECK or offset_SEED each, and {AUTOZERO}/CORNER_DECK"),
+             ("report", build / "check" / "predict.txt", "report")),
+    }
+    for block, group in files.items():
+        section = parser.add_argument_group(block) if block else parser
+        for name, default, about in group:
+            section.add_argument(f"--{name.replace('_', '-')}", type=pathlib.Path, default=default,
+                                 metavar="DIR" if name == "run" else "FILE",
+                                 help=f"{about} (default: {default.relative_to(ROOT)})")
     parser.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), metavar="N",
                         help="ngspice runs at once (default: cores)")
     parser.add_argument("--only", choices=SOURCES, help="one source, for working; the check needs both")
+    parser.add_argument("--block", choices=BLOCKS, help="one block, for working; the check needs every one")
     options = parser.parse_args(arguments)
-    for name, _, _ in files:
-        setattr(options, name, getattr(options, name).resolve())
+    for group in files.values():
+        for name, _, _ in group:
+            setattr(options, name, getattr(options, name).resolve())
 
     lines, passed = check(options)
     print("\n".join(lines), flush=True)

@@ -6,7 +6,7 @@ namespace eval gimsize {
     variable root [file dirname $library]
 }
 
-foreach file {grid.tcl tables.tcl gmid.tcl chart.tcl spec.tcl xschem.tcl opamp.tcl sizing.tcl} {
+foreach file {grid.tcl tables.tcl gmid.tcl autozero.tcl chart.tcl spec.tcl xschem.tcl opamp.tcl amplifier.tcl sizing.tcl} {
     set path [file join $gimsize::library $file]
     if {[file exists $path]} {
         source $path

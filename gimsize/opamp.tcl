@@ -41,6 +41,9 @@ namespace eval gimsize::opamp {
     # nodes solved in the small-signal network; every other node is an AC ground
     variable nodes {N3 N1 N2 NZ OUT TAIL}
 
+    # bias lines, solved as well for the noise, which their diodes carry to the devices they bias
+    variable bias_nodes {IBIAS VBP VBN VCP VCN X1 Y1}
+
     # tables by corner, passives by corner
     variable tables
     variable passives
@@ -54,8 +57,12 @@ proc gimsize::opamp::fail {message} {
     return -code error -errorcode {GIMSIZE SIZING} $message
 }
 
+# kind of a device of the table, or the kind itself (nmos, pmos) for a device of another block
 proc gimsize::opamp::device_kind {name} {
     variable devices
+    if {$name in {nmos pmos}} {
+        return $name
+    }
     return [lindex [dict get $devices $name] 0]
 }
 
@@ -320,9 +327,10 @@ proc gimsize::opamp::solve_output {tabs s vdd vcm vsg3 vcp vcn} {
         set x [expr {($low + $high) / 2}]
         set y [output_gate $tabs $s $vdd $vcm $x]
         set supply [current $tabs [dict get $s MP8] MP8 $vsg3 [expr {$vdd - $y}] 0]
+        # the search passes points where a control device is off, and its VGS may then fall below 0
         set drop [expr {max(0.0, $y - $x)}]
-        set through [expr {[current $tabs [dict get $s MPC] MPC [expr {$y - $vcp}] $drop [expr {$vdd - $y}]]
-            + [current $tabs [dict get $s MNC] MNC [expr {$vcn - $x}] $drop $x]}]
+        set through [expr {[current $tabs [dict get $s MPC] MPC [expr {max(0.0, $y - $vcp)}] $drop [expr {$vdd - $y}]]
+            + [current $tabs [dict get $s MNC] MNC [expr {max(0.0, $vcn - $x)}] $drop $x]}]
         if {$through > $supply} {
             set low $x
         } else {
@@ -435,13 +443,7 @@ proc gimsize::opamp::branches {spec sizes op} {
     set units [dict get $sizes compensation units]
     lappend list [list C N1 NZ [expr {$units * [dict get $passive unit]}]]
     lappend list [list G NZ OUT [expr {1.0 / [rz_value $sizes $passive]}]]
-    set load [lindex [dict get $spec conditions load] 0]
-    foreach pin {INN INP} {
-        if {[dict exists $spec inputs $pin]} {
-            set load [expr {$load + [dict get $spec inputs $pin]}]
-        }
-    }
-    lappend list [list C OUT VSS $load]
+    lappend list [list C OUT VSS [output_load $spec]]
     return $list
 }
 
@@ -463,10 +465,14 @@ proc gimsize::opamp::stamp {matrix_name rhs_name index known r column term} {
 
 # Node voltages of the network at FREQUENCY with the given sources: known node -> complex voltage, and
 # injected currents node -> complex current. TIED names nodes outside the solved ones that are wired to
-# one of them (INN to OUT for a unity-gain buffer).
-proc gimsize::opamp::solve_network {branches frequency known injected {tied {}}} {
-    variable nodes
+# one of them (INN to OUT for a unity-gain buffer). AMONG, where given, replaces the solved nodes.
+proc gimsize::opamp::solve_network {branches frequency known injected {tied {}} {among {}}} {
     variable pi
+    if {[llength $among]} {
+        set nodes $among
+    } else {
+        variable nodes
+    }
     set omega [expr {2 * $pi * $frequency}]
     set index {}
     set i 0
@@ -609,34 +615,39 @@ proc gimsize::opamp::flicker_exponents {} {
     return $result
 }
 
-# input-referred noise density at FREQUENCY from each device's drain current noise and RZ's thermal noise
+# Input-referred noise density at FREQUENCY from each device's drain current noise and RZ's thermal
+# noise. The bias lines are solved too, so that the noise of a diode and of the device that feeds it
+# reaches every device on its line (MP16 and MN17 through VBN to MN9, for instance), and the lines' own
+# correlations (VBP moves MP8 and, through VBN, MN9 together) are kept.
 proc gimsize::opamp::noise {spec sizes op branches frequency} {
     variable devices
     variable nodes
-    set exponents [flicker_exponents]
+    variable bias_nodes
     variable boltzmann
-    set gain [cabs [open_loop $branches $frequency]]
+    set solved [concat $nodes $bias_nodes]
+    set exponents [flicker_exponents]
+    set gain [cabs [dict get [solve_network $branches $frequency {INP {1.0 0.0}} {} {} $solved] OUT]]
     set total 0.0
     dict for {name device} $devices {
         lassign $device kind group drain gate source
         set p [dict get $op devices $name]
         set density [expr {[dict get $p sid] + [dict get $p sfl] / pow($frequency, [dict get $exponents $kind])}]
         set injected [dict create]
-        if {$drain in $nodes} {
+        if {$drain in $solved} {
             dict set injected $drain {-1.0 0.0}
         }
-        if {$source in $nodes} {
+        if {$source in $solved} {
             dict set injected $source {1.0 0.0}
         }
         if {[dict size $injected] == 0} {
             continue
         }
-        set out [cabs [dict get [solve_network $branches $frequency {} $injected] OUT]]
+        set out [cabs [dict get [solve_network $branches $frequency {} $injected {} $solved] OUT]]
         set total [expr {$total + $density * $out * $out}]
     }
     set kelvin [expr {[dict get $op corner temp] + 273.15}]
     set rz [rz_value $sizes [dict get $op passives]]
-    set out [cabs [dict get [solve_network $branches $frequency {} {NZ {1.0 0.0} OUT {-1.0 0.0}}] OUT]]
+    set out [cabs [dict get [solve_network $branches $frequency {} {NZ {1.0 0.0} OUT {-1.0 0.0}} {} $solved] OUT]]
     set total [expr {$total + 4 * $boltzmann * $kelvin / $rz * $out * $out}]
     return [expr {sqrt($total) / $gain}]
 }
@@ -724,14 +735,21 @@ proc gimsize::opamp::predict_corner {spec sizes corner} {
         dict set figures noise_nv [expr {[noise $spec $sizes $op $branches $at] * 1e9}]
         dict set figures noise_at $at
     }
+    # the impedance rises with frequency, but a peak below the limit's frequency would count too
     if {[dict exists $spec rows output_impedance]} {
         set up_to [dict get $spec rows output_impedance up_to]
         set worst 0.0
-        foreach k {0 1 2 3 4 5 6 7 8 9 10} {
-            set frequency [expr {$up_to * pow(10, ($k - 10) / 5.0)}]
-            set worst [expr {max($worst, [output_impedance $branches $frequency])}]
+        set where $up_to
+        for {set k 0} {$k <= 18} {incr k} {
+            set frequency [expr {$up_to * pow(10, ($k - 18) / 6.0)}]
+            set impedance [output_impedance $branches $frequency]
+            if {$impedance > $worst} {
+                set worst $impedance
+                set where $frequency
+            }
         }
         dict set figures zout_ohm $worst
+        dict set figures zout_at $where
     }
     dict set op figures $figures
     dict set op offset_terms $terms
@@ -755,11 +773,96 @@ proc gimsize::opamp::choice {spec group key} {
     return [gimsize::spec::number $value "design $group $key"]
 }
 
+# a design choice that may be left out
+proc gimsize::opamp::choice_or {spec group key default} {
+    if {![dict exists $spec design $group $key]} {
+        return $default
+    }
+    return [choice $spec $group $key]
+}
+
 proc gimsize::opamp::row {spec figure bound} {
     if {![dict exists $spec rows $figure $bound]} {
         fail "[dict get $spec path]: the $figure row has no $bound"
     }
     return [dict get $spec rows $figure $bound]
+}
+
+# the capacitance on the output: the load and the inputs' loads, which a unity-gain buffer carries
+proc gimsize::opamp::output_load {spec} {
+    set load [lindex [dict get $spec conditions load] 0]
+    foreach pin {INN INP} {
+        if {[dict exists $spec inputs $pin]} {
+            set load [expr {$load + [dict get $spec inputs $pin]}]
+        }
+    }
+    return $load
+}
+
+# The GBW in Hz that gm1 is sized for, and what sets it (empty for the GBW row). A block with an output
+# impedance limit and no GBW row takes the GBW at which f/(gm_out GBW), the closed-loop impedance of a
+# unity-gain buffer above its first pole, meets the limit up to its frequency, with gm_out placing the
+# second pole at the design's multiple of GBW on the load (gm_out = 2 pi p2 GBW CL).
+proc gimsize::opamp::gbw_target {spec} {
+    variable pi
+    if {[dict exists $spec rows gbw min]} {
+        return [list [expr {[dict get $spec rows gbw min] * 1e6}] ""]
+    }
+    if {![dict exists $spec rows output_impedance max]} {
+        fail "[dict get $spec path]: no gbw row and no output_impedance row to size gm1 for"
+    }
+    set row [dict get $spec rows output_impedance]
+    if {![dict exists $row up_to]} {
+        fail "[dict get $spec path]: the output_impedance limit has no up_to frequency"
+    }
+    set up_to [dict get $row up_to]
+    set gbw [expr {sqrt($up_to / (2 * $pi * [choice $spec compensation p2] * [dict get $row max] * [output_load $spec]))}]
+    return [list $gbw "output_impedance [format %g [dict get $row max]] Ohm up to [gimsize::sizing::frequency_text $up_to]"]
+}
+
+# The gm1 at which the pair and the mirror alone reach the noise limit at the corner that needs most,
+# times the design's noise margin for the other devices; empty without a noise limit or for a stretch
+# row. Each of the two is taken at the current density of its design gm/ID at its own sizing corner and
+# carried at that density to every corner, as the sized device is, so that the mirror sized at tt counts
+# at its lower gm/ID of slow_hot.
+proc gimsize::opamp::noise_gm1 {spec previous} {
+    if {![dict exists $spec rows noise max]
+            || ([dict exists $spec rows noise stretch] && [dict get $spec rows noise stretch])} {
+        return ""
+    }
+    set row [dict get $spec rows noise]
+    set at [expr {[dict exists $row at] ? [dict get $row at] : 1e4}]
+    set limit [expr {[dict get $row max] * 1e-9}]
+    set exponents [flicker_exponents]
+    set width 10.0
+    set groups {}
+    foreach {group kind name vds vsb diode} {pair pmos MP1 0.8 0.4 0 mirror nmos MN3 1.0 0.0 1} {
+        lassign [bias_of $previous $name $vds $vsb] vds vsb
+        set vsb [expr {max(0.0, $vsb)}]
+        set length [choice $spec $group l]
+        set per_um [density $spec $kind [choice $spec $group corner] [choice $spec $group gmid] $length $vds $vsb $diode]
+        dict set groups $group [list $kind $length $vds $vsb $diode [expr {$per_um * $width}]]
+    }
+
+    # the half tail current that each corner needs: vn^2 = 2 sum / (gmid^2 I) over two of each
+    set most 0.0
+    dict for {name corner} [dict get $spec corners] {
+        set tabs [corner_tables $corner]
+        set sum 0.0
+        dict for {group values} $groups {
+            lassign $values kind length vds vsb diode current
+            set size [dict create w $width l $length ng 1]
+            set vgs [vgs_for $tabs $size $kind $current $vds $vsb $diode]
+            set p [point $tabs $size $kind $vgs [expr {$diode ? $vgs : $vds}] $vsb]
+            set density [expr {[dict get $p sid] + [dict get $p sfl] / pow($at, [dict get $exponents $kind])}]
+            set sum [expr {$sum + $density / [dict get $p id]}]
+            if {$group eq "pair"} {
+                set gmid [expr {[dict get $p gm] / [dict get $p id]}]
+            }
+        }
+        set most [expr {max($most, 2 * $sum / ($gmid * $gmid * $limit * $limit))}]
+    }
+    return [expr {[choice_or $spec pair noise_margin 1.0] * [choice $spec pair gmid] * $most}]
 }
 
 # current per um of a device kind at a gm/ID, L and bias, at a corner; a diode has VDS = VGS
@@ -805,14 +908,15 @@ proc gimsize::opamp::size_pass {spec previous} {
     set devices {}
     set notes {}
 
-    # reference: MB1 and MB2 of bias_fingers unit fingers, MN12 of one
+    # reference: MB1 of bias_fingers unit fingers, MB2 of the bias line's (as many unless the design
+    # gives fewer), MN12 of one
+    set line_fingers [expr {int([choice_or $spec bias line $bias_fingers])}]
     set corner [choice $spec reference corner]
     set length [choice $spec reference l]
     lassign [bias_of $previous MB1 1.0 0] vds vsb
     set finger [micron [expr {$unit / [density $spec nmos $corner [choice $spec reference gmid] $length $vds $vsb 1]}]]
-    foreach name {MB1 MB2} {
-        dict set devices $name [dict create w [expr {$finger * $bias_fingers}] l $length ng $bias_fingers]
-    }
+    dict set devices MB1 [dict create w [expr {$finger * $bias_fingers}] l $length ng $bias_fingers]
+    dict set devices MB2 [dict create w [expr {$finger * $line_fingers}] l $length ng $line_fingers]
     dict set devices MN12 [dict create w $finger l $length ng 1]
 
     # PMOS sources: one unit a finger
@@ -820,8 +924,10 @@ proc gimsize::opamp::size_pass {spec previous} {
     set length [choice $spec source l]
     lassign [bias_of $previous MB3 1.0 0] vds vsb
     set source_finger [micron [expr {$unit / [density $spec pmos $corner [choice $spec source gmid] $length $vds $vsb 1]}]]
-    dict set devices MB3 [dict create w [expr {$source_finger * $bias_fingers}] l $length ng $bias_fingers]
-    foreach name {MP8 MP16 MP15} {
+    dict set devices MB3 [dict create w [expr {$source_finger * $line_fingers}] l $length ng $line_fingers]
+    set control_units [expr {int([choice_or $spec control units 1])}]
+    dict set devices MP8 [dict create w [expr {$source_finger * $control_units}] l $length ng $control_units]
+    foreach name {MP16 MP15} {
         dict set devices $name [dict create w $source_finger l $length ng 1]
     }
 
@@ -830,9 +936,8 @@ proc gimsize::opamp::size_pass {spec previous} {
     set length [choice $spec sink l]
     lassign [bias_of $previous MN17 1.0 0] vds vsb
     set width [micron [expr {$unit / [density $spec nmos $corner [choice $spec sink gmid] $length $vds $vsb 1]}]]
-    foreach name {MN17 MN9} {
-        dict set devices $name [dict create w $width l $length ng 1]
-    }
+    dict set devices MN17 [dict create w $width l $length ng 1]
+    dict set devices MN9 [dict create w [expr {$width * $control_units}] l $length ng $control_units]
 
     # Cc from the GBW row where Cc is high, tail from gm1 and the slew rate
     set gbw_corner [choice $spec compensation gbw_corner]
@@ -840,11 +945,25 @@ proc gimsize::opamp::size_pass {spec previous} {
     set units [expr {int([choice $spec compensation units])}]
     set cc [expr {$units * [dict get $passive unit]}]
     variable pi
-    set gbw [expr {[row $spec gbw min] * 1e6 * [choice $spec compensation gbw_margin]}]
+    if {[dict exists $spec gbw_target]} {
+        lassign [dict get $spec gbw_target] gbw reason
+    } else {
+        lassign [gbw_target $spec] gbw reason
+    }
+    set gbw [expr {$gbw * [choice $spec compensation gbw_margin]}]
     set gm1 [expr {2 * $pi * $gbw * $cc}]
+    set floor [noise_gm1 $spec $previous]
+    if {$floor ne "" && $floor > $gm1} {
+        set gm1 $floor
+        set at [gimsize::sizing::frequency_text [dict get $spec rows noise at]]
+        set reason "noise [format %g [dict get $spec rows noise max]] nV/rtHz at $at"
+    }
     # whole units of tail current: the count whose pair gm/ID comes nearest the design's, within the slew row
     set gmid [choice $spec pair gmid]
-    set slew [expr {[row $spec slew min] * 1e6 * [choice $spec compensation slew_margin] * $cc}]
+    set slew 0.0
+    if {[dict exists $spec rows slew min]} {
+        set slew [expr {[row $spec slew min] * 1e6 * [choice $spec compensation slew_margin] * $cc}]
+    }
     set ideal [expr {2 * $gm1 / $gmid / $unit}]
     set tail_fingers ""
     foreach count [list [expr {int(floor($ideal))}] [expr {int(ceil($ideal))}]] {
@@ -861,17 +980,48 @@ proc gimsize::opamp::size_pass {spec previous} {
     set tail [expr {$tail_fingers * $unit}]
     set gmid [expr {2 * $gm1 / $tail}]
 
-    # the supply that the tail alone already commits: reference, bias line, tail, three sources, the
-    # control stack and the output's idle current
+    # the supply that the tail alone already commits: reference, bias line, tail, the sources of N2, VBN
+    # and VCN, the control stack and the output's idle current
+    set committed [expr {($bias + ($line_fingers + 3 + $control_units + [choice $spec output ratio]) * $unit + $tail) * 1e6}]
+    set ceilings {}
     if {[dict exists $spec rows supply max]} {
-        set committed [expr {(2 * $bias + $tail + 4 * $unit + [choice $spec output ratio] * $unit) * 1e6}]
-        if {$committed > [dict get $spec rows supply max]} {
+        lappend ceilings limit [dict get $spec rows supply max]
+    }
+    if {[dict exists $spec supply_budget]} {
+        lappend ceilings budget [expr {[dict get $spec supply_budget] * 1e6}]
+    }
+    foreach {word ceiling} $ceilings {
+        if {$committed <= $ceiling} {
+            continue
+        }
+        set message "supply at $gbw_corner: [format %.0f $committed] uA before the output swings, above the $word of [format %g $ceiling], for a tail of [format %.0f [expr {$tail * 1e6}]] uA that gm1 of [format %.0f [expr {$gm1 * 1e6}]] uS needs"
+        if {$reason ne ""} {
+            append message " for $reason"
+        }
+        return -code error -errorcode {GIMSIZE INFEASIBLE} $message
+    }
+
+    # The closed-loop impedance above the first pole is about 2 pi f Cc / (gm1 gm_out), and the network
+    # reads it higher still. With the output's idle current at the design's most gm/ID that is a bound
+    # the sizing cannot beat, unless the swing rows widen the output beyond that gm/ID.
+    if {[dict exists $spec rows output_impedance max]} {
+        set row [dict get $spec rows output_impedance]
+        set most [expr {2 * [choice $spec output ratio] * $unit * [choice $spec output gmid_max]}]
+        set least [expr {2 * $pi * [dict get $row up_to] * $cc / ($gm1 * $most)}]
+        if {$least > [dict get $row max]} {
+            set at [gimsize::sizing::frequency_text [dict get $row up_to]]
             return -code error -errorcode {GIMSIZE INFEASIBLE} \
-                "supply at $gbw_corner: [format %.0f $committed] uA before the output swings, above the limit of [dict get $spec rows supply max], for a tail of [format %.0f [expr {$tail * 1e6}]] uA that gm1 of [format %.0f [expr {$gm1 * 1e6}]] uS needs"
+                "output_impedance at $gbw_corner: at least [format %.0f $least] Ohm at $at with gm1 of [format %.0f [expr {$gm1 * 1e6}]] uS, Cc of [format %.3g [expr {$cc * 1e12}]] pF and the output's [format %.0f [expr {$most * 1e6}]] uS at its idle current and most gm/ID, above the limit of [format %g [dict get $row max]]"
         }
     }
     dict set devices MP5 [dict create w [expr {$source_finger * $tail_fingers}] l [choice $spec source l] ng $tail_fingers]
-    lappend notes "gm1 [format %.1f [expr {$gm1 * 1e6}]] uS from GBW [format %.3g [expr {$gbw / 1e6}]] MHz and Cc [format %.3g [expr {$cc * 1e12}]] pF at $gbw_corner; tail $tail_fingers units"
+    if {$floor ne "" && $gm1 == $floor} {
+        lappend notes "gm1 [format %.1f [expr {$gm1 * 1e6}]] uS from the pair's and mirror's noise at [choice $spec pair corner], above [format %.1f [expr {2 * $pi * $gbw * $cc * 1e6}]] uS from GBW [format %.3g [expr {$gbw / 1e6}]] MHz and Cc [format %.3g [expr {$cc * 1e12}]] pF; tail $tail_fingers units"
+    } elseif {$reason eq ""} {
+        lappend notes "gm1 [format %.1f [expr {$gm1 * 1e6}]] uS from GBW [format %.3g [expr {$gbw / 1e6}]] MHz and Cc [format %.3g [expr {$cc * 1e12}]] pF at $gbw_corner; tail $tail_fingers units"
+    } else {
+        lappend notes "gm1 [format %.1f [expr {$gm1 * 1e6}]] uS from GBW [format %.3g [expr {$gbw / 1e6}]] MHz (for [lrange $reason 1 end]) and Cc [format %.3g [expr {$cc * 1e12}]] pF at $gbw_corner; tail $tail_fingers units"
+    }
 
     # input pair at that gm/ID at its sizing corner, in steps of whole fingers
     set corner [choice $spec pair corner]
@@ -898,18 +1048,20 @@ proc gimsize::opamp::size_pass {spec previous} {
         dict set devices $name [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
     }
 
-    # class-AB control at half a unit each, its stack devices at a unit and twice as wide
+    # class-AB control at half of MP8's units each, its stack devices at one unit and at the same density,
+    # so that the translinear loops hold
     set corner [choice $spec control corner]
     set length [choice $spec control l]
     set gmid [choice $spec control gmid]
+    set share [expr {$control_units * $unit / 2}]
     lassign [bias_of $previous MPC 0.4 0.6] vds vsb
-    set width [micron [expr {$unit / 2 / [density $spec pmos $corner $gmid $length $vds $vsb]}]]
+    set width [micron [expr {$share / [density $spec pmos $corner $gmid $length $vds $vsb]}]]
     dict set devices MPC [dict create w $width l $length ng 1]
-    dict set devices MP11 [dict create w [expr {2 * $width}] l $length ng 1]
+    dict set devices MP11 [dict create w [micron [expr {$width * $unit / $share}]] l $length ng 1]
     lassign [bias_of $previous MNC 0.4 0.8] vds vsb
-    set width [micron [expr {$unit / 2 / [density $spec nmos $corner $gmid $length $vds $vsb]}]]
+    set width [micron [expr {$share / [density $spec nmos $corner $gmid $length $vds $vsb]}]]
     dict set devices MNC [dict create w $width l $length ng 1]
-    dict set devices MN14 [dict create w [expr {2 * $width}] l $length ng 1]
+    dict set devices MN14 [dict create w [micron [expr {$width * $unit / $share}]] l $length ng 1]
 
     # output devices: the idle current at the output gm/ID, or the swing current at the gate drive
     set length [choice $spec output l]
@@ -944,7 +1096,22 @@ proc gimsize::opamp::size_pass {spec previous} {
         set up [expr {max($up, $source / [drive $spec pmos $name $length $gate $headroom])}]
         set down [expr {max($down, $sink / [drive $spec nmos $name $length $gate $floor])}]
     }
+    # A matched output takes one finger of its stack device for each unit of the ratio. Narrow fingers
+    # carry less current per um than the tables' wide ones, so a stack device narrower than the output's
+    # fingers sets a lower idle current than predicted; in the VREF buffer 1.4 um against 6 um gave 17.7
+    # uA in place of 21.8 uA at fast_cold.
+    set matched [expr {int([choice_or $spec output match 0])}]
+    if {$matched && abs($ratio - round($ratio)) > 1e-9} {
+        fail "a matched output needs a whole class-AB ratio, not [format %g $ratio]"
+    }
     foreach {name width finger_key mirror} [list MP6 $up finger_p MP10 MN7 $down finger_n MN13] {
+        if {$matched} {
+            set count [expr {int(round($ratio))}]
+            set finger [expr {ceil($width / $count * 100 - 1e-9) / 100.0}]
+            dict set devices $name [dict create w [micron [expr {$finger * $count}]] l $length ng $count]
+            dict set devices $mirror [dict create w $finger l $length ng 1]
+            continue
+        }
         set finger [choice $spec output $finger_key]
         set count [expr {int(ceil($width / $finger - 1e-9))}]
         dict set devices $name [dict create w [expr {$finger * $count}] l $length ng $count]
@@ -964,12 +1131,7 @@ proc gimsize::opamp::pole_capacitances {spec op} {
             set first [expr {$first + [dict get $op devices $device $term]}]
         }
     }
-    set load [expr {[lindex [dict get $spec conditions load] 0] + [dict get $op devices MP6 cdb] + [dict get $op devices MN7 cdb]}]
-    foreach pin {INN INP} {
-        if {[dict exists $spec inputs $pin]} {
-            set load [expr {$load + [dict get $spec inputs $pin]}]
-        }
-    }
+    set load [expr {[output_load $spec] + [dict get $op devices MP6 cdb] + [dict get $op devices MN7 cdb]}]
     return [list $first $load]
 }
 
@@ -1131,19 +1293,26 @@ proc gimsize::opamp::fit_offset {spec sizes} {
 }
 
 # Sizes the block of SPEC: three passes, the offset fit, the zero's place, and the predictions at every
-# corner. Returns
-# sizes, predictions by corner and the sizing's notes.
+# corner. Returns sizes, predictions by corner and the sizing's notes.
 #
 # gm1 is sized on gm1/(2 pi Cc), and the unity-gain frequency of the whole transfer function can fall
 # below it when the second pole comes down (a larger load, say). Where it misses the GBW row at the GBW
-# corner, the margin on gm1 is raised by 10% and the block sized again, up to five times.
+# corner, the margin on gm1 is raised by 10% and the block sized again. Where the output impedance misses
+# its limit at a corner, the second pole's multiple is raised by 20%, so that the output devices take a
+# higher gm/ID up to the design's most. Both are tried up to five times, and the GBW that gm1 is sized
+# for is fixed before the first.
 proc gimsize::opamp::size {spec} {
     set corner [choice $spec compensation gbw_corner]
-    set wanted [row $spec gbw min]
     set margin [choice $spec compensation gbw_margin]
+    set multiple [choice $spec compensation p2]
+    set target [gbw_target $spec]
+    set before ""
+    set shortfalls {}
     for {set round 0} {$round <= 5} {incr round} {
         set trial $spec
+        dict set trial gbw_target $target
         dict set trial design compensation gbw_margin $margin
+        dict set trial design compensation p2 $multiple
         set sizes [size_pass $trial {}]
         set sizes [size_pass $trial [biases $trial $sizes]]
         set sizes [size_pass $trial [biases $trial $sizes]]
@@ -1153,13 +1322,33 @@ proc gimsize::opamp::size {spec} {
         dict for {name values} [dict get $spec corners] {
             dict set predictions $name [predict_corner $trial $sizes $values]
         }
-        set unity [dict get $predictions $corner figures ugf_mhz]
-        if {$unity >= $wanted} {
+        set short ""
+        if {[dict exists $spec rows gbw min]} {
+            set wanted [dict get $spec rows gbw min]
+            set unity [dict get $predictions $corner figures ugf_mhz]
+            if {$unity < $wanted} {
+                set short "unity-gain frequency [format %.2f $unity] MHz at $corner below [format %g $wanted] MHz with gm1 margin [format %.3g $margin]"
+                set margin [expr {$margin * 1.1}]
+            }
+        }
+        if {$short eq "" && [dict exists $spec rows output_impedance max]} {
+            set limit [dict get $spec rows output_impedance max]
+            dict for {name op} $predictions {
+                set impedance [dict get $op figures zout_ohm]
+                if {$short eq "" && $impedance > $limit} {
+                    set short "output impedance [format %.0f $impedance] Ohm at $name above [format %g $limit] Ohm with the second pole at [format %.3g $multiple] times gm1/(2 pi Cc)"
+                    set multiple [expr {$multiple * 1.2}]
+                }
+            }
+        }
+        # an output at its most gm/ID leaves the sizes as they were
+        if {$short eq "" || [dict get $sizes devices] eq $before} {
             break
         }
-        dict lappend sizes notes "unity-gain frequency [format %.2f $unity] MHz at $corner below [format %g $wanted] MHz with gm1 margin [format %.3g $margin]"
-        set margin [expr {$margin * 1.1}]
+        set before [dict get $sizes devices]
+        lappend shortfalls $short
     }
+    dict set sizes notes [concat $shortfalls [dict get $sizes notes]]
     return [dict create sizes $sizes predictions $predictions]
 }
 
@@ -1167,6 +1356,9 @@ proc gimsize::opamp::size {spec} {
 proc gimsize::opamp::misses {spec predictions} {
     set misses {}
     set pm_target [choice $spec compensation pm]
+    if {[dict exists $spec rows phase_margin min]} {
+        set pm_target [expr {max($pm_target, [dict get $spec rows phase_margin min])}]
+    }
     dict for {corner op} $predictions {
         set figures [dict get $op figures]
         foreach {figure key bound} {gain gain_db min gbw ugf_mhz min slew slew_v_us min supply idd_ua max} {

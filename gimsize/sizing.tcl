@@ -52,6 +52,9 @@ proc gimsize::size {spec_path args} {
     set spec [gimsize::spec::load $spec_path]
     set gimsize::opamp::folder [dict get $options -tables]
     set gimsize::opamp::jobs [dict get $options -jobs]
+    if {[dict get $spec topology] eq "autozero"} {
+        return [gimsize::sizing::size_amplifier $spec_path $spec $options]
+    }
     if {[catch {gimsize::opamp::size $spec} result failure]} {
         if {[dict get $failure -errorcode] eq {GIMSIZE INFEASIBLE}} {
             return -code error -errorcode {GIMSIZE INFEASIBLE} "[dict get $spec block]: the specification is not met:\n  $result"
@@ -76,6 +79,46 @@ proc gimsize::size {spec_path args} {
         gimsize::sizing::write_file $predict_path [gimsize::sizing::predict_text $spec_path $spec $result]
         dict set result sizes_path $sizes_path
         dict set result predict_path $predict_path
+    }
+    return $result
+}
+
+# The auto-zeroed amplifier: its buffer by the buffer's own specification first, then the block, with
+# one sizes file for each cell and one predictions file for the block.
+proc gimsize::sizing::size_amplifier {spec_path spec options} {
+    if {![dict exists $spec buffer]} {
+        fail "[dict get $spec path]: no buffer line"
+    }
+    set buffer [gimsize::size [project_path [dict get $spec buffer]] {*}$options]
+    if {[catch {gimsize::amplifier::size $spec $buffer} result failure]} {
+        if {[dict get $failure -errorcode] eq {GIMSIZE INFEASIBLE}} {
+            return -code error -errorcode {GIMSIZE INFEASIBLE} "[dict get $spec block]: the specification is not met:\n  $result"
+        }
+        return -options $failure $result
+    }
+    set misses [gimsize::amplifier::misses $spec [dict get $result predictions]]
+    set report [gimsize::amplifier::report $spec $result $misses]
+    if {[llength $misses]} {
+        set lines [lmap miss $misses {gimsize::sizing::miss_line $miss}]
+        return -code error -errorcode {GIMSIZE INFEASIBLE} \
+            "[dict get $spec block]: the specification is not met:\n[join $lines \n]\n\n$report"
+    }
+    dict set result spec $spec
+    dict set result misses $misses
+    dict set result report "[dict get $buffer report]\n\n$report"
+    dict set result buffer $buffer
+    dict set result cells [gimsize::amplifier::instances $spec [dict get $result sizes]]
+    if {[dict get $options -write]} {
+        set paths {}
+        dict for {cell attributes} [dict get $result cells] {
+            set path [file join [dict get $options -out] [gimsize::amplifier::cell_name $spec $cell].sizes]
+            write_file $path [gimsize::amplifier::sizes_text $spec_path $spec $cell $attributes]
+            lappend paths $path
+        }
+        set predict_path [file join [dict get $options -out] [dict get $spec block].predict]
+        write_file $predict_path [gimsize::amplifier::predict_text $spec_path $spec $result]
+        dict set result sizes_path [concat [dict get $buffer sizes_path] $paths]
+        dict set result predict_path [list [dict get $buffer predict_path] $predict_path]
     }
     return $result
 }
@@ -121,6 +164,10 @@ proc gimsize::sizing::predict_text {spec_path spec result} {
         "# corner kind name value unit; ugf_mhz is the unity-gain frequency of the whole transfer function," \
         "# gm1_cc_mhz is gm1/(2 pi Cc) and is not the unity-gain frequency" \
         "block [dict get $spec block]"]
+    if {[dict exists $spec rows output_impedance up_to]} {
+        set lines [linsert $lines 3 "# zout_ohm is the largest closed-loop output impedance in unity gain up to\
+            [frequency_text [dict get $spec rows output_impedance up_to]]"]
+    }
     set offset_corner [gimsize::opamp::choice $spec offset corner]
     dict for {corner op} [dict get $result predictions] {
         foreach name [lsort -dictionary [dict keys [dict get $op devices]]] {
@@ -157,6 +204,16 @@ proc gimsize::sizing::frequency_name {value} {
         }
     }
     return [format %g $value]
+}
+
+# 1e6 -> 1 MHz, 1e5 -> 100 kHz
+proc gimsize::sizing::frequency_text {value} {
+    foreach {scale unit} {1e6 MHz 1e3 kHz 1 Hz} {
+        if {$value >= $scale} {
+            return "[format %g [expr {$value / $scale}]] $unit"
+        }
+    }
+    return "[format %g $value] Hz"
 }
 
 # Report
@@ -205,14 +262,18 @@ proc gimsize::sizing::report {spec result misses} {
         gm1_cc_mhz "gm1/(2 pi Cc) (MHz), not the UGF" "" \
         pm_deg "phase margin (deg)" "[limit_text $spec phase_margin], aim $pm_target" \
         slew_v_us "slew rate (V/us)" [limit_text $spec slew] \
-        idd_ua "supply current (uA)" [limit_text $spec supply] \
+        idd_ua "supply current (uA)" [supply_text $spec] \
         vos_3sigma_mv "offset, 3 sigma (mV)" [limit_text $spec offset]]
     if {[dict exists $spec rows noise]} {
         set at [frequency_name [dict get [dict get $predictions $first] figures noise_at]]
         lappend rows noise_nv "noise at ${at}Hz (nV/rtHz)" [limit_text $spec noise]
     }
     if {[dict exists $spec rows output_impedance]} {
-        lappend rows zout_ohm "output impedance (Ohm)" [limit_text $spec output_impedance]
+        set label "output impedance (Ohm)"
+        if {[dict exists $spec rows output_impedance up_to]} {
+            set label "output impedance to [frequency_text [dict get $spec rows output_impedance up_to]] (Ohm)"
+        }
+        lappend rows zout_ohm $label [limit_text $spec output_impedance]
     }
     foreach {key label limit} $rows {
         set line [format "%-34s %-18s" $label $limit]
@@ -234,6 +295,14 @@ proc gimsize::sizing::report {spec result misses} {
         }
     }
     return [join $lines \n]
+}
+
+# the supply row, or the block's budget where it has no row
+proc gimsize::sizing::supply_text {spec} {
+    if {![dict exists $spec rows supply] && [dict exists $spec supply_budget]} {
+        return "<= [format %g [expr {[dict get $spec supply_budget] * 1e6}]] budget"
+    }
+    return [limit_text $spec supply]
 }
 
 proc gimsize::sizing::limit_text {spec figure} {
@@ -262,14 +331,28 @@ proc gimsize::check {spec_path args} {
     set options [dict merge [dict create -tolerance 0.01 -schematic ""] $args]
     set sizing [gimsize::size $spec_path {*}[dict remove $options -tolerance -schematic] -write 0]
     set spec [dict get $sizing spec]
+    set tolerance [dict get $options -tolerance]
+    if {[dict get $spec topology] eq "autozero"} {
+        set differences [gimsize::check [gimsize::sizing::project_path [dict get $spec buffer]] -tolerance $tolerance \
+            {*}[dict remove $options -tolerance -schematic]]
+        dict for {cell wanted} [dict get $sizing cells] {
+            set schematic [gimsize::sizing::project_path [gimsize::amplifier::schematic_of $spec $cell]]
+            lappend differences {*}[gimsize::sizing::compare $schematic $wanted $tolerance]
+        }
+        return $differences
+    }
     set schematic [dict get $options -schematic]
     if {$schematic eq ""} {
         set schematic [gimsize::sizing::project_path [dict get $spec schematic]]
     }
+    return [gimsize::sizing::compare $schematic [gimsize::sizing::instances [dict get $sizing sizes]] $tolerance]
+}
+
+# differences of a schematic from the instances that a sizing wants
+proc gimsize::sizing::compare {schematic instances tolerance} {
     set drawn [gimsize::xschem::instance_sizes $schematic]
-    set tolerance [dict get $options -tolerance]
     set differences {}
-    dict for {name wanted} [gimsize::sizing::instances [dict get $sizing sizes]] {
+    dict for {name wanted} $instances {
         if {![dict exists $drawn $name]} {
             lappend differences "$name: not in $schematic"
             continue

@@ -93,6 +93,10 @@ proc gimsize::spec::toml_value {text where} {
     if {[regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(#.*)?$} $text -> value]} {
         return $value
     }
+    # a list of strings on one line, such as a row's corners
+    if {[regexp {^\[\s*((?:"[^"\\]*"\s*,\s*)*"[^"\\]*")?\s*\]\s*(#.*)?$} $text -> items]} {
+        return [regexp -all -inline {[^",\s]+} $items]
+    }
     fail "$where: cannot read the value '$text'"
 }
 
@@ -140,7 +144,7 @@ proc gimsize::spec::load {path} {
 
     set interp [interp create -safe]
     set state [dict create path $path conditions {} rows {} limits_given {} design {} inputs {}]
-    foreach command {block topology schematic limits corner condition row limit design input_load supply_budget} {
+    foreach command {block topology schematic limits corner condition row limit design input_load supply_budget subcell buffer} {
         $interp alias $command gimsize::spec::command_$command
     }
     variable loading $state
@@ -204,8 +208,8 @@ proc gimsize::spec::command_block {name} {
 }
 
 proc gimsize::spec::command_topology {name} {
-    if {$name ni {two_stage}} {
-        fail "unknown topology '$name': gimsize sizes two_stage"
+    if {$name ni {two_stage autozero}} {
+        fail "unknown topology '$name': gimsize sizes two_stage and autozero"
     }
     set_once topology $name
 }
@@ -294,7 +298,7 @@ proc gimsize::spec::command_limit {figure bound value unit args} {
 }
 
 proc gimsize::spec::check_figure {figure} {
-    set figures {gain gbw phase_margin slew supply swing_low swing_high offset noise output_impedance}
+    set figures {gain gbw phase_margin slew supply swing_low swing_high offset noise output_impedance bandwidth overshoot}
     if {$figure ni $figures} {
         fail "unknown figure '$figure': give one of [join $figures {, }]"
     }
@@ -312,6 +316,23 @@ proc gimsize::spec::command_input_load {pin value} {
 # the current that the block may draw at every corner
 proc gimsize::spec::command_supply_budget {value} {
     set_once supply_budget [number $value supply_budget]
+}
+
+# a cell inside the block that the sizing also sizes: subcell NAME SCHEMATIC
+proc gimsize::spec::command_subcell {name path} {
+    variable loading
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        fail "subcell name '$name' is no cell name"
+    }
+    if {[dict exists $loading subcells $name]} {
+        fail "subcell $name is given twice"
+    }
+    dict set loading subcells $name $path
+}
+
+# the specification file of a buffer inside the block, sized by its own topology: buffer PATH
+proc gimsize::spec::command_buffer {path} {
+    set_once buffer $path
 }
 
 # design choices of one group: design GROUP {key value ...}

@@ -33,8 +33,10 @@ if [ $status -ne 0 ]; then
     echo "plain: ngspice exit $status in $run" >&2
     exit 1
 fi
-# the circuit line repeats the deck's title and path, which may hold any word
-if grep -v '^Circuit:' "$run/ngspice.out" | grep -qiE 'error|is not available|no such vector|aborted|failed'; then
+# The circuit line repeats the deck's title and path, which may hold any word. ngspice warns when a step of
+# its operating-point search fails, and a later step or the transient's own operating point can still
+# succeed, so warnings and notes are passed over; a search that fails in the end is an error line.
+if grep -vE '^(Circuit|Warning|Note):' "$run/ngspice.out" | grep -qiE 'error|is not available|no such vector|aborted|failed'; then
     echo "plain: ngspice reported an error in $run" >&2
     exit 1
 fi

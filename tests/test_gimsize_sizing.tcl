@@ -11,6 +11,7 @@ file mkdir [temporaryDirectory]
 
 set cases [file join $root tests cases]
 set base [file join $root specs two_stage_opamp.tcl]
+set buffer_spec [file join $root specs vref_buffer.tcl]
 set command [file join $root bin gimsize]
 set pi 3.141592653589793
 
@@ -21,13 +22,16 @@ proc read_text {path} {
     return $text
 }
 
-# the block's specification with some lines replaced, in the test folder
-proc variant {name replacements} {
+# a specification (the op-amp's unless FROM is given) with some lines replaced, in the test folder
+proc variant {name replacements {from ""}} {
     global base
-    set text [read_text $base]
+    if {$from eq ""} {
+        set from $base
+    }
+    set text [read_text $from]
     foreach {old new} $replacements {
         if {[string first $old $text] < 0} {
-            error "variant $name: '$old' is not in $base"
+            error "variant $name: '$old' is not in $from"
         }
         set text [string map [list $old $new] $text]
     }
@@ -230,6 +234,114 @@ test sizing-infeasible {GBW 200 MHz in 200 uA is refused with the figure that fa
     lassign [error_of {gimsize::size [variant gbw200 {"row gbw gbw" "limit gbw min 200 MHz"}] -out $out}] code message
     list $code [regexp {not met:\n  supply at slow_hot: \d+ uA before the output swings, above the limit of 200} $message] [file exists $out]
 } -result {{GIMSIZE INFEASIBLE} 1 0}
+
+# VREF buffer
+
+test buffer-spec {the buffer's specification gives its corners, limits, budget and design choices} -body {
+    set spec [gimsize::spec::load $buffer_spec]
+    list [dict get $spec block] [dict keys [dict get $spec corners]] [dict get $spec corners fast_cold] \
+        [format %g [dict get $spec conditions bias]] [dict get $spec rows noise at] [dict get $spec rows output_impedance up_to] \
+        [format %g [dict get $spec supply_budget]] [dict get $spec design control units] [dict get $spec design output match]
+} -result {vref_buffer {tt slow_hot fast_cold} {res bcs cap bcs process ff vdd 3.6 temp -40} 5e-06 100000.0 1000000.0 5.5e-05 2 1}
+
+test buffer-gbw-derived {without a GBW row, gm1 is sized for the GBW at which f/(gm_out GBW) meets the output impedance} -body {
+    set spec [gimsize::spec::load $buffer_spec]
+    dict unset spec rows gbw
+    lassign [gimsize::opamp::gbw_target $spec] gbw reason
+    # gm_out = 2 pi p2 GBW CL, so f / (gm_out GBW) = 200 Ohm at 1 MHz with p2 = 2 and 1 pF
+    set hand [expr {sqrt(1e6 / (2 * $pi * 2.0 * 200 * 1e-12))}]
+    list [format %.6f [expr {$gbw / $hand}]] $reason
+} -result {1.000000 {output_impedance 200 Ohm up to 1 MHz}}
+
+test buffer-noise-floor {the pair's and mirror's noise floor on gm1 goes as 1/vn^2 and is absent for a stretch row} -body {
+    set spec [gimsize::spec::load $buffer_spec]
+    set gimsize::opamp::folder [file join $root build tables]
+    set twenty [gimsize::opamp::noise_gm1 $spec {}]
+    dict set spec rows noise max 10.0
+    set ten [gimsize::opamp::noise_gm1 $spec {}]
+    dict set spec rows noise stretch 1
+    list [format %.6f [expr {$ten / $twenty}]] [gimsize::opamp::noise_gm1 $spec {}] [expr {$twenty > 100e-6 && $twenty < 200e-6}]
+} -result {4.000000 {} 1}
+
+test network-bias-line {a diode line among the solved nodes carries its noise to the device it biases} -body {
+    # a current into VB's diode (g1) moves VB by 1/g1, and g2 on VB drives OUT's conductance g
+    set branches [list [list M VB VSS VB VSS 2e-5] [list M OUT VSS VB VSS 1e-4] [list G OUT VSS 1e-5]]
+    set solved [gimsize::opamp::solve_network $branches 1e3 {} {VB {1.0 0.0}} {} {OUT VB}]
+    list [format %.4f [expr {[gimsize::opamp::cabs [dict get $solved OUT]] * 2e-5 * 1e-5 / 1e-4}]] \
+        [format %.4f [expr {[gimsize::opamp::cabs [dict get $solved VB]] * 2e-5}]]
+} -result {1.0000 1.0000}
+
+set buffered [gimsize::size $buffer_spec -out [file join [temporaryDirectory] buffer]]
+
+test buffer-sizing {the buffer meets its targets at every corner: margin, output impedance, noise, supply and offset} -body {
+    set result {}
+    dict for {corner op} [dict get $buffered predictions] {
+        set f [dict get $op figures]
+        lappend result [expr {[dict get $f pm_deg] >= 60 && [dict get $f zout_ohm] <= 200 && [dict get $f noise_nv] <= 20
+            && [dict get $f idd_ua] <= 55 && [dict get $f zout_at] == 1e6}]
+    }
+    list $result [dict get $buffered misses] [expr {3 * [dict get $buffered predictions tt figures vos_sigma_mv] <= 2.4}]
+} -result {{1 1 1} {} 1}
+
+test buffer-devices {the buffer's matched output, two control units and a one-unit bias line} -body {
+    set devices [dict get $buffered sizes devices]
+    set ratio [dict get $buffered spec design output ratio]
+    list [expr {[dict get $devices MP6 ng] == $ratio && [dict get $devices MN7 ng] == $ratio}] \
+        [format %.4f [expr {[dict get $devices MP6 w] / $ratio - [dict get $devices MP10 w]}]] \
+        [format %.4f [expr {[dict get $devices MN7 w] / $ratio - [dict get $devices MN13 w]}]] \
+        [dict get $devices MP8 ng] [dict get $devices MN9 ng] [dict get $devices MB2 ng] [dict get $devices MB1 ng] \
+        [dict get $buffered sizes compensation units]
+} -result {1 0.0000 0.0000 2 2 1 4 3}
+
+test buffer-files {the buffer's predictions name the noise frequency and the output impedance's range} -body {
+    set text [read_text [dict get $buffered predict_path]]
+    list [regexp {slow_hot figure vn_100k_nv } $text] [regexp {fast_cold figure zout_ohm } $text] \
+        [regexp {# zout_ohm is the largest closed-loop output impedance in unity gain up to 1 MHz} $text] \
+        [regexp {output impedance to 1 MHz \(Ohm\) +<= 200} [dict get $buffered report]] \
+        [regexp {supply current \(uA\) +<= 55 budget} [dict get $buffered report]]
+} -result {1 1 1 1 1}
+
+test buffer-schematic {the committed buffer schematic holds the buffer's sizing within 1%} -body {
+    set drawn [gimsize::xschem::instance_sizes [file join $root design vref_buffer.sch]]
+    set differences {}
+    dict for {name wanted} [gimsize::sizing::instances [dict get $buffered sizes]] {
+        dict for {key value} $wanted {
+            set have [dict get $drawn $name $key]
+            if {$key eq "ng" ? $have ne $value : abs([gimsize::spec::number $have] / [gimsize::spec::number $value] - 1) > 0.01} {
+                lappend differences "$name $key $have $value"
+            }
+        }
+    }
+    # no Cc unit beyond the sizing's
+    lappend differences {*}[lmap name [dict keys $drawn] {
+        if {[regexp {^C\d+$} $name] && ![dict exists [gimsize::sizing::instances [dict get $buffered sizes]] $name]} {set name} else continue
+    }]
+    set differences
+} -result {}
+
+foreach {name replacements pattern} {
+    noise {"limit noise max 20 " "limit noise max 10 "}
+        {supply at slow_hot: \d+ uA before the output swings, above the budget of 55, for a tail of \d+ uA that gm1 of \d+ uS needs for noise 10 nV/rtHz at 100 kHz}
+    output-impedance {"max 200 Ohm" "max 20 Ohm"}
+        {output_impedance at slow_hot: at least \d+ Ohm at 1 MHz with gm1 of \d+ uS, Cc of [\d.]+ pF and the output's \d+ uS at its idle current and most gm/ID, above the limit of 20}
+    output-impedance-derived {"limit gbw min 14 MHz\n" "" "max 200 Ohm" "max 20 Ohm"}
+        {supply at slow_hot: \d+ uA before the output swings, above the budget of 55, for a tail of \d+ uA that gm1 of \d+ uS needs for output_impedance 20 Ohm up to 1 MHz}
+    supply {"supply_budget 55u" "supply_budget 40u"}
+        {supply at slow_hot: \d+ uA before the output swings, above the budget of 40, for a tail of \d+ uA that gm1 of \d+ uS needs}
+} {
+    test buffer-refused-$name "a buffer past its $name limit is refused with the figure named, and writes nothing" -body {
+        set out [file join [temporaryDirectory] refused_$name]
+        lassign [error_of {gimsize::size [variant buffer_$name $replacements $buffer_spec] -out $out}] code message
+        list $code [regexp $pattern $message] [file exists $out]
+    } -result {{GIMSIZE INFEASIBLE} 1 0}
+}
+
+test buffer-refused-budget {a budget just below the predicted supply is refused on the supply at the corner that draws most} -body {
+    set most [tcl::mathfunc::max {*}[lmap corner {tt slow_hot fast_cold} {dict get $buffered predictions $corner figures idd_ua}]]
+    set budget [format %.1fu [expr {$most - 0.5}]]
+    lassign [error_of {gimsize::size [variant buffer_budget [list "supply_budget 55u" "supply_budget $budget"] $buffer_spec] -write 0}] code message
+    list $code [regexp {supply_budget at fast_cold: predicted [\d.]+, above the limit of [\d.]+} $message]
+} -result {{GIMSIZE INFEASIBLE} 1}
 
 # Check
 

@@ -1,5 +1,6 @@
 """Seeds of the built decks and of the plain runner."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -76,3 +77,41 @@ def test_title_words_do_not_fail(tmp_path):
     deck.write_text("error and failed in the title only\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
     result = plain(deck, tmp_path / "run", 7)
     assert result.returncode == 0, result.stderr
+
+
+def test_failed_operating_point_fails(tmp_path):
+    # every step of the search warns and the last one is an error line, which must fail the run
+    deck = tmp_path / "loop.spice"
+    deck.write_text("source loop\nV1 a 0 1\nV2 a 0 2\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    result = plain(deck, tmp_path / "run", 7)
+    assert result.returncode != 0
+
+
+def fake_run(tmp_path, output):
+    """plain.sh with a stand-in ngspice that prints OUTPUT and exits 0."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (tmp_path / "output.txt").write_text(output)
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat {tmp_path / 'output.txt'}\n")
+    fake.chmod(0o755)
+    deck = tmp_path / "deck.spice"
+    deck.write_text("stand-in deck\n.end\n")
+    environment = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+    return subprocess.run(["scripts/plain.sh", str(deck), str(tmp_path / "run"), "7"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60, env=environment)
+
+
+def test_search_warnings_pass(tmp_path):
+    # the cycle bench's operating point: every DC search warns, the transient's own succeeds
+    output = ("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Warning: source stepping failed\nNote: Transient op finished successfully\ngap_ns = 2.9\n")
+    result = fake_run(tmp_path, output)
+    assert result.returncode == 0, result.stderr
+
+
+def test_search_error_line_fails(tmp_path):
+    output = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+    result = fake_run(tmp_path, output)
+    assert result.returncode != 0
+    assert "reported an error" in result.stderr

@@ -1,5 +1,5 @@
-"""The predict check: its 25% rule, its reading of each file, whole runs on hand-made inputs with a stand-in ngspice,
-one real operating point and eight real offset runs."""
+"""The predict check: its 25% rule, its reading of each file, whole runs of both blocks on hand-made inputs with a
+stand-in ngspice, one real operating point and eight real offset runs."""
 
 import math
 import pathlib
@@ -22,6 +22,18 @@ CASE_AC = CASES / "predict_ac.spice"
 CASE_OFFSET = CASES / "predict_offset.spice"
 CASE_LIMITS = CASES / "predict_limits.toml"
 FAKE = CASES / "predict_fake_ngspice.sh"
+
+AUTOZERO_GOOD = CASES / "predict_autozero_good.predict"
+AUTOZERO_BUFFER = CASES / "predict_autozero_buffer.predict"
+AUTOZERO_NETLIST = CASES / "predict_autozero_netlist.spice"
+AUTOZERO_AMPLIFY = CASES / "predict_autozero_amplify.spice"
+AUTOZERO_CYCLE = CASES / "predict_autozero_cycle.spice"
+
+OPAMP_FILES = {"predict": GOOD, "values": VALUES, "netlist": CASE_NETLIST, "ac": CASE_AC, "offset": CASE_OFFSET,
+               "limits": CASE_LIMITS}
+AUTOZERO_FILES = {"autozero_predict": AUTOZERO_GOOD, "buffer_predict": AUTOZERO_BUFFER,
+                  "autozero_netlist": AUTOZERO_NETLIST, "amplify": AUTOZERO_AMPLIFY, "cycle": AUTOZERO_CYCLE,
+                  "autozero_limits": CASE_LIMITS}
 
 sys.path.insert(0, str(CHECK.parent))
 import predict  # noqa: E402
@@ -59,6 +71,9 @@ def fake(monkeypatch):
     monkeypatch.setattr(predict, "NGSPICE", str(FAKE))
     monkeypatch.setenv("PREDICT_OP_OUTPUT", str(CASES / "predict_ngspice_op.out"))
     monkeypatch.setenv("PREDICT_AC_OUTPUT", str(CASES / "predict_ngspice_ac.out"))
+    monkeypatch.setenv("PREDICT_CORE_OUTPUT", str(CASES / "predict_autozero_op.out"))
+    monkeypatch.setenv("PREDICT_AMPLIFY_OUTPUT", str(CASES / "predict_autozero_amplify.out"))
+    monkeypatch.setenv("PREDICT_CYCLE_OUTPUT", str(CASES / "predict_autozero_cycle.out"))
 
     # Whole runs take four seeds of the offset bench to stay short, and the offset's own tests take every seed.
     monkeypatch.setattr(predict, "SEEDS", SEEDS[:4])
@@ -71,16 +86,31 @@ def every_seed(fake):
 
 
 @pytest.fixture
-def check(tmp_path, capsys):
-    """Runs the check on the hand-made inputs, with any of them replaced; returns the exit status and output."""
+def check_all(tmp_path, capsys):
+    """Runs the check on the hand-made inputs of both blocks, with any of them replaced; returns the exit status and
+    output."""
     def run(*arguments, **files):
-        paths = {"predict": GOOD, "values": VALUES, "netlist": CASE_NETLIST, "ac": CASE_AC, "offset": CASE_OFFSET,
-                 "limits": CASE_LIMITS}
-        paths.update(files)
-        options = [word for name, path in paths.items() for word in (f"--{name}", str(path))]
+        paths = {**OPAMP_FILES, **AUTOZERO_FILES, **files}
+        options = [word for name, path in paths.items() for word in (f"--{name.replace('_', '-')}", str(path))]
         status = predict.main(options + ["--run", str(tmp_path / "run"), "--report", str(tmp_path / "predict.txt"),
                                          "--jobs", "2", *arguments])
         return status, capsys.readouterr().out
+    return run
+
+
+@pytest.fixture
+def check(check_all):
+    """The check of the op-amp alone."""
+    def run(*arguments, **files):
+        return check_all("--block", "two_stage_opamp", *arguments, **files)
+    return run
+
+
+@pytest.fixture
+def autozero_check(check_all):
+    """The check of the auto-zeroed amplifier alone."""
+    def run(*arguments, **files):
+        return check_all("--block", "autozero_amp", *arguments, **files)
     return run
 
 
@@ -517,6 +547,335 @@ def test_one_source_for_working(fake, check):
 def test_jobs_must_be_positive(check):
     with pytest.raises(SystemExit) as stop:
         check("--jobs", "0")
+    assert stop.value.code == 2
+
+
+# auto-zeroed amplifier: files and decks
+def test_every_predicted_figure_is_compared_or_has_a_reason():
+    for name, units in ((predict.AUTOZERO, predict.AUTOZERO_FIGURES), (predict.BUFFER, predict.BUFFER_FIGURES)):
+        compared = {quantity for _, _, part, quantities in predict.AUTOZERO_PARTS if part == name
+                    for quantity in quantities}
+        reasons = predict.AUTOZERO_NOT_COMPARED[name]
+        assert set(units) | {"gds", "gmid"} == compared - {"gm", "id"} | set(reasons), name
+        assert not compared & set(reasons), name
+
+
+@pytest.mark.parametrize("name, units", [("autozero_amp", "AUTOZERO_FIGURES"), ("vref_buffer", "BUFFER_FIGURES")])
+def test_reads_the_built_predictions(name, units):
+    built = ROOT / "build" / "sizing" / f"{name}.predict"
+    assert built.is_file(), f"no {built.relative_to(ROOT)}: build it with 'make sizing'"
+    block, predictions = predict.read_predict(built, getattr(predict, units))
+    assert block == name
+    assert {key[0] for key in predictions} == {"tt", "slow_hot", "fast_cold"}
+
+
+def test_unit_of_another_block_fails(tmp_path):
+    faulty = variant(tmp_path, AUTOZERO_BUFFER, "tt figure zout_ohm", "tt figure bandwidth_mhz 2.2 MHz")
+    with pytest.raises(predict.CheckError, match="unknown figure quantity bandwidth_mhz"):
+        predict.read_predict(faulty, predict.BUFFER_FIGURES)
+
+
+def test_reads_the_cells_of_the_block():
+    cells = predict.read_cells(AUTOZERO_NETLIST)
+    assert list(cells) == ["autozero_amp", "autozero_core", "vref_buffer"]
+    assert predict.cell_devices(AUTOZERO_NETLIST, cells, "autozero_core", predict.autozero.PORTS) == [
+        ("MP1", "sg13_hv_pmos"), ("MN6", "sg13_hv_nmos")]
+    assert predict.cell_devices(AUTOZERO_NETLIST, cells, "vref_buffer", predict.PORTS) == [
+        ("MP1", "sg13_hv_pmos"), ("MN7", "sg13_hv_nmos")]
+
+
+def test_netlist_of_several_cells_is_not_the_op_amp():
+    with pytest.raises(predict.CheckError, match="3 subcircuits, expected one"):
+        predict.read_netlist(AUTOZERO_NETLIST)
+
+
+def test_core_deck_at_a_corner():
+    corner = predict.read_limits(CASE_LIMITS)[1]
+    cells = predict.read_cells(AUTOZERO_NETLIST)
+    core = predict.cell_devices(AUTOZERO_NETLIST, cells, "autozero_core", predict.autozero.PORTS)
+    buffer = predict.cell_devices(AUTOZERO_NETLIST, cells, "vref_buffer", predict.PORTS)
+    feedback = predict.autozero.read_netlist(AUTOZERO_NETLIST)
+    text, names = predict.core_deck(AUTOZERO_NETLIST, feedback, core, buffer, corner)
+    lines = text.splitlines()
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", ".param vdd=3.0", f".include {AUTOZERO_NETLIST}", "set num_threads=1",
+                 "IBIAS vdd ibias 10u", "VREF ref 0 1.2", "XCORE ref ref out ref out ibias bufbias vdd 0 autozero_core",
+                 "VBUFFER vbuffer 0 {vdd}", "VBUFBIAS bufbias buffer_bias 0",
+                 "XBUF bufout ref bufout buffer_bias vbuffer 0 vref_buffer",
+                 "XR2_0 out feedback_1 0 rppd w=1u l=30.87u m=1 b=0",
+                 "XR2_1 feedback_1 tap 0 rppd w=1u l=30.87u m=1 b=0",
+                 "XR1_0 tap bufout 0 rppd w=1u l=30.87u m=1 b=0", "XR1_1 tap bufout 0 rppd w=1u l=30.87u m=1 b=0"):
+        assert line in lines
+    assert names == ["-i(vbuffer)", "i(vbufbias)", "@n.xcore.xmp1.nsg13_hv_pmos[gm]",
+                     "@n.xcore.xmp1.nsg13_hv_pmos[ids]", "@n.xcore.xmn6.nsg13_hv_nmos[gm]",
+                     "@n.xcore.xmn6.nsg13_hv_nmos[ids]", "@n.xbuf.xmp1.nsg13_hv_pmos[gm]",
+                     "@n.xbuf.xmp1.nsg13_hv_pmos[ids]", "@n.xbuf.xmn7.nsg13_hv_nmos[gm]",
+                     "@n.xbuf.xmn7.nsg13_hv_nmos[ids]"]
+    printed = [word for line in lines if line.startswith("print ") for word in line.split()[1:]]
+    assert printed == names
+
+
+def test_buffer_current_counts_its_bias():
+    cells = predict.read_cells(AUTOZERO_NETLIST)
+    core = predict.cell_devices(AUTOZERO_NETLIST, cells, "autozero_core", predict.autozero.PORTS)
+    buffer = predict.cell_devices(AUTOZERO_NETLIST, cells, "vref_buffer", predict.PORTS)
+    names = predict.core_deck(AUTOZERO_NETLIST, predict.autozero.read_netlist(AUTOZERO_NETLIST), core, buffer,
+                              predict.read_limits(CASE_LIMITS)[0])[1]
+    values = predict.parse((CASES / "predict_autozero_op.out").read_text(), names)
+    figures = predict.core_figures(values, core, buffer)
+    assert figures["vref_buffer"][("", "idd_ua")] == pytest.approx(50.0)
+    assert figures["autozero_amp"] == {("MP1", "gm"): 7e-4, ("MP1", "id"): 4.8e-5, ("MN6", "gm"): 3.2e-4,
+                                       ("MN6", "id"): 4e-5}
+
+
+@pytest.mark.parametrize("bench", ["amplify", "cycle"])
+def test_bench_deck_takes_the_corner(bench):
+    template = (CASES / f"predict_autozero_{bench}.spice").read_text()
+    lines = predict.bench_deck(template, predict.read_limits(CASE_LIMITS)[1], bench).splitlines()
+    assert lines[0] == template.splitlines()[0]
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", ".param vdd=3.0", "set num_threads=1"):
+        assert lines.count(line) == 1
+    assert "Vclk CLK GND pulse(0 {vdd} -1n 1n 1n 2u 250u)" in lines
+    assert not any("mos_tt" in line or "typ" in line or "3.3" in line for line in lines)
+
+
+def test_bench_deck_without_a_corner_line_fails(tmp_path):
+    template = variant(tmp_path, AUTOZERO_AMPLIFY, ".param vdd=3.3", None).read_text()
+    with pytest.raises(predict.CheckError, match="the amplify deck holds '.param vdd=3.3' 0 times"):
+        predict.bench_deck(template, predict.read_limits(CASE_LIMITS)[0], "amplify")
+
+
+def test_warnings_on_the_way_to_the_operating_point_are_no_error():
+    output = (CASES / "predict_autozero_amplify.out").read_text()
+    assert "Warning: source stepping failed" in output
+    assert not predict.output_reports_error(output)
+    assert predict.output_reports_error((CASES / "predict_autozero_error.out").read_text())
+
+
+# auto-zeroed amplifier: whole check on the hand-made inputs
+def test_autozero_inputs_pass(fake, autozero_check, tmp_path):
+    status, output = autozero_check()
+    assert status == 0, output
+    lines = output.splitlines()
+    for line in (
+            "autozero_amp core op, tt, gm MP1: predicted 0.00077 S, simulated 0.0007 S, ratio 1.100: pass",
+            "autozero_amp core op, slow_hot, id MN6: predicted 4.2e-05 A, simulated 4e-05 A, ratio 1.050: pass",
+            "autozero_amp buffer op, tt, gm MN7: predicted 0.00024 S, simulated 0.0003 S, ratio 0.800: pass",
+            "autozero_amp buffer op, tt, idd_ua: predicted 52.5 uA, simulated 50 uA, ratio 1.050: pass",
+            "autozero_amp amplify, tt, gain_db: predicted 40.5 dB, simulated 40 dB, ratio 1.059 in V/V: pass",
+            "autozero_amp amplify, slow_hot, bandwidth_mhz: predicted 1.7 MHz, simulated 2 MHz, ratio 0.850: pass",
+            "autozero_amp cycle, slow_hot, idd_ua: predicted 213 uA, simulated 220 uA, ratio 0.968: pass",
+            "autozero_amp extracted: not compared: the block has no layout yet",
+            "autozero_amp gds of 2 devices at 2 corners: not compared: of the devices only gm and id are held to 25%",
+            "autozero_amp open_loop_db, calibration_gain, vout1_mv at 2 corners: not compared: held by "
+            "checks/autozero.py in its run of the core in the auto-zero loop",
+            "autozero_amp offset_3sigma_uv at 2 corners: not compared: the offset terms wait for the cycle bench's "
+            "mismatch runs",
+            "autozero_amp vn_100k_nv at 2 corners: not compared: waits for the noise bench",
+            "vref_buffer ugf_mhz, zout_ohm at 2 corners: not compared: the buffer's own figure at its own conditions, "
+            "which no bench of the block measures",
+            "autozero_amp worst gm: ratio 0.800 at autozero_amp buffer op, tt, gm MN7: pass",
+            "autozero_amp worst bandwidth: ratio 0.850 at autozero_amp amplify, slow_hot, bandwidth_mhz: pass",
+            "autozero_amp worst idd: ratio 1.050 at autozero_amp buffer op, tt, idd_ua: pass"):
+        assert line in lines
+    assert not any("overshoot_pct:" in line or "ugf_mhz:" in line for line in lines)
+    assert lines[-1] == "predict: PASS (24 quantities, 0 failing)"
+    assert (tmp_path / "predict.txt").read_text() == output
+    for deck in ("op", "amplify", "cycle"):
+        assert (tmp_path / "run" / "autozero_amp" / f"slow_hot_{deck}" / "check.spice").is_file()
+    assert ".lib cornerMOShv.lib mos_ss" in \
+        (tmp_path / "run" / "autozero_amp" / "slow_hot_cycle" / "check.spice").read_text().splitlines()
+
+
+@pytest.mark.parametrize("old, new, expected, worst", [
+    ("tt device MP1 gm", "tt device MP1 gm 8.82e-04 S",
+     "autozero_amp core op, tt, gm MP1: predicted 0.000882 S, simulated 0.0007 S, ratio 1.260: FAIL",
+     "autozero_amp worst gm: ratio 1.260 at autozero_amp core op, tt, gm MP1: FAIL"),
+    ("tt device MN6 id", "tt device MN6 id 2.96e-05 A",
+     "autozero_amp core op, tt, id MN6: predicted 2.96e-05 A, simulated 4e-05 A, ratio 0.740: FAIL",
+     "autozero_amp worst id: ratio 0.740 at autozero_amp core op, tt, id MN6: FAIL"),
+    ("tt figure bandwidth_mhz", "tt figure bandwidth_mhz 2.52 MHz",
+     "autozero_amp amplify, tt, bandwidth_mhz: predicted 2.52 MHz, simulated 2 MHz, ratio 1.260: FAIL",
+     "autozero_amp worst bandwidth: ratio 1.260 at autozero_amp amplify, tt, bandwidth_mhz: FAIL"),
+    ("tt figure idd_ua", "tt figure idd_ua 162.8 uA",
+     "autozero_amp cycle, tt, idd_ua: predicted 162.8 uA, simulated 220 uA, ratio 0.740: FAIL",
+     "autozero_amp worst idd: ratio 0.740 at autozero_amp cycle, tt, idd_ua: FAIL"),
+    ("slow_hot figure gain_db", "slow_hot figure gain_db 42.0074 dB",
+     "autozero_amp amplify, slow_hot, gain_db: predicted 42.01 dB, simulated 40 dB, ratio 1.260 in V/V: FAIL",
+     "autozero_amp worst gain: ratio 1.260 at autozero_amp amplify, slow_hot, gain_db: FAIL"),
+    ("slow_hot figure gain_db", "slow_hot figure gain_db 37.3846 dB",
+     "autozero_amp amplify, slow_hot, gain_db: predicted 37.38 dB, simulated 40 dB, ratio 0.740 in V/V: FAIL",
+     "autozero_amp worst gain: ratio 0.740 at autozero_amp amplify, slow_hot, gain_db: FAIL"),
+], ids=["device high", "device low", "figure high", "figure low", "gain high", "gain low"])
+def test_autozero_past_the_tolerance_fails(fake, autozero_check, tmp_path, old, new, expected, worst):
+    status, output = autozero_check(autozero_predict=variant(tmp_path, AUTOZERO_GOOD, old, new))
+    assert status == 1
+    lines = output.splitlines()
+    assert expected in lines
+    assert worst in lines
+    assert lines[-1] == "predict: FAIL (24 quantities, 1 failing)"
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("tt device MN7 gm", "tt device MN7 gm 3.78e-04 S",
+     "autozero_amp buffer op, tt, gm MN7: predicted 0.000378 S, simulated 0.0003 S, ratio 1.260: FAIL"),
+    ("tt figure idd_ua", "tt figure idd_ua 37 uA",
+     "autozero_amp buffer op, tt, idd_ua: predicted 37 uA, simulated 50 uA, ratio 0.740: FAIL"),
+], ids=["device high", "current low"])
+def test_buffer_past_the_tolerance_fails(fake, autozero_check, tmp_path, old, new, expected):
+    status, output = autozero_check(buffer_predict=variant(tmp_path, AUTOZERO_BUFFER, old, new))
+    assert status == 1
+    assert expected in output.splitlines()
+
+
+# The core's rows come before the buffer's, so each order of the two gm ratios is tried.
+@pytest.mark.parametrize("core, buffer, expected", [
+    (1.2, 0.7, "ratio 0.700 at autozero_amp buffer op, tt, gm MN7"),
+    (0.7, 1.2, "ratio 0.700 at autozero_amp core op, tt, gm MP1"),
+    (1.3, 0.8, "ratio 1.300 at autozero_amp core op, tt, gm MP1"),
+    (0.8, 1.3, "ratio 1.300 at autozero_amp buffer op, tt, gm MN7"),
+], ids=["low after high", "low before high", "high before low", "high after low"])
+def test_autozero_worst_is_furthest_from_one(fake, autozero_check, tmp_path, core, buffer, expected):
+    (tmp_path / "core").mkdir()
+    (tmp_path / "buffer").mkdir()
+    status, output = autozero_check(
+        autozero_predict=variant(tmp_path / "core", AUTOZERO_GOOD, "tt device MP1 gm",
+                                 f"tt device MP1 gm {7e-4 * core!r} S"),
+        buffer_predict=variant(tmp_path / "buffer", AUTOZERO_BUFFER, "tt device MN7 gm",
+                               f"tt device MN7 gm {3e-4 * buffer!r} S"))
+    assert status == 1
+    assert f"autozero_amp worst gm: {expected}: FAIL" in output.splitlines()
+
+
+@pytest.mark.parametrize("option, source, old, new, expected", [
+    ("autozero_predict", AUTOZERO_GOOD, "tt device MN6 id", None,
+     "autozero_amp core op, tt, id MN6: simulated 4e-05 A, no prediction: FAIL"),
+    ("autozero_predict", AUTOZERO_GOOD, "slow_hot figure bandwidth_mhz", None,
+     "autozero_amp amplify, slow_hot, bandwidth_mhz: simulated 2 MHz, no prediction: FAIL"),
+    ("autozero_predict", AUTOZERO_GOOD, "tt device MN6 gds", "tt device MP9 gm 5e-05 S",
+     "autozero_amp core op, tt, gm MP9: predicted 5e-05 S, no simulated value: FAIL"),
+    ("buffer_predict", AUTOZERO_BUFFER, "tt figure idd_ua", None,
+     "autozero_amp buffer op, tt, idd_ua: simulated 50 uA, no prediction: FAIL"),
+    ("buffer_predict", AUTOZERO_BUFFER, "slow_hot device MP1 gm", None,
+     "autozero_amp buffer op, slow_hot, gm MP1: simulated 0.0002 S, no prediction: FAIL"),
+    ("buffer_predict", AUTOZERO_BUFFER, "tt device MP1 id", "fast_cold device MP1 id 1e-05 A",
+     "vref_buffer, predictions at fast_cold, a corner the limits do not hold: FAIL"),
+    ("autozero_predict", AUTOZERO_GOOD, "tt figure bandwidth_mhz", "tt figure bandwidth_mhz 2.2",
+     "autozero_amp: cannot check: "),
+    ("autozero_predict", AUTOZERO_GOOD, "tt figure bandwidth_mhz", "tt figure bandwidth_mhz two MHz",
+     "unparsed value two: FAIL"),
+    ("buffer_predict", AUTOZERO_BUFFER, "end", None, "no end line (truncated): FAIL"),
+    ("buffer_predict", AUTOZERO_BUFFER, "block", "block two_stage_opamp",
+     "predictions for two_stage_opamp, expected vref_buffer: FAIL"),
+], ids=["device", "figure", "device not in the netlist", "buffer current", "buffer device", "corner not in the limits",
+        "short line", "value", "truncated", "other block"])
+def test_autozero_faulty_predictions_fail(fake, autozero_check, tmp_path, option, source, old, new, expected):
+    status, output = autozero_check(**{option: variant(tmp_path, source, old, new)})
+    assert status == 1
+    assert expected in output
+
+
+def test_autozero_corner_missing_from_the_buffer_fails(fake, autozero_check, tmp_path):
+    kept = [line for line in AUTOZERO_BUFFER.read_text().splitlines(keepends=True) if not line.startswith("slow_hot ")]
+    (tmp_path / "buffer.predict").write_text("".join(kept))
+    status, output = autozero_check(buffer_predict=tmp_path / "buffer.predict")
+    assert status == 1
+    lines = output.splitlines()
+    assert "vref_buffer, slow_hot: no predictions: FAIL" in lines
+    assert "autozero_amp buffer op, slow_hot, gm MN7: simulated 0.0003 S, no prediction: FAIL" in lines
+
+
+@pytest.mark.parametrize("variable, output, expected", [
+    ("PREDICT_CORE_OUTPUT", "predict_ngspice_op.out",
+     "autozero_amp op, tt: cannot run: no ngspice value of -i(vbuffer), i(vbufbias), "
+     "@n.xcore.xmp1.nsg13_hv_pmos[gm] and more: FAIL"),
+    ("PREDICT_CYCLE_OUTPUT", "predict_autozero_amplify.out",
+     "autozero_amp cycle, tt: cannot run: no ngspice value of idd_ua: FAIL"),
+    ("PREDICT_AMPLIFY_OUTPUT", "predict_autozero_garbled.out",
+     "autozero_amp amplify, tt: cannot run: unparsed ngspice line: bandwidth_mhz = 2.0000gain_db = 4.000000e+01: FAIL"),
+    ("PREDICT_AMPLIFY_OUTPUT", "predict_autozero_error.out",
+     "autozero_amp amplify, slow_hot: cannot run: ngspice reported an error"),
+], ids=["missing core values", "missing figure", "garbled", "error line"])
+def test_autozero_faulty_ngspice_output_fails(fake, autozero_check, variable, output, expected):
+    fake.setenv(variable, str(CASES / output))
+    status, found = autozero_check()
+    assert status == 1
+    assert expected in found
+    assert found.splitlines()[-1].startswith("predict: FAIL")
+
+
+def test_autozero_ngspice_exit_fails(fake, autozero_check):
+    fake.setenv("PREDICT_STATUS", "1")
+    status, output = autozero_check()
+    assert status == 1
+    lines = output.splitlines()
+    for deck in ("op", "amplify", "cycle"):
+        assert any(line.startswith(f"autozero_amp {deck}, tt: cannot run: ngspice exited 1") for line in lines)
+    assert lines[-1] == "predict: FAIL (0 quantities, 0 failing)"
+
+
+@pytest.mark.parametrize("name", ["autozero_predict", "buffer_predict", "autozero_netlist", "amplify", "cycle",
+                                  "autozero_limits"])
+def test_autozero_missing_file_fails(fake, autozero_check, tmp_path, name):
+    status, output = autozero_check(**{name: tmp_path / "missing"})
+    assert status == 1
+    assert f"cannot read {tmp_path / 'missing'}" in output
+    assert output.splitlines()[-1] == "predict: FAIL (0 quantities, 0 failing)"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt vref_buffer", ".subckt vref_buffer INP INN OUT IBIAS VDD VSS", "ports INP INN OUT"),
+    (".subckt autozero_core", ".subckt autozero_core INP INN HOLDO HOLDR OUT IBIAS VDD VSS",
+     "autozero_core has the ports"),
+    (".subckt vref_buffer", ".subckt buffer INN INP OUT IBIAS VDD VSS", "no subcircuit vref_buffer"),
+    ("XR2_0", "XR2_0 TAP R2_1 VSS rhigh w=1u l=30.87u m=1 b=0", "a feedback unit that is no rppd"),
+], ids=["buffer ports", "core ports", "no buffer", "feedback unit"])
+def test_autozero_faulty_netlist_fails(fake, autozero_check, tmp_path, old, new, message):
+    status, output = autozero_check(autozero_netlist=variant(tmp_path, AUTOZERO_NETLIST, old, new))
+    assert status == 1
+    assert f"autozero_amp schematic: cannot check: {tmp_path / AUTOZERO_NETLIST.name}" in output
+    assert message in output
+
+
+def test_core_deck_takes_the_feedback_units_of_the_netlist(fake, autozero_check, tmp_path):
+    status, output = autozero_check(autozero_netlist=variant(tmp_path, AUTOZERO_NETLIST, "XR1_0", None))
+    assert status == 0, output
+    deck = (tmp_path / "run" / "autozero_amp" / "tt_op" / "check.spice").read_text().splitlines()
+    assert [line.split()[0] for line in deck if line.startswith("XR")] == ["XR2_0", "XR2_1", "XR1_1"]
+
+
+def test_no_extracted_source_of_the_autozero_amplifier(fake, autozero_check):
+    status, output = autozero_check("--only", "extracted")
+    assert status == 1
+    assert output.splitlines() == ["autozero_amp: no extracted source: FAIL", "predict: FAIL (0 quantities, 0 failing)"]
+
+
+# both blocks in one report
+def test_both_blocks_in_one_report(fake, check, check_all, tmp_path):
+    _, alone = check()
+    status, output = check_all()
+    assert status == 0, output
+    lines = output.splitlines()
+    opamp = alone.splitlines()[:-1]
+    assert lines[:len(opamp)] == opamp
+    assert lines[len(opamp)].startswith("autozero_amp core op, tt, gm MP1: ")
+    assert lines[-1] == "predict: PASS (54 quantities, 0 failing)"
+    assert sum(line.startswith("predict: ") for line in lines) == 1
+    assert (tmp_path / "predict.txt").read_text() == output
+
+
+def test_one_failing_block_fails_both(fake, check_all, tmp_path):
+    status, output = check_all(amplify=tmp_path / "missing")
+    assert status == 1
+    lines = output.splitlines()
+    assert "schematic op, tt, gm MP1: predicted 0.000248 S, simulated 0.0002 S, ratio 1.240: pass" in lines
+    assert lines[-1] == "predict: FAIL (30 quantities, 0 failing)"
+
+
+def test_block_for_working(check):
+    with pytest.raises(SystemExit) as stop:
+        check("--block", "nokit")
     assert stop.value.code == 2
 
 

@@ -10,7 +10,15 @@ if grep -q '^print vos_mv$' "$2"; then
     exit "${PREDICT_STATUS:-0}"
 fi
 [ -z "${PREDICT_DELAY:-}" ] || exec sleep "$PREDICT_DELAY"
-if grep -q '^op$' "$2"; then
+
+# the auto-zeroed amplifier's core deck and benches, then the op-amp's op and ac decks
+if grep -q '^XCORE ' "$2"; then
+    cat "$PREDICT_CORE_OUTPUT"
+elif grep -q '^print gain_db bandwidth_mhz' "$2"; then
+    cat "$PREDICT_AMPLIFY_OUTPUT"
+elif grep -q '^print offset_uv idd_ua' "$2"; then
+    cat "$PREDICT_CYCLE_OUTPUT"
+elif grep -q '^op$' "$2"; then
     cat "$PREDICT_OP_OUTPUT"
 else
     cat "$PREDICT_AC_OUTPUT"

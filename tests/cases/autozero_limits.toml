@@ -1,0 +1,25 @@
+# The three corners of the auto-zeroed amplifier's limits, for the tests of checks/autozero.py
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+res = "wcs"
+cap = "wcs"
+
+[[corner]]
+name = "fast_cold"
+process = "ff"
+vdd = 3.6
+temp = -40
+res = "bcs"
+cap = "bcs"
