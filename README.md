@@ -4,7 +4,7 @@ gimsize is a Tcl sizing tool for xschem users on IHP SG13G2. It builds gm/ID tab
 
 Two blocks prove the tool: a plain two-stage op-amp (`two_stage_opamp`) and an auto-zeroed baseband amplifier for a wake-up receiver (`autozero_amp`). Each is laid out, clean in DRC and LVS, and simulated again after extraction.
 
-This release holds the two-stage op-amp as gimsize sizes it from its gm/ID tables (`doc/sizing.md`, `doc/two_stage_opamp.md`), with its schematic, testbenches, KLayout layout, LEF and sign-off, and gimsize itself: the gm/ID tables of both devices with their lookups, charts and export (`doc/tables.md`), the sizing of the two-stage topology from a specification file with its predictions at every corner, and the commands that write the sizes into the schematic and check it against a fresh sizing. The auto-zeroed amplifier and the CACE datasheets come next, and stand in `signoff/pending` until they are built.
+This release holds the two-stage op-amp as gimsize sizes it from its gm/ID tables (`doc/sizing.md`, `doc/two_stage_opamp.md`), with its schematic, testbenches, KLayout layout, LEF and sign-off, and gimsize itself: the gm/ID tables of both devices with their lookups, charts and export (`doc/tables.md`), the sizing of the two-stage topology from a specification file with its predictions at every corner, and the commands that write the sizes into the schematic and check it against a fresh sizing. It also holds the auto-zeroed amplifier as gimsize sizes it from the tables and the auto-zero equations (`doc/autozero_amp.md`): its schematics with the VREF buffer and clock generator, its amplify and cycle benches, and its sign-off on the schematic's netlist with two planted faults. Its layout, supply and noise benches, views and the CACE datasheets come next, and stand in `signoff/pending` until they are built.
 
 ## gimsize
 
@@ -18,7 +18,7 @@ This release holds the two-stage op-amp as gimsize sizes it from its gm/ID table
 | `gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the gm/ID peak |
 | `gimsize chart DEVICE CORNER TEMP` | the gm/ID charts as SVG in `build/charts` |
 | `gimsize export DEVICE CORNER TEMP [FILE]` | a table as CSV |
-| `gimsize size [SPEC]` | sizes a block from its specification file (`specs/two_stage_opamp.tcl` by default), builds any table it needs first, writes `build/sizing/BLOCK.sizes` and `BLOCK.predict`, and prints the report below |
+| `gimsize size [SPEC]` | sizes a block from its specification file (`specs/two_stage_opamp.tcl` by default), builds any table it needs first, writes `build/sizing/BLOCK.sizes` and `BLOCK.predict` (for the auto-zeroed amplifier one sizes file for each cell, the buffer's included), and prints the report below |
 | `gimsize write SIZES [SCHEMATIC]` | sets W, L and ng of the sizes file's instances in the schematic, through a temporary file |
 | `gimsize check SPEC` | sizes again and fails where the committed schematic differs by more than 1% |
 

@@ -1,8 +1,6 @@
-# Auto-zeroed baseband amplifier (not built yet)
+# Auto-zeroed baseband amplifier
 
-The auto-zeroed amplifier of the wake-up receiver is a non-inverting amplifier with a gain of about 105, set by R2/R1 and referred to VREF, so that VOUT - VREF = G (VIN - VREF). Its core is a two-stage op-amp whose first stage has a second PMOS pair, the offset-calibration port, injecting into the same mirror load. Two hold capacitors feed that port as a differential hold, so that their injection and droop are common mode. A VREF buffer inside the block drives R1, and a non-overlapping clock generator makes the switch phases from CLK. The block is not drawn yet, and every row of its specification stands in `signoff/pending`.
-
-This page keeps the rules that the design must carry when it is drawn.
+The auto-zeroed amplifier of the wake-up receiver is a non-inverting amplifier with a gain of 105, set by R2/R1 and referred to VREF, so that VOUT - VREF = G (VIN - VREF). Its core is a two-stage op-amp (PMOS pair, NMOS mirror, class-A second stage, Miller Cc with RZ) whose first stage has a second PMOS pair, the offset-calibration port, injecting into the same mirror. Two 1 pF hold capacitors feed that port as a differential hold, so that their injection and droop are common mode. A VREF buffer inside the block drives R1, and a non-overlapping clock generator makes the switch phases from CLK. gimsize sizes the core, the switches, the holds, the feedback resistors and the buffer (`specs/autozero_amp.tcl`, `specs/vref_buffer.tcl`), and `gimsize write` puts the sizes into `design/autozero_amp.sch`, `design/autozero_core.sch` and `design/vref_buffer.sch`. The clock generator (`design/autozero_clock.sch`) is drawn by hand. The block has no layout yet, so `signoff run signoff/autozero_amp.toml` holds the schematic's netlist to the specification.
 
 ## Ports
 
@@ -20,6 +18,42 @@ This page keeps the rules that the design must carry when it is drawn.
 In the auto-zero phase (CLK high, PHI1) the core's inputs are disconnected from VIN and from the feedback tap. The non-inverting input is shorted to the VREF pin and the inverting input to the buffer's output. One hold capacitor samples the output and the other samples the VREF pin, which closes the calibration loop with gain B = A gm_aux/gm1. The phase-1 output is -A/(1+B) vn, and the correction holds the core's offset and the buffer's offset b together.
 
 In the amplify phase (PHI2) the hold switches open a little before the input switches change (the early phase PHI1E), and the core amplifies with the correction held. The datasheet timing is a 2 us auto-zero phase at 4 kHz.
+
+## Clock generator
+
+Two NOR gates cross-coupled through delay chains make PHI1 and PHI2 from CLK and its complement. PHI1E is PHI1 taken before its last delay, so that it falls first and the holds open before the input switches change. Each delay is a weak long-channel PMOS (0.5/1.8 or 0.5/2.25 um) loaded by PMOS gate capacitors. An earlier version used stacks of 0.45 um devices, whose inner nodes float when the stack is off; ngspice then found no operating point in 15 of 40 mismatch samples. The generator draws about 12 nA averaged over a cycle. The nets PHI1, PHI1E and PHI2 are named at the switch gates in the top cell.
+
+## Sizing
+
+gm1 comes from the bandwidth row at slow_hot with Cc at its wcs value and a margin of 1.5, since the loop crosses near gm1/(2 pi Cc G). The tail is the whole number of 5 uA units nearest the pair's gm/ID. The calibration pair takes gm_aux = gm1/40 on a 10 uA tail, with its well on its own source so that its low gm/ID leaves the tail source room at slow_hot. The mirror carries both pairs, and the second stage sits at the mirror's current density so that N1 rests at N3. RZ is 1/gm6 at tt. The switches take the least width whose on-resistance meets 1 kOhm (input) or 3 kOhm (hold) at slow_hot, the least width being the least channel charge. The two hold switches are equal. R1 is four 8 kOhm rppd units in parallel and R2 26 in series.
+
+The sizing refuses a design whose auto-zero loop margin falls below 45 degrees at any corner (with the hold on the output and the hold switch's pole counted), or whose calibration pair compresses by more than 5% at the hold swing, which is 40 times 4 sigma of the core's and buffer's offsets plus 2.5 mV for the buffer's systematic offset. The buffer's systematic offset (-1.2 to -2.4 mV in ngspice) is not predicted by the two-stage model, so it enters as this design allowance. With the well on the common source and a 5 uA tail, the compression was 10% and the sizing refused it.
+
+| device | W/L (um), fingers | device | W/L (um), fingers |
+|---|---|---|---|
+| MP1, MP2 (pair) | 340/1, 34 | MP3, MP4 (calibration) | 3.62/5, 1 |
+| MN3, MN4 (mirror) | 41.24/2, 4 | MN6 (second stage) | 33/2, 3 |
+| MP5 (tail, 90 uA) | 85.86/2, 18 | MP7 (second stage, 40 uA) | 38.16/2, 8 |
+| MP9 (calibration tail) | 9.54/2, 2 | MP11 (buffer bias, 5 uA) | 4.77/2, 1 |
+| Cc | 2 cmim units of 12.9 um | RZ | rppd 1/11.57 |
+| S1 to S4 | 4.7/0.45 | S5, S6 (holds) | 1.6/0.45 |
+| CH1, CH2 | cmim 25.8 by 25.8 | R1, R2 units | rppd 1/30.87 |
+
+## Predicted and simulated
+
+Predictions are from `bin/gimsize size specs/autozero_amp.tcl`. The simulated figures are from `signoff run signoff/autozero_amp.toml` on the schematic's netlist (commit 475d016), and from `checks/predict.py` and `checks/autozero.py` on the same netlist.
+
+| figure | tt | slow_hot | fast_cold | limit |
+|---|---|---|---|---|
+| gain, predicted / simulated (dB) | 40.34 / 40.32 | 40.32 / 40.23 | 40.33 / 40.33 | 39 to 41 |
+| bandwidth, predicted / simulated (MHz) | 2.29 / 2.30 | 1.56 / 1.52 | 2.84 / 3.32 | at least 1 |
+| supply current, predicted / simulated (uA) | 216.6 / 220.2 | 213.1 / 215.3 | 220.6 / 226.5 | at most 300 |
+| B, predicted / ngspice | 200.9 / 201.6 | 182.1 / 182.9 | 205.3 / 203.2 | |
+| Vout(1) for 3 mV, predicted / ngspice (mV) | -152.8 / -151.8 | -143.6 / -149.1 | -144.5 / -153.7 | |
+| auto-zero loop margin, predicted (deg) | 73.5 | 73.1 | 72.4 | at least 45 |
+| offset, 3 sigma with bounds, predicted (uV) | 82.9 | 88.3 | 91.0 | |
+
+The sign-off run gave an overshoot of at most 0.057% (fast_cold) and a least phase gap of 2.30 ns (fast_cold, 5.62 ns at most). The offset over 40 mismatch samples (mean plus and minus 3 sigma, the worse of the early and late reads) lies between -29.3 and +6.8 uV at tt, and between -38.7 and +25.9 uV over slow_hot and fast_cold, against 200 uV. The predicted 3 sigma is larger because it adds the sampled amplifier noise (about 20 uV rms per cycle), which a transient does not simulate, and bounds of the injection and droop. Every core device's gm is within 7% of ngspice, and the buffer's within 24% (MN7 at fast_cold, 0.768).
 
 ## VREF is buffered inside the block
 
