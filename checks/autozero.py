@@ -15,7 +15,6 @@ import os
 import pathlib
 import re
 import sys
-import tomllib
 
 import ngspice
 from ngspice import CheckError
@@ -33,8 +32,6 @@ EQUATION_TOLERANCE = 0.03
 OFFSET = 3e-3
 REFERENCE = 1.2
 
-PROCESSES = ("tt", "ss", "ff")
-RC_CORNERS = ("typ", "wcs", "bcs")
 
 # predicted figures used here and their units
 FIGURES = {"vout1_mv": "mV", "calibration_gain": "V/V", "open_loop_db": "dB"}
@@ -127,35 +124,7 @@ def predicted_at(path, corners):
 
 # limits and netlist
 
-def read_limits(path):
-    """Returns the corners as dicts of name, process, res, cap, vdd and temp."""
-    try:
-        with open(path, "rb") as file:
-            limits = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    tables = limits.get("corner")
-    if not isinstance(tables, list) or not tables or not all(isinstance(table, dict) for table in tables):
-        raise CheckError(f"{path}: no [[corner]] tables")
-    corners = []
-    for table in tables:
-        corner = {"name": table.get("name"), "process": table.get("process"), "res": table.get("res", "typ"),
-                  "cap": table.get("cap", "typ"), "vdd": table.get("vdd"), "temp": table.get("temp")}
-        name = corner["name"]
-        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
-            raise CheckError(f"{path}: a corner named {name!r}")
-        if name in (other["name"] for other in corners):
-            raise CheckError(f"{path}: a second corner {name}")
-        if corner["process"] not in PROCESSES:
-            raise CheckError(f"{path}: corner {name} has process {corner['process']!r}")
-        for part in ("res", "cap"):
-            if corner[part] not in RC_CORNERS:
-                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
-        for part in ("vdd", "temp"):
-            if isinstance(corner[part], bool) or not isinstance(corner[part], (int, float)):
-                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
-        corners.append(corner)
-    return corners
+read_limits = ngspice.read_limits
 
 
 def read_netlist(path):

@@ -39,8 +39,6 @@ TIMEOUT = 300
 TOLERANCE = 0.25
 SOURCES = ("schematic", "extracted")
 
-PROCESSES = ("tt", "ss", "ff")
-RC_CORNERS = ("typ", "wcs", "bcs")
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_PATTERN = re.compile(r"^sg13_\w*[np]mos$", re.I)
 
@@ -264,35 +262,7 @@ def at_corner(predictions, corner, quantities):
 
 # limits, netlist and signoff values
 
-def read_limits(path):
-    """Returns the corners as dicts of name, process, res, cap, vdd and temp."""
-    try:
-        with open(path, "rb") as file:
-            limits = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    tables = limits.get("corner")
-    if not isinstance(tables, list) or not tables or not all(isinstance(table, dict) for table in tables):
-        raise CheckError(f"{path}: no [[corner]] tables")
-    corners = []
-    for table in tables:
-        corner = {"name": table.get("name"), "process": table.get("process"), "res": table.get("res", "typ"),
-                  "cap": table.get("cap", "typ"), "vdd": table.get("vdd"), "temp": table.get("temp")}
-        name = corner["name"]
-        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
-            raise CheckError(f"{path}: a corner named {name!r}")
-        if name in (other["name"] for other in corners):
-            raise CheckError(f"{path}: a second corner {name}")
-        if corner["process"] not in PROCESSES:
-            raise CheckError(f"{path}: corner {name} has process {corner['process']!r}")
-        for part in ("res", "cap"):
-            if corner[part] not in RC_CORNERS:
-                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
-        for part in ("vdd", "temp"):
-            if isinstance(corner[part], bool) or not isinstance(corner[part], (int, float)):
-                raise CheckError(f"{path}: corner {name} has {part} {corner[part]!r}")
-        corners.append(corner)
-    return corners
+read_limits = ngspice.read_limits
 
 
 def read_cells(path):
