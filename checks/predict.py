@@ -25,7 +25,6 @@ import pathlib
 import re
 import statistics
 import sys
-import tomllib
 
 import autozero
 import ngspice
