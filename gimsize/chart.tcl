@@ -184,7 +184,7 @@ proc gimsize::chart::draw {table folder} {
 
 proc gimsize::chart::header {} {
     variable columns
-    set names {l_um vsb_v vds_v vgs_v}
+    set names {w_um l_um vsb_v vds_v vgs_v}
     foreach quantity $gimsize::tables::quantities {
         if {![dict exists $columns $quantity]} {
             fail "the quantity $quantity has no CSV column"
@@ -212,11 +212,12 @@ proc gimsize::chart::export {table file} {
         fconfigure $channel -buffersize 1048576
         puts $channel $header
         set offset 0
-        foreach length [dict get $table length] {
+        foreach width [dict get $table width] {
+          foreach length [dict get $table length] {
             foreach vsb [dict get $table vsb] {
                 foreach vds [dict get $table vds] {
                     binary scan $data @${offset}q$sweep values
-                    set prefix $length,$vsb,$vds
+                    set prefix $width,$length,$vsb,$vds
                     set block {}
                     set first 0
                     foreach vgs $vgs_points {
@@ -228,6 +229,7 @@ proc gimsize::chart::export {table file} {
                     incr offset [expr {8 * $sweep}]
                 }
             }
+          }
         }
         close $channel
         file rename -force -- $temporary $file

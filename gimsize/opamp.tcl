@@ -143,7 +143,7 @@ proc gimsize::opamp::corner_passives {corner design} {
 # quantities of a device at a bias point, scaled from the table's width to the device's
 proc gimsize::opamp::point {tabs size name vgs vds vsb} {
     set table [dict get $tabs [device_kind $name]]
-    set scale [expr {[dict get $size w] / [dict get $table width]}]
+    set scale [expr {[dict get $size w] / [gimsize::tables::widest $table]}]
     set vsb [expr {max(0.0, $vsb)}]
     set vds [expr {max(0.0, $vds)}]
     set values [gimsize::gmid::stored $table [dict get $size l] $vgs $vds $vsb]
@@ -193,7 +193,7 @@ proc gimsize::opamp::drain_share {ng} {
 proc gimsize::opamp::current {tabs size name vgs vds vsb} {
     set table [dict get $tabs [device_kind $name]]
     set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] [expr {max(0.0, $vsb)}]]
-    return [expr {$value * [dict get $size w] / [dict get $table width]}]
+    return [expr {$value * [dict get $size w] / [gimsize::tables::widest $table]}]
 }
 
 # VGS at which a device carries CURRENT; a diode has VDS = VGS

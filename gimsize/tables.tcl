@@ -1,11 +1,11 @@
 # gm/ID tables: sweep decks, parallel ngspice runs, the table file, and point access.
 # A table holds, for one device, corner and temperature, every quantity of the PSP operating point on the
-# grid of gimsize::grid (length, VSB, VDS, VGS). PMOS biases are given as magnitudes, as PSP reports them.
-# The file is a text header, a line "end", and packed little-endian doubles with the quantity varying
-# fastest, then VGS, VDS, VSB and length.
+# grid of gimsize::grid (finger width, length, VSB, VDS, VGS). PMOS biases are given as magnitudes, as PSP
+# reports them. The file is a text header, a line "end", and packed little-endian doubles with the quantity
+# varying fastest, then VGS, VDS, VSB, length and width.
 
 namespace eval gimsize::tables {
-    variable format 1
+    variable format 2
     variable quantities {id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug cdg cdd cds csg csd css cjd cjs}
 
     # PSP operating-point parameters that the quantities are made of
@@ -20,9 +20,10 @@ namespace eval gimsize::tables {
         models/sg13g2_svaricaphv_mod.lib osdi/psp103.osdi
     }
 
-    # open tables by path
+    # open tables by path, each with a serial number for the lookups' caches
     variable open_tables
     array set open_tables {}
+    variable serial 0
 }
 
 proc gimsize::tables::fail {message} {
@@ -106,28 +107,33 @@ proc gimsize::tables::steps {start stop step} {
     return $values
 }
 
-proc gimsize::tables::grid {} {
+proc gimsize::tables::grid {device} {
     set vds [lsort -real -unique [concat [steps {*}$gimsize::grid::vds] $gimsize::grid::vds_extra]]
     return [dict create \
+        width [lmap value [dict get $gimsize::grid::widths $device] {expr {double($value)}}] \
         length [lmap value $gimsize::grid::lengths {expr {double($value)}}] \
         vsb [lmap value $gimsize::grid::vsb {expr {double($value)}}] \
         vds $vds \
         vgs [steps {*}$gimsize::grid::vgs] \
-        width [expr {double($gimsize::grid::width)}] \
         fingers $gimsize::grid::fingers]
+}
+
+# the widest finger of a table, in um
+proc gimsize::tables::widest {table} {
+    return [lindex [dict get $table width] end]
 }
 
 # sweep deck
 
-proc gimsize::tables::instance {device} {
-    return "@n.xm1.n$device"
+proc gimsize::tables::instance {device {number 1}} {
+    return "@n.xm$number.n$device"
 }
 
 # the quantities as ngspice expressions of the PSP operating-point parameters
 # PSP gives cXY as -dQX/dVY where X and Y differ and cXX as dQX/dVX, for a PMOS as for an NMOS, so cds
 # and csd are negative or near zero.
-proc gimsize::tables::expressions {device} {
-    set p [instance $device]
+proc gimsize::tables::expressions {device {number 1}} {
+    set p [instance $device $number]
     return [list \
         id "$p\[ids\]" \
         gm "$p\[gm\]" \
@@ -152,35 +158,49 @@ proc gimsize::tables::expressions {device} {
         cjs "$p\[cjs\]"]
 }
 
+# One deck for each length and VSB holds a device of each finger width between the same nodes, so that
+# one DC sweep serves every width. The results go to binary raw files, which pack far faster than text.
 proc gimsize::tables::deck {device corner temperature length vsb grid} {
     variable saved
     variable quantities
     set sign [expr {$device eq "sg13_hv_pmos" ? -1 : 1}]
     lassign $gimsize::grid::vgs start stop step
     lassign $gimsize::grid::vds vds_start vds_stop vds_step
+    set widths [dict get $grid width]
     set saves [list v(g) v(d)]
-    foreach name $saved {
-        lappend saves "[instance $device]\[$name\]"
+    set vectors [list v(g) v(d)]
+    for {set number 1} {$number <= [llength $widths]} {incr number} {
+        foreach name $saved {
+            lappend saves "[instance $device $number]\[$name\]"
+        }
+        foreach name $quantities {
+            lappend vectors q${number}_$name
+        }
     }
-    set vectors [concat v(g) v(d) [lmap name $quantities {string cat q_ $name}]]
     set sweep "dc vg 0 [expr {$sign * $stop}] [expr {$sign * $step}]"
 
     set lines [list "gimsize sweep: $device $corner $temperature C, L $length um, VSB $vsb V"]
     lappend lines ".lib cornerMOShv.lib mos_$corner" ".temp $temperature"
     lappend lines "Vd d 0 dc 0" "Vg g 0 dc 0" "Vb b 0 dc [expr {-$sign * $vsb}]"
-    lappend lines "Xm1 d g 0 b $device w=[dict get $grid width]u l=${length}u ng=[dict get $grid fingers]"
+    set number 0
+    foreach width $widths {
+        incr number
+        lappend lines "Xm$number d g 0 b $device w=${width}u l=${length}u ng=[dict get $grid fingers]"
+    }
     lappend lines ".save [join $saves]"
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=15"
+    lappend lines ".control" "set num_threads=1" "set filetype=binary"
     set runs [list "$sweep vd 0 [expr {$sign * $vds_stop}] [expr {$sign * $vds_step}]" main]
     foreach value $gimsize::grid::vds_extra {
         lappend runs "alter vd dc=[expr {$sign * $value}]\n$sweep" extra_$value
     }
     foreach {analysis name} $runs {
         lappend lines {*}[split $analysis \n]
-        foreach {quantity expression} [expressions $device] {
-            lappend lines "let q_$quantity = $expression"
+        for {set number 1} {$number <= [llength $widths]} {incr number} {
+            foreach {quantity expression} [expressions $device $number] {
+                lappend lines "let q${number}_$quantity = $expression"
+            }
         }
-        lappend lines "wrdata $name.txt [join $vectors]"
+        lappend lines "write $name.raw [join $vectors]"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -260,72 +280,130 @@ proc gimsize::tables::finished {channel folder} {
 
 # sweep results
 
-# Packs one sweep folder into doubles in table order: VDS, then VGS, then quantity. Each wrdata row holds
-# the sweep's scale, v(g), v(d) and the quantities, and rows of one VDS follow each other.
+# Reads an ngspice binary raw file: the variable names (without their type wrapper, such as i( )), the
+# point count and the data as one byte string of doubles, point by point.
+proc gimsize::tables::read_raw {file} {
+    if {![file readable $file]} {
+        fail "$file: the sweep left no result"
+    }
+    set channel [open $file rb]
+    set bytes [read $channel]
+    close $channel
+
+    # Text commands would turn the bytes into characters, and every later binary scan back again, so the
+    # header is searched in a copy and the data taken by binary scan.
+    set mark [string first "Binary:\n" [string range $bytes 0 65535]]
+    if {$mark < 0} {
+        fail "$file: garbled result: no binary data"
+    }
+    set header [split [string range $bytes 0 [expr {$mark - 1}]] \n]
+    binary scan $bytes @[expr {$mark + 8}]a* data
+    set count ""
+    set points ""
+    set names {}
+    set listing 0
+    foreach line $header {
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
+            continue
+        }
+        if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points]} {
+            continue
+        }
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            fail "$file: garbled result: flags '[string trim $flags]', expected real"
+        }
+        if {[string match Variables:* $line]} {
+            set listing 1
+            continue
+        }
+        if {$listing && [regexp {^\s+(\d+)\s+(\S+)\s+\S+} $line -> index name]} {
+            if {$index != [llength $names]} {
+                fail "$file: garbled result: variable $index out of order"
+            }
+            regexp {^[a-z]\((.*)\)$} $name -> name
+            lappend names $name
+        }
+    }
+    if {$count eq "" || $points eq "" || $count != [llength $names] || $count == 0} {
+        fail "$file: garbled result: the header does not list its variables and points"
+    }
+    if {[string length $data] != 8 * $count * $points} {
+        fail "$file: garbled result: [string length $data] bytes of data where $points points of $count variables need [expr {8 * $count * $points}]"
+    }
+    return [list $names $points $data]
+}
+
+# Packs one sweep folder into doubles in table order, one byte string for each finger width: VDS, then
+# VGS, then quantity. A raw point holds the sweep's scale, v(g), v(d) and the quantities of every width.
 proc gimsize::tables::pack_sweep {folder device grid} {
     variable quantities
     set sign [expr {$device eq "sg13_hv_pmos" ? -1 : 1}]
-    set count [expr {3 + [llength $quantities]}]
-    set names [concat v-sweep v(g) v(d) [lmap name $quantities {string cat q_ $name}]]
-    set files [list [file join $folder main.txt]]
-    foreach value $gimsize::grid::vds_extra {
-        lappend files [file join $folder extra_$value.txt]
+    set widths [llength [dict get $grid width]]
+    # names as read_raw gives them, without v( ) or i( )
+    set expected [list g d]
+    for {set number 1} {$number <= $widths} {incr number} {
+        foreach name $quantities {
+            lappend expected q${number}_$name
+        }
     }
+    set files [list [file join $folder main.raw]]
+    foreach value $gimsize::grid::vds_extra {
+        lappend files [file join $folder extra_$value.raw]
+    }
+    set gates [dict get $grid vgs]
+    set size [expr {8 * [llength $quantities]}]
 
-    # rows by VDS
+    # blocks by VDS
     set by_vds [dict create]
     foreach file $files {
-        if {![file readable $file]} {
-            fail "$file: the sweep left no result"
+        lassign [read_raw $file] names points data
+        if {[lrange $names 1 end] ne $expected} {
+            fail "$file: the variables are not [join $expected]"
         }
-        set channel [open $file r]
-        set header [gets $channel]
-        set text [read $channel]
-        close $channel
-        if {[catch {join $header} header] || $header ne [join $names]} {
-            fail "$file: the columns are not [join $names]"
+        if {$points % [llength $gates]} {
+            fail "$file: $points points are no whole number of VGS sweeps of [llength $gates]"
         }
-        if {[catch {llength $text} length] || $length == 0 || $length % $count} {
-            fail "$file: garbled result: not rows of $count values"
-        }
-        set drain ""
-        foreach {scale gate next id gm gds gmb cgg cgd cgs cdb vth vdsat sid sfl fug cdg cdd cds csg csd css cjd cjs} $text {
-            if {$next ne $drain} {
-                if {$drain ne ""} {
-                    dict set by_vds [format %.6f [expr {$sign * $drain + 0.0}]] [list $gates $values]
-                }
-                set drain $next
-                set gates {}
-                set values {}
+        set stride [expr {8 * [llength $names]}]
+        set offset 0
+        for {set first 0} {$first < $points} {incr first [llength $gates]} {
+            binary scan $data @[expr {$offset + 16}]q drain
+            array unset block
+            for {set number 0} {$number < $widths} {incr number} {
+                set block($number) ""
             }
-            lappend gates $gate
-            lappend values $id $gm $gds $gmb $cgg $cgd $cgs $cdb $vth $vdsat $sid $sfl $fug \
-                $cdg $cdd $cds $csg $csd $css $cjd $cjs
+            foreach expected_gate $gates {
+                if {[binary scan $data @[expr {$offset + 8}]qq gate next] != 2
+                        || abs($sign * $gate - $expected_gate) > 1e-6 || $next != $drain} {
+                    fail "$file: garbled result: VGS [expr {$sign * $gate}] V at VDS [expr {$sign * $next}] V where the grid has $expected_gate V at VDS [expr {$sign * $drain}] V"
+                }
+                set start [expr {$offset + 24}]
+                for {set number 0} {$number < $widths} {incr number} {
+                    binary scan $data @${start}a$size chunk
+                    append block($number) $chunk
+                    incr start $size
+                }
+                incr offset $stride
+            }
+            dict set by_vds [format %.6f [expr {$sign * $drain + 0.0}]] \
+                [lmap number [lsort -integer [array names block]] {set block($number)}]
         }
-        dict set by_vds [format %.6f [expr {$sign * $drain + 0.0}]] [list $gates $values]
     }
 
-    set packed {}
+    for {set number 0} {$number < $widths} {incr number} {
+        set packed($number) ""
+    }
     foreach vds [dict get $grid vds] {
         set key [format %.6f $vds]
         if {![dict exists $by_vds $key]} {
             fail "$folder: no sweep at VDS $vds V"
         }
-        lassign [dict get $by_vds $key] gates values
-        if {[llength $gates] != [llength [dict get $grid vgs]]} {
-            fail "$folder: [llength $gates] VGS points at VDS $vds V, the grid has [llength [dict get $grid vgs]]"
+        set number 0
+        foreach bytes [dict get $by_vds $key] {
+            append packed($number) $bytes
+            incr number
         }
-        foreach gate $gates expected [dict get $grid vgs] {
-            if {![string is double -strict $gate] || abs($sign * $gate - $expected) > 1e-6} {
-                fail "$folder: VGS $gate V where the grid has $expected V at VDS $vds V"
-            }
-        }
-        if {[catch {binary format q* $values} bytes]} {
-            fail "$folder: garbled result at VDS $vds V: $bytes"
-        }
-        append packed $bytes
     }
-    return $packed
+    return [lmap number [lsort -integer [array names packed]] {set packed($number)}]
 }
 
 # building
@@ -335,11 +413,11 @@ proc gimsize::tables::header {device corner temperature grid checksum version} {
     variable quantities
     set lines [list "gimsize table $format" "device $device" "corner $corner" "temperature $temperature" \
         "models $checksum" "definition [definition $device]" "ngspice $version" \
-        "width [dict get $grid width]" "fingers [dict get $grid fingers]"]
-    foreach axis {length vsb vds vgs} {
+        "fingers [dict get $grid fingers]"]
+    foreach axis {width length vsb vds vgs} {
         lappend lines "$axis [dict get $grid $axis]"
     }
-    lappend lines "quantities $quantities" "order length vsb vds vgs quantity" "end"
+    lappend lines "quantities $quantities" "order width length vsb vds vgs quantity" "end"
     return [join $lines \n]\n
 }
 
@@ -351,8 +429,8 @@ proc gimsize::tables::current {path} {
     if {[catch {read_header $path} header]} {
         return 0
     }
-    set grid [grid]
-    foreach axis {length vsb vds vgs width fingers} {
+    set grid [grid [dict get $header device]]
+    foreach axis {width length vsb vds vgs fingers} {
         if {[dict get $header $axis] ne [dict get $grid $axis]} {
             return 0
         }
@@ -373,7 +451,7 @@ proc gimsize::tables::build {folder device corner temperature args} {
     if {![dict get $options -force] && [current $path]} {
         return $path
     }
-    set grid [grid]
+    set grid [grid $device]
     set checksum [models_checksum]
     set version [ngspice_version]
 
@@ -417,8 +495,10 @@ proc gimsize::tables::build {folder device corner temperature args} {
     fconfigure $channel -translation binary
     if {[catch {
         puts -nonewline $channel [header $device $corner $temperature $grid $checksum $version]
-        foreach sweep $folders {
-            puts -nonewline $channel $packed($sweep)
+        for {set number 0} {$number < [llength [dict get $grid width]]} {incr number} {
+            foreach sweep $folders {
+                puts -nonewline $channel [lindex $packed($sweep) $number]
+            }
         }
         close $channel
     } message options]} {
@@ -469,12 +549,12 @@ proc gimsize::tables::read_header {path} {
     }
     dict set header offset [tell $channel]
     close $channel
-    foreach key {device corner temperature models ngspice width fingers length vsb vds vgs quantities} {
+    foreach key {device corner temperature models ngspice width fingers length vsb vds vgs quantities order} {
         if {![dict exists $header $key]} {
             fail "$path: garbled table: the header has no $key"
         }
     }
-    foreach key {device corner temperature models ngspice width fingers} {
+    foreach key {device corner temperature models ngspice fingers} {
         dict set header $key [lindex [dict get $header $key] 0]
     }
     return $header
@@ -503,8 +583,11 @@ proc gimsize::tables::open_table {folder device corner temperature} {
     if {![dict exists $table definition] || [dict get $table definition] ne [definition $device]} {
         fail "$path: stale table of $device: built with other definitions of its quantities; rebuild it with 'gimsize tables $device $corner $temperature'"
     }
+    if {[dict get $table order] ne {width length vsb vds vgs quantity}} {
+        fail "$path: garbled table: the order is '[dict get $table order]', not 'width length vsb vds vgs quantity'"
+    }
     set count 1
-    foreach axis {length vsb vds vgs} {
+    foreach axis {width length vsb vds vgs} {
         set count [expr {$count * [llength [dict get $table $axis]]}]
         foreach value [dict get $table $axis] {
             if {![string is double -strict $value]} {
@@ -512,16 +595,16 @@ proc gimsize::tables::open_table {folder device corner temperature} {
             }
         }
         set points [dict get $table $axis]
-        if {[llength $points] < 2 || [lsort -real -unique $points] ne $points} {
-            fail "$path: garbled table: the $axis values do not rise over two or more points"
+        # one finger width is a table too
+        set least [expr {$axis eq "width" ? 1 : 2}]
+        if {[llength $points] < $least || [lsort -real -unique $points] ne $points} {
+            fail "$path: garbled table: the $axis values do not rise over $least or more points"
         }
     }
-    if {[lindex [dict get $table length] 0] <= 0} {
-        fail "$path: garbled table: a length of [lindex [dict get $table length] 0] um"
-    }
-    set width [dict get $table width]
-    if {![string is double -strict $width] || !($width > 0)} {
-        fail "$path: garbled table: width '$width'"
+    foreach axis {width length} {
+        if {[lindex [dict get $table $axis] 0] <= 0} {
+            fail "$path: garbled table: a $axis of [lindex [dict get $table $axis] 0] um"
+        }
     }
     set count [expr {$count * [llength $quantities]}]
     set channel [open $path r]
@@ -535,11 +618,16 @@ proc gimsize::tables::open_table {folder device corner temperature} {
     dict set table path $path
     dict set table data $data
     dict set table folder $folder
-    dict set table strides [list \
-        [expr {[llength [dict get $table vsb]] * [llength [dict get $table vds]] * [llength [dict get $table vgs]] * [llength $quantities]}] \
-        [expr {[llength [dict get $table vds]] * [llength [dict get $table vgs]] * [llength $quantities]}] \
-        [expr {[llength [dict get $table vgs]] * [llength $quantities]}] \
-        [llength $quantities]]
+    set strides {}
+    set stride [llength $quantities]
+    foreach axis {vgs vds vsb length width} {
+        set strides [linsert $strides 0 $stride]
+        set stride [expr {$stride * [llength [dict get $table $axis]]}]
+    }
+    dict set table strides $strides
+    dict set table kelvin [expr {[dict get $table temperature] + 273.15}]
+    variable serial
+    dict set table serial [incr serial]
     set open_tables($path) $table
     return $table
 }
@@ -549,11 +637,11 @@ proc gimsize::tables::forget {} {
     array unset open_tables
 }
 
-# every quantity at grid indexes (length, vsb, vds, vgs)
-proc gimsize::tables::at {table il ib id ig} {
+# every quantity at grid indexes (width, length, vsb, vds, vgs)
+proc gimsize::tables::at {table iw il ib id ig} {
     variable quantities
-    lassign [dict get $table strides] sl sb sd sg
-    set offset [expr {8 * ($il * $sl + $ib * $sb + $id * $sd + $ig * $sg)}]
+    lassign [dict get $table strides] sw sl sb sd sg
+    set offset [expr {8 * ($iw * $sw + $il * $sl + $ib * $sb + $id * $sd + $ig * $sg)}]
     binary scan [dict get $table data] @${offset}q[llength $quantities] values
     return $values
 }

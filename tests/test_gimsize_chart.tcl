@@ -74,7 +74,7 @@ test export-header {the CSV header names every column with its unit} -body {
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
     lindex [lines $file] 0
 } -result [join {
-    l_um vsb_v vds_v vgs_v id_a gm_s gds_s gmb_s cgg_f cgd_f cgs_f cdb_f vth_v vdsat_v sid_a2_hz sfl_a2_hz fug_hz
+    w_um l_um vsb_v vds_v vgs_v id_a gm_s gds_s gmb_s cgg_f cgd_f cgs_f cdb_f vth_v vdsat_v sid_a2_hz sfl_a2_hz fug_hz
     cdg_f cdd_f cds_f csg_f csd_f css_f cjd_f cjs_f
 } ,]
 
@@ -82,20 +82,20 @@ test export-rows {one row a grid point, in the table's order} -body {
     set table [synthetic export]
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
     set rows [lrange [lines $file] 1 end]
-    list [llength $rows] [lrange [split [lindex $rows 0] ,] 0 3] [lrange [split [lindex $rows end] ,] 0 3]
-} -result {48 {0.45 0.0 0.0 0.0} {2.0 1.0 1.7 1.5}}
+    list [llength $rows] [lrange [split [lindex $rows 0] ,] 0 4] [lrange [split [lindex $rows end] ,] 0 4]
+} -result {48 {10.0 0.45 0.0 0.0 0.0} {10.0 2.0 1.0 1.7 1.5}}
 
 test export-point-inner {the values at L 2 um, VSB 0 V, VDS 1.7 V, VGS 1 V} -body {
     set table [synthetic export]
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
     set values [lmap q [lsearch -all $gimsize::tables::quantities *] {chart_table::value $q 1 0 2 2}]
-    expr {[row $file 2.0,0.0,1.7,1.0,] eq [join [concat 2.0 0.0 1.7 1.0 $values] ,]}
+    expr {[row $file 10.0,2.0,0.0,1.7,1.0,] eq [join [concat 10.0 2.0 0.0 1.7 1.0 $values] ,]}
 } -result 1
 
 test export-point-corner {the values at L 0.45 um, VSB 1 V, VDS 0 V, VGS 1.5 V} -body {
     set table [synthetic export]
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
-    lrange [split [row $file 0.45,1.0,0.0,1.5,] ,] 4 6
+    lrange [split [row $file 10.0,0.45,1.0,0.0,1.5,] ,] 5 7
 } -result {104.0 10104.0 20104.0}
 
 test export-no-temporary {an export leaves only its CSV} -body {

@@ -50,30 +50,36 @@ proc known {length vsb vds vgs} {
         cjs [expr {2.5e-15 * exp(-0.1 * $vsb)}]]
 }
 
+# the known quantities of a 10 um finger
+proc known_wide {width length vsb vds vgs} {
+    return [known $length $vsb $vds $vgs]
+}
+
 # gm/ID of the synthetic tables where VDS > 0, falling in VGS from its peak at VGS = 0
 proc known_gmid {length vsb vds vgs} {
     return [expr {10 * exp(-0.7 * $vgs + 0.1 * $vsb + 0.1 * log($length))}]
 }
 
-# Writes a synthetic table in the tool's file format and returns its path. Options spoil it on purpose:
-# -first the first line, -end the end line ("" for none), -extra more header lines, -drop a header key,
-# -cut bytes off the data, -spare bytes added to the data, -models and -definition the checksums.
+# Writes a synthetic table in the tool's file format and returns its path. -grid and -function give the axes
+# (finger width too) and the known quantities of a point. Options spoil it on purpose: -first the first
+# line, -end the end line ("" for none), -extra more header lines, -drop a header key, -cut bytes off the
+# data, -spare bytes added to the data, -models and -definition the checksums.
 proc write_table {folder args} {
     global synthetic names
     set options [dict merge [dict create -device sg13_hv_nmos -corner tt -temperature 27 \
         -models [gimsize::tables::models_checksum] -definition [gimsize::tables::definition sg13_hv_nmos] \
-        -first {gimsize table 1} -end end \
+        -first {gimsize table 2} -end end -grid [dict merge {width 10.0} $synthetic] -function known_wide \
         -extra {} -drop {} -cut 0 -spare 0] $args]
     foreach {option value} $options {
         set [string range $option 1 end] $value
     }
 
     set lines [list $first "device $device" "corner $corner" "temperature $temperature" \
-        "models $models" "definition $definition" "ngspice ngspice-45" "width 10.0" "fingers 1"]
-    foreach axis {length vsb vds vgs} {
-        lappend lines "$axis [dict get $synthetic $axis]"
+        "models $models" "definition $definition" "ngspice ngspice-45" "fingers 1"]
+    foreach axis {width length vsb vds vgs} {
+        lappend lines "$axis [dict get $grid $axis]"
     }
-    lappend lines "quantities $names" "order length vsb vds vgs quantity" {*}$extra
+    lappend lines "quantities $names" "order width length vsb vds vgs quantity" {*}$extra
     if {$drop ne ""} {
         set lines [lsearch -all -inline -not -glob $lines "$drop *"]
     }
@@ -82,11 +88,13 @@ proc write_table {folder args} {
     }
 
     set data ""
-    foreach length [dict get $synthetic length] {
-        foreach vsb [dict get $synthetic vsb] {
-            foreach vds [dict get $synthetic vds] {
-                foreach vgs [dict get $synthetic vgs] {
-                    append data [binary format q* [dict values [known $length $vsb $vds $vgs]]]
+    foreach width [dict get $grid width] {
+        foreach length [dict get $grid length] {
+            foreach vsb [dict get $grid vsb] {
+                foreach vds [dict get $grid vds] {
+                    foreach vgs [dict get $grid vgs] {
+                        append data [binary format q* [dict values [$function $width $length $vsb $vds $vgs]]]
+                    }
                 }
             }
         }
@@ -189,9 +197,10 @@ set pdk_before [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 proc small_grid {} {
     global grid_before
     set grid_before {}
-    foreach name {lengths vsb vds vgs} {
+    foreach name {lengths vsb vds vgs widths} {
         lappend grid_before $name [set gimsize::grid::$name]
     }
+    set gimsize::grid::widths {sg13_hv_nmos {1 10} sg13_hv_pmos {10}}
     set gimsize::grid::lengths {0.5 2}
     set gimsize::grid::vsb {0 1}
     set gimsize::grid::vds {0 1 0.5}
@@ -216,14 +225,15 @@ proc restore_environment {} {
 }
 
 # grid and file format
-test grid-axes {the default grid: 9 lengths, 5 VSB, 35 VDS with 0.025, 133 VGS} -body {
-    set grid [gimsize::tables::grid]
+test grid-axes {the default grid: 9 lengths, 5 VSB, 35 VDS with 0.025, 133 VGS, four NMOS and three PMOS widths} -body {
+    set grid [gimsize::tables::grid sg13_hv_nmos]
     list [llength [dict get $grid length]] [llength [dict get $grid vsb]] \
         [llength [dict get $grid vds]] [expr {0.025 in [dict get $grid vds]}] \
         [llength [dict get $grid vgs]] [lindex [dict get $grid vgs] 1] [lindex [dict get $grid vgs] end] \
         [lrange [dict get $grid vds] 0 2] [lindex [dict get $grid vds] end] \
-        [dict get $grid length] [dict get $grid vsb]
-} -result {9 5 35 1 133 0.025 3.3 {0.0 0.025 0.1} 3.3 {0.45 0.6 0.8 1.0 1.5 2.0 3.0 5.0 10.0} {0.0 0.5 1.0 1.5 2.0}}
+        [dict get $grid length] [dict get $grid vsb] [dict get $grid width] \
+        [dict get [gimsize::tables::grid sg13_hv_pmos] width]
+} -result {9 5 35 1 133 0.025 3.3 {0.0 0.025 0.1} 3.3 {0.45 0.6 0.8 1.0 1.5 2.0 3.0 5.0 10.0} {0.0 0.5 1.0 1.5 2.0} {0.5 1.0 3.0 10.0} {0.5 1.0 10.0}}
 
 test grid-quantities {the quantities in the order that the synthetic tables are written in} -body {
     set gimsize::tables::quantities
@@ -240,42 +250,49 @@ test grid-synthetic-not-current {a table on another grid is not current, so buil
 } -result 0
 
 # sweep decks
-test deck-pmos {PMOS deck: gate and drain sweep negative, the bulk at +VSB} -body {
-    set deck [split [gimsize::tables::deck sg13_hv_pmos ss 125 1.0 0.5 [gimsize::tables::grid]] \n]
+test deck-pmos {PMOS deck: gate and drain sweep negative, the bulk at +VSB, a device of each width} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_pmos ss 125 1.0 0.5 [gimsize::tables::grid sg13_hv_pmos]] \n]
     list [lindex $deck 0] [lsearch -inline -glob $deck {.lib *}] [lsearch -inline -glob $deck {.temp *}] \
-        [lsearch -inline -glob $deck {Vb *}] [lsearch -inline -glob $deck {Xm1 *}] \
+        [lsearch -inline -glob $deck {Vb *}] [lsearch -inline -all -glob $deck {Xm*}] \
         [lsearch -inline -all -glob $deck {dc *}] [lsearch -inline -glob $deck {alter *}] \
-        [lsearch -inline -glob $deck {set num_threads*}] [lindex $deck end-1]
+        [lsearch -inline -glob $deck {set num_threads*}] [lsearch -inline -glob $deck {set filetype*}] \
+        [lindex $deck end-1]
 } -result [list {gimsize sweep: sg13_hv_pmos ss 125 C, L 1.0 um, VSB 0.5 V} {.lib cornerMOShv.lib mos_ss} \
-    {.temp 125} {Vb b 0 dc 0.5} {Xm1 d g 0 b sg13_hv_pmos w=10.0u l=1.0u ng=1} \
+    {.temp 125} {Vb b 0 dc 0.5} [list {Xm1 d g 0 b sg13_hv_pmos w=0.5u l=1.0u ng=1} \
+    {Xm2 d g 0 b sg13_hv_pmos w=1.0u l=1.0u ng=1} {Xm3 d g 0 b sg13_hv_pmos w=10.0u l=1.0u ng=1}] \
     {{dc vg 0 -3.3 -0.025 vd 0 -3.3 -0.1} {dc vg 0 -3.3 -0.025}} {alter vd dc=-0.025} \
-    {set num_threads=1} .end]
+    {set num_threads=1} {set filetype=binary} .end]
 
-test deck-nmos {NMOS deck: gate and drain sweep positive, the bulk at -VSB} -body {
-    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 0.45 1.5 [gimsize::tables::grid]] \n]
+set vectors [list v(g) v(d)]
+foreach number {1 2 3 4} {
+    lappend vectors {*}[lmap name $names {string cat q$number _ $name}]
+}
+test deck-nmos {NMOS deck: gate and drain sweep positive, the bulk at -VSB, every quantity of every width written} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 0.45 1.5 [gimsize::tables::grid sg13_hv_nmos]] \n]
     list [lsearch -inline -glob $deck {.lib *}] [lsearch -inline -glob $deck {Vb *}] \
-        [lsearch -inline -glob $deck {Xm1 *}] [lsearch -inline -all -glob $deck {dc *}] \
-        [lsearch -inline -glob $deck {alter *}] [lsearch -inline -all -glob $deck {wrdata *}]
-} -result [list {.lib cornerMOShv.lib mos_tt} {Vb b 0 dc -1.5} {Xm1 d g 0 b sg13_hv_nmos w=10.0u l=0.45u ng=1} \
+        [lsearch -inline -glob $deck {Xm4 *}] [lsearch -inline -all -glob $deck {dc *}] \
+        [lsearch -inline -glob $deck {alter *}] [lsearch -inline -all -glob $deck {write *}] \
+        [llength [lsearch -all -glob $deck {let q*}]]
+} -result [list {.lib cornerMOShv.lib mos_tt} {Vb b 0 dc -1.5} {Xm4 d g 0 b sg13_hv_nmos w=10.0u l=0.45u ng=1} \
     {{dc vg 0 3.3 0.025 vd 0 3.3 0.1} {dc vg 0 3.3 0.025}} {alter vd dc=0.025} \
-    [list "wrdata main.txt v(g) v(d) [lmap name $names {string cat q_ $name}]" \
-        "wrdata extra_0.025.txt v(g) v(d) [lmap name $names {string cat q_ $name}]"]]
+    [list "write main.raw $vectors" "write extra_0.025.raw $vectors"] 168]
 
-test deck-nmos-quantities {the id and cgg expressions of the PSP operating point} -body {
-    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 1.0 0.0 [gimsize::tables::grid]] \n]
-    list [lsearch -inline -glob $deck {let q_id *}] [lsearch -inline -glob $deck {let q_cgg *}]
-} -result [list {let q_id = @n.xm1.nsg13_hv_nmos[ids]} "let q_cgg = [join {
+test deck-nmos-quantities {the id and cgg expressions of the PSP operating point, for each device} -body {
+    set deck [split [gimsize::tables::deck sg13_hv_nmos tt 27 1.0 0.0 [gimsize::tables::grid sg13_hv_nmos]] \n]
+    list [lsearch -inline -glob $deck {let q1_id *}] [lsearch -inline -glob $deck {let q1_cgg *}] \
+        [lsearch -inline -glob $deck {let q3_id *}]
+} -result [list {let q1_id = @n.xm1.nsg13_hv_nmos[ids]} "let q1_cgg = [join {
     @n.xm1.nsg13_hv_nmos[cgg] @n.xm1.nsg13_hv_nmos[cgsol] @n.xm1.nsg13_hv_nmos[cgdol] @n.xm1.nsg13_hv_nmos[lp_cgbov]
-} { + }]"]
+} { + }]" {let q3_id = @n.xm3.nsg13_hv_nmos[ids]}]
 
 test deck-capacitance-matrix {the drain and source rows of the charge matrix, with the overlaps where they belong} -body {
-    set deck [split [gimsize::tables::deck sg13_hv_pmos tt 27 1.0 0.0 [gimsize::tables::grid]] \n]
+    set deck [split [gimsize::tables::deck sg13_hv_pmos tt 27 1.0 0.0 [gimsize::tables::grid sg13_hv_pmos]] \n]
     lmap name {cdg cdd cds csg csd css cjd cjs} {
-        string map {@n.xm1.nsg13_hv_pmos P} [lsearch -inline -glob $deck "let q_$name *"]
+        string map {@n.xm2.nsg13_hv_pmos P} [lsearch -inline -glob $deck "let q2_$name *"]
     }
-} -result [list {let q_cdg = P[cdg] + P[cgdol]} {let q_cdd = P[cdd] + P[cgdol]} {let q_cds = P[cds]} \
-    {let q_csg = P[csg] + P[cgsol]} {let q_csd = P[csd]} {let q_css = P[css] + P[cgsol]} {let q_cjd = P[cjd]} \
-    {let q_cjs = P[cjs]}]
+} -result [list {let q2_cdg = P[cdg] + P[cgdol]} {let q2_cdd = P[cdd] + P[cgdol]} {let q2_cds = P[cds]} \
+    {let q2_csg = P[csg] + P[cgsol]} {let q2_csd = P[csd]} {let q2_css = P[css] + P[cgsol]} {let q2_cjd = P[cjd]} \
+    {let q2_cjs = P[cjs]}]
 
 # exact values on grid points
 test exact-grid-points {every stored quantity at every grid point is returned exactly} -body {
@@ -522,7 +539,7 @@ foreach {device corner temperature} {sg13_hv_nmos tt 27 sg13_hv_pmos ss 125} {
             foreach ib {0 2} {
                 foreach id {0 1 16 34} {
                     foreach ig {0 40 60 132} {
-                        set values [gimsize::tables::at $table $il $ib $id $ig]
+                        set values [gimsize::tables::at $table [expr {[llength [dict get $table width]] - 1}] $il $ib $id $ig]
                         lassign [lmap name {cdb cdd cjd cgd} {lindex $values [lsearch $names $name]}] cdb cdd cjd cgd
                         if {abs($cdd + $cjd - $cgd - $cdb) > 1e-9 * (abs($cdd) + abs($cjd) + abs($cgd))} {
                             lappend wrong [list $il $ib $id $ig $cdb [expr {$cdd + $cjd - $cgd}]]
@@ -536,6 +553,218 @@ foreach {device corner temperature} {sg13_hv_nmos tt 27 sg13_hv_pmos ss 125} {
             [expr {[dict get $point csg] > [dict get $point cdg]}]
     } -result {{} 1 1 1}
 }
+
+# Finger widths: a table of 1 and 10 um fingers whose ID and gm per um of W and whose vth are exponential in
+# 1/W, so that a blend in 1/W returns them exactly at any width between
+set narrow_grid [dict create width {1.0 10.0} length {0.5 2.0} vsb {0.0 1.0 2.0} vds {0.0 1.5 3.0} vgs {0.0 1.0 2.0 3.0}]
+proc known_narrow {width length vsb vds vgs} {
+    set values [known $length $vsb $vds $vgs]
+    foreach name {id gm gds gmb cgg cgd cgs cdb sid sfl cdg cdd cds csg csd css cjd cjs} {
+        dict set values $name [expr {[dict get $values $name] * $width / 10.0 * exp(0.8 / $width)}]
+    }
+    dict set values vth [expr {[dict get $values vth] * exp(-0.2 / $width)}]
+    return $values
+}
+
+test width-between {between two finger widths ID, gm and vth follow 1/W, and ID/W is per um of the width asked} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory narrow] -grid $narrow_grid \
+        -function known_narrow]] sg13_hv_nmos tt 27]
+    lmap width {2.0 1.3 7.5} {
+        set point [gimsize::gmid::lookup_all $table 1.0 1.5 1.5 0.5 $width]
+        set expected [known_narrow $width 1.0 0.5 1.5 1.5]
+        list [near [dict get $point id] [dict get $expected id] 1e-9] [near [dict get $point gm] [dict get $expected gm] 1e-9] \
+            [near [dict get $point vth] [dict get $expected vth] 1e-9] \
+            [near [dict get $point idw] [expr {[dict get $expected id] / $width}] 1e-9]
+    }
+} -result {{1 1 1 1} {1 1 1 1} {1 1 1 1}}
+
+test width-default {without a width a lookup is of the widest finger, and a finger on a grid width is exact} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory narrow] -grid $narrow_grid \
+        -function known_narrow]] sg13_hv_nmos tt 27]
+    list [expr {[gimsize::gmid::lookup $table id 2.0 1.0 1.5 1.0] == [dict get [known_narrow 10.0 2.0 1.0 1.5 1.0] id]}] \
+        [expr {[gimsize::gmid::lookup $table id 2.0 1.0 1.5 1.0 1.0] == [dict get [known_narrow 1.0 2.0 1.0 1.5 1.0] id]}] \
+        [gimsize::tables::widest $table]
+} -result {1 1 10.0}
+
+test width-wider {a finger wider than the widest takes the widest's values per um; vth is not scaled} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory narrow] -grid $narrow_grid \
+        -function known_narrow]] sg13_hv_nmos tt 27]
+    set wide [gimsize::gmid::lookup_all $table 2.0 1.0 1.5 1.0 10]
+    set wider [gimsize::gmid::lookup_all $table 2.0 1.0 1.5 1.0 25]
+    list [near [dict get $wider id] [expr {2.5 * [dict get $wide id]}]] [near [dict get $wider idw] [dict get $wide idw]] \
+        [expr {[dict get $wider vth] == [dict get $wide vth]}] [near [dict get $wider gmid] [dict get $wide gmid]]
+} -result {1 1 1 1}
+
+test width-narrower {a finger narrower than the narrowest fails and names both widths} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory narrow] -grid $narrow_grid \
+        -function known_narrow]] sg13_hv_nmos tt 27]
+    lmap width {0.999 abc} {
+        lassign [failure {gimsize::gmid::lookup $table id 2.0 1.0 1.5 1.0 $width}] code message
+        list $code [expr {$width eq "abc" ? [lacks $message "W 'abc' is no number"] \
+            : [lacks $message "finger width 0.999 um is below the grid's narrowest of 1.0 um"]}]
+    }
+} -result {{{GIMSIZE LOOKUP} {}} {{GIMSIZE LOOKUP} {}}}
+
+test width-gmid {at a gm/ID the finger width moves ID/W and VGS but not gm/ID} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory narrow] -grid $narrow_grid \
+        -function known_narrow]] sg13_hv_nmos tt 27]
+    set target [expr {[known_gmid 1.0 0.5 1.5 0.0] / 2.5}]
+    set narrow [gimsize::gmid::at_gmid_all $table 1.0 $target 1.5 0.5 1.5]
+    set wide [gimsize::gmid::at_gmid_all $table 1.0 $target 1.5 0.5]
+    list [near [dict get $narrow gmid] $target 1e-9] [near [dict get $wide gmid] $target 1e-9] \
+        [near [expr {[dict get $narrow idw] / [dict get $wide idw]}] [expr {exp(0.8 / 1.5 - 0.08)}] 1e-9]
+} -result {1 1 1}
+
+test width-real {on a real table a 1 um NMOS finger carries more ID per um than a 10 um one at ff -40 C, L 1 um} -body {
+    set table [real_table sg13_hv_nmos ff -40]
+    set narrow [gimsize::gmid::at_gmid $table idw 1.0 15 1.65 0 1.0]
+    set wide [gimsize::gmid::at_gmid $table idw 1.0 15 1.65 0]
+    expr {$narrow / $wide > 1.5}
+} -result 1
+
+# VSB: a cubic through four grid points, so that ln(cgg) cubic in VSB comes back exactly, also in the end cells
+set bulk_grid [dict create width 10.0 length {0.5 2.0} vsb {0.0 0.5 1.0 1.5 2.0} vds {0.0 1.5 3.0} vgs {0.0 1.0 2.0 3.0}]
+proc known_bulk {width length vsb vds vgs} {
+    set values [known $length $vsb $vds $vgs]
+    dict set values cgg [expr {1e-14 * exp(0.3 * $vsb - 0.4 * $vsb * $vsb + 0.1 * $vsb * $vsb * $vsb)}]
+    return $values
+}
+
+test vsb-cubic {ln(cgg) cubic in VSB is exact mid-cell and in both end cells; linear weights miss it} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory bulk] -grid $bulk_grid \
+        -function known_bulk]] sg13_hv_nmos tt 27]
+    set exact [lmap vsb {0.25 0.75 1.2 1.85} {
+        near [gimsize::gmid::lookup $table cgg 1.0 1.0 1.5 $vsb] [dict get [known_bulk 10 1.0 $vsb 1.5 1.0] cgg] 1e-9
+    }]
+    set linear [dict get [gimsize::gmid::blend $table [gimsize::gmid::corners $table 1.0 1.0 1.5 0.75 10.0 1] 10.0] cgg]
+    list $exact [near $linear [dict get [known_bulk 10 1.0 0.75 1.5 1.0] cgg] 1e-3]
+} -result {{1 1 1 1} 0}
+
+test vsb-weights {the cubic weights sum to one, take the stencil inside the axis at its ends, and a grid point alone} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory bulk] -grid $bulk_grid \
+        -function known_bulk]] sg13_hv_nmos tt 27]
+    set sums [lmap vsb {0.1 0.7 1.3 1.9} {
+        set sum 0.0
+        foreach {index weight} [gimsize::gmid::vsb_weights $table $vsb 0] {
+            set sum [expr {$sum + $weight}]
+        }
+        near $sum 1.0
+    }]
+    list $sums [lmap {index weight} [gimsize::gmid::vsb_weights $table 0.1 0] {set index}] \
+        [lmap {index weight} [gimsize::gmid::vsb_weights $table 1.9 0] {set index}] \
+        [lmap {index weight} [gimsize::gmid::vsb_weights $table 0.7 0] {set index}] \
+        [gimsize::gmid::vsb_weights $table 1.5 0] \
+        [lmap value [gimsize::gmid::vsb_weights $table 0.7 1] {format %.6g $value}]
+} -result {{1 1 1 1} {0 1 2 3} {1 2 3 4} {0 1 2 3} {3 1.0} {1 0.6 2 0.4}}
+
+# gm, gmb and fug as ratios to ID, and gm/ID never above q/kT
+proc known_leak {width length vsb vds vgs} {
+    set values [known $length $vsb $vds $vgs]
+    set current [dict get $values id]
+    set ratio [expr {$vsb == 2.0 ? -2000.0 : ($vsb == 0.0 ? -500.0 : 30.0)}]
+    dict set values gm [expr {$ratio * $current}]
+    return $values
+}
+proc known_hot {width length vsb vds vgs} {
+    set values [known $length $vsb $vds $vgs]
+    dict set values gm [expr {45.0 * [dict get $values id]}]
+    return $values
+}
+
+test ratio-bounded {where a grid point has gm below zero, gm/ID lies between its grid values, never above q/kT} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory leak] -grid $bulk_grid \
+        -function known_leak]] sg13_hv_nmos tt 27]
+    lmap vsb {1.25 1.75 0.25} {
+        set gmid [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 $vsb]
+        list [expr {$gmid <= 30.0 + 1e-9}] [expr {$gmid >= -2000.0}] [expr {$gmid <= [gimsize::gmid::thermal $table]}]
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
+test ratio-cubic-falls-back {a cubic blend of the ratio above q/kT is made again with linear VSB weights} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory leak] -grid $bulk_grid \
+        -function known_leak]] sg13_hv_nmos tt 27]
+    set cubic [gimsize::gmid::blend $table [gimsize::gmid::corners $table 1.0 1.0 1.5 1.25 10.0 0] 10.0]
+    list [expr {[dict get $cubic gm] / [dict get $cubic id] > [gimsize::gmid::thermal $table]}] \
+        [near [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 1.25] 30.0 1e-9] \
+        [near [gimsize::gmid::stored_one $table id 1.0 1.0 1.5 1.25] [gimsize::gmid::lookup $table id 1.0 1.0 1.5 1.25] 1e-12]
+} -result {1 1 1}
+
+test ratio-above-thermal {a table whose gm/ID is above q/kT everywhere fails a lookup and names q/kT} -body {
+    set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory hot] -grid $bulk_grid \
+        -function known_hot]] sg13_hv_nmos tt 27]
+    lassign [failure {gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 0.7}] code message
+    list $code [lacks $message "gm/ID 45 /V is above q/kT of 38.66 /V" "VSB 0.7 V"]
+} -result {{GIMSIZE LOOKUP} {}}
+
+test thermal-refused {a gm/ID just past q/kT is refused where it is asked for, and names q/kT} -body {
+    set table [real_table sg13_hv_nmos tt 27]
+    set target [expr {[gimsize::gmid::thermal $table] * 1.0001}]
+    lassign [failure {gimsize::gmid::at_gmid $table vgs 1.0 $target 1.65 0}] code message
+    lassign [run_command gmid sg13_hv_pmos ff -40 vgs 1 49.8 1.65 0] status output
+    list $code [lacks $message "above q/kT of 38.66 /V at 27 C"] $status [lacks $output "above q/kT of 49.77 /V at -40 C"]
+} -result {{GIMSIZE LOOKUP} {} 1 {}}
+
+test ratio-real-leakage {on real tables, points in leakage at high VSB read gm/ID within q/kT} -body {
+    lmap {device corner temperature point} {
+        sg13_hv_pmos ff -40 {1.4 0.63 1.83 1.35}
+        sg13_hv_pmos ff -40 {3.0 0.5 1.2 1.75}
+        sg13_hv_nmos ss 125 {0.5 0.1 2.5 1.8}
+    } {
+        set table [real_table $device $corner $temperature]
+        expr {[gimsize::gmid::lookup $table gmid {*}$point] <= [gimsize::gmid::thermal $table]}
+    }
+} -result {1 1 1}
+
+test id-alone-real {ID alone equals ID of the whole blend, at narrow fingers and in leakage too} -body {
+    set wrong {}
+    foreach {device corner temperature} {sg13_hv_nmos ff -40 sg13_hv_pmos ff -40} {
+        set table [real_table $device $corner $temperature]
+        foreach point {{1.4 0.63 1.83 1.35 10} {0.52 0.9 1.65 0.3 0.89} {7.0 1.2 0.4 1.1 2.2} {1.0 0.3 2.9 1.9 0.6}} {
+            set alone [gimsize::gmid::stored_one $table id {*}$point]
+            set whole [dict get [gimsize::gmid::stored $table {*}$point] id]
+            if {abs($alone - $whole) > 1e-12 * abs($whole)} {
+                lappend wrong [list $device $point $alone $whole]
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# raw files of the sweeps
+proc write_raw {path args} {
+    set options [dict merge {-flags real -names {v(v-sweep) v(g) v(d)} -points 2 -cut 0 -binary 1} $args]
+    dict with options {}
+    set header [list "Title: test" "Flags: ${-flags}" "No. Variables: [llength ${-names}]" "No. Points: ${-points}" Variables:]
+    set index 0
+    foreach name ${-names} {
+        lappend header "\t$index\t$name\tvoltage"
+        incr index
+    }
+    set data [binary format q* [lrepeat [expr {${-points} * [llength ${-names}]}] 1.0]]
+    set data [string range $data 0 end-${-cut}]
+    set channel [open $path wb]
+    puts -nonewline $channel "[join $header \n]\n[expr {${-binary} ? "Binary:\n" : ""}]$data"
+    close $channel
+    return $path
+}
+
+foreach {name options words} {
+    short {-cut 3} {{garbled result} {45 bytes of data where 2 points of 3 variables need 48}}
+    complex {-flags complex} {{flags 'complex', expected real}}
+    no-binary {-binary 0} {{no binary data}}
+} {
+    test raw-garbled-$name "a raw file that is $name fails as garbled" -body {
+        set path [write_raw [file join [makeDirectory raw] $name.raw] {*}$options]
+        lassign [failure {gimsize::tables::read_raw $path}] code message
+        list $code [lacks $message $path {*}$words]
+    } -result {{GIMSIZE TABLE} {}}
+}
+
+test raw-names {a raw file gives its variables without their type wrapper} -body {
+    set path [write_raw [file join [makeDirectory raw] names.raw] -names {v(v-sweep) v(g) i(q1_id) q1_gm}]
+    lassign [gimsize::tables::read_raw $path] variables points data
+    list $variables $points [string length $data]
+} -result {{v-sweep g q1_id q1_gm} 2 64}
 
 # tables that cannot be used
 test table-missing {a missing table fails and says how to build it} -body {
@@ -565,7 +794,7 @@ test table-stale-no-definition {a table without a definition line fails as stale
 } -result {{GIMSIZE TABLE} {}}
 
 foreach {name text options words} {
-    first-line {the first line is not the format's} {-first {gimsize table 2}} {{the first line is not 'gimsize table 1'}}
+    first-line {the first line is not the format's} {-first {gimsize table 1}} {{the first line is not 'gimsize table 2'}}
     no-end {the header has no end and no data follows} {-end {} -cut 40320} {{the header has no end}}
     no-end-data {the end line is lost and data follows} {-end {}} {}
     header-list {a header line is no list} {-extra {{device "sg13_hv_nmos}}} {{header line 16 is garbled}}
@@ -576,7 +805,10 @@ foreach {name text options words} {
     axis-order {the VGS values do not rise} {-extra {{vgs 0.0 1.0 0.5 2.0 3.0}}} {{the vgs values do not rise}}
     axis-single {the VSB axis has one point} {-extra {{vsb 0.0}}} {{the vsb values do not rise}}
     length-zero {the first length is not positive} {-extra {{length -0.5 1.0 2.0 5.0}}} {{a length of -0.5 um}}
-    width-text {the width is no number} {-extra {{width abc}}} {{width 'abc'}}
+    width-text {a width is no number} {-extra {{width abc}}} {{width value 'abc'}}
+    width-zero {the narrowest width is not positive} {-extra {{width 0.0}}} {{a width of 0.0 um}}
+    width-order {the widths do not rise} {-extra {{width 10.0 1.0}}} {{the width values do not rise}}
+    order {the order line names the format-1 order} {-extra {{order length vsb vds vgs quantity}}} {{the order is 'length vsb vds vgs quantity'}}
 } {
     test table-garbled-$name "a garbled table fails: $text" -body {
         set path [write_table [makeDirectory garbled_$name] {*}$options]
@@ -661,7 +893,7 @@ test build-no-results {with sweeps that leave no result the build fails and leav
     set folder [makeDirectory build_no_results]
     ngspice_on_path fake_silent "$version_answer\nexit 0"
     lassign [failure {gimsize::tables::build $folder sg13_hv_nmos tt 27 -jobs 4 -progress $quiet}] code message
-    list $code [lacks $message "main.txt" "the sweep left no result"] [leftovers $folder]
+    list $code [lacks $message "main.raw" "the sweep left no result"] [leftovers $folder]
 } -cleanup {
     restore_environment
 } -result {{GIMSIZE TABLE} {} {}}
@@ -687,32 +919,34 @@ test build-fake {a build with the fake ngspice packs every value at its grid poi
     set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
     set wrong {}
     set points 0
-    foreach axis {length vsb vds vgs} {
+    foreach axis {width length vsb vds vgs} {
         set $axis [dict get $table $axis]
     }
-    for {set il 0} {$il < [llength $length]} {incr il} {
-        for {set ib 0} {$ib < [llength $vsb]} {incr ib} {
-            for {set id 0} {$id < [llength $vds]} {incr id} {
-                for {set ig 0} {$ig < [llength $vgs]} {incr ig} {
-                    set sum [expr {10 * [lindex $length $il] + 100 * [lindex $vsb $ib]
-                        + 1000 * [lindex $vds $id] + 10000 * [lindex $vgs $ig]}]
-                    foreach value [gimsize::tables::at $table $il $ib $id $ig] q $numbers {
-                        if {![near $value [expr {$q + $sum}]]} {
-                            lappend wrong [list $il $ib $id $ig $q $value]
+    for {set iw 0} {$iw < [llength $width]} {incr iw} {
+        for {set il 0} {$il < [llength $length]} {incr il} {
+            for {set ib 0} {$ib < [llength $vsb]} {incr ib} {
+                for {set id 0} {$id < [llength $vds]} {incr id} {
+                    for {set ig 0} {$ig < [llength $vgs]} {incr ig} {
+                        set sum [expr {10 * [lindex $length $il] + 100 * [lindex $vsb $ib]
+                            + 1000 * [lindex $vds $id] + 10000 * [lindex $vgs $ig] + 100000 * ($iw + 1)}]
+                        foreach value [gimsize::tables::at $table $iw $il $ib $id $ig] q $numbers {
+                            if {![near $value [expr {$q + $sum}]]} {
+                                lappend wrong [list $iw $il $ib $id $ig $q $value]
+                            }
                         }
+                        incr points
                     }
-                    incr points
                 }
             }
         }
     }
-    list $points [lrange $wrong 0 4] [gimsize::tables::current $path] [leftovers $folder] \
+    list $width $points [lrange $wrong 0 4] [gimsize::tables::current $path] [leftovers $folder] \
         [glob -nocomplain -directory [file join $folder work] *]
 } -cleanup {
     restore_grid
     restore_environment
     gimsize::tables::forget
-} -result {80 {} 1 sg13_hv_nmos_tt_27.tbl {}}
+} -result {{1.0 10.0} 160 {} 1 sg13_hv_nmos_tt_27.tbl {}}
 
 test build-current-kept {a current table is kept: the build returns it and runs no ngspice} -setup {
     small_grid
@@ -774,12 +1008,12 @@ test command-bad-device {a device of no table fails with exit 1 and names the de
 test command-lookup-usage {lookup with too few arguments prints its usage} -body {
     lassign [run_command lookup sg13_hv_nmos tt 27] code output
     list $code $output
-} -result {1 {gimsize: usage: gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB}}
+} -result {1 {gimsize: usage: gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB [WIDTH]}}
 
 test command-gmid-usage {gmid with too few arguments prints its usage} -body {
     lassign [run_command gmid sg13_hv_nmos tt 27 vgs] code output
     list $code $output
-} -result {1 {gimsize: usage: gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB}}
+} -result {1 {gimsize: usage: gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB [WIDTH]}}
 
 test command-lookup {lookup prints the value of a synthetic table} -body {
     set folder [makeDirectory command]

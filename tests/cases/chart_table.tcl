@@ -19,12 +19,12 @@ proc chart_table::value {quantity length vsb vds vgs} {
 proc chart_table::write {folder device checksum} {
     variable grid
     set quantities $gimsize::tables::quantities
-    set lines [list "gimsize table 1" "device $device" "corner tt" "temperature 27" "models $checksum" \
-        "definition [gimsize::tables::definition $device]" "ngspice ngspice-45" "width 10.0" "fingers 1"]
+    set lines [list "gimsize table 2" "device $device" "corner tt" "temperature 27" "models $checksum" \
+        "definition [gimsize::tables::definition $device]" "ngspice ngspice-45" "fingers 1" "width 10.0"]
     foreach axis {length vsb vds vgs} {
         lappend lines "$axis [dict get $grid $axis]"
     }
-    lappend lines "quantities $quantities" "order length vsb vds vgs quantity" "end"
+    lappend lines "quantities $quantities" "order width length vsb vds vgs quantity" "end"
 
     set values {}
     set counts [lmap axis {length vsb vds vgs} {llength [dict get $grid $axis]}]
