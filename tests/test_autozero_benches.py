@@ -23,6 +23,12 @@ BUFFER_OFFSET = 3e-3
 # the amplify phase after the second auto-zero phase, before the bench's step at 260 us
 HELD_AT = "253u"
 
+# The buffer's output is read as an average over an amplify phase, never at one time point: under the trapezoidal
+# integration BUFOUT swings about 0.4 mV either side of its level from one 100 ns step to the next, where VOUT stays
+# within a few microvolts.
+AMPLIFY_BEFORE_STEP = ("255u", "259.9u")
+AMPLIFY_LAST = ("260u", "499.9u")
+
 
 class Run:
     def __init__(self, result, folder):
@@ -247,7 +253,7 @@ def amplify():
     def make():
         _, holds = hold_capacitors(netlist())
         lines = ["meas tran held_%s find v(x1.%s) at=%s" % (node.lower(), node.lower(), HELD_AT) for node in holds]
-        lines += ["meas tran buffer_output find v(x1.bufout) at=259.9u", "meas tran buffer_input find v(ref) at=259.9u"]
+        lines += buffer_measures(*AMPLIFY_BEFORE_STEP)
         return with_measures(bench("amplify"), lines)
     return cached("amplify", make)
 
@@ -269,6 +275,13 @@ def test_short_auto_zero_phase_leaves_offset():
     assert abs(figures["offset_uv"]) > 1000
 
 
+def buffer_measures(start, end):
+    # an averaging measure prints its window on the same line, so the values are printed again on their own
+    return ["meas tran buffer_output avg v(x1.bufout) from=%s to=%s" % (start, end),
+            "meas tran buffer_input avg v(ref) from=%s to=%s" % (start, end),
+            "print buffer_output buffer_input"]
+
+
 def buffer_reading(result):
     for name in ("buffer_output", "buffer_input"):
         assert len(result.values.get(name, [])) == 1, name
@@ -276,9 +289,8 @@ def buffer_reading(result):
 
 
 def buffer_run(name, cell):
-    """The cycle bench on CELL, which also reads the buffer's output against VREF late in the amplify phase."""
-    lines = ["meas tran buffer_output find v(x1.bufout) at=499.9u", "meas tran buffer_input find v(ref) at=499.9u"]
-    result = cached(name, lambda: with_measures(with_cell(bench("cycle"), cell), lines))
+    """The cycle bench on CELL, which also reads the buffer's output against VREF over its last amplify phase."""
+    result = cached(name, lambda: with_measures(with_cell(bench("cycle"), cell), buffer_measures(*AMPLIFY_LAST)))
     return result.figures("cycle"), buffer_reading(result)
 
 
@@ -291,8 +303,6 @@ def test_split_short_corrects_buffer_offset(cycle, amplify):
     assert abs(figures["offset_uv"] - nominal) < 2 * BUFFER_OFFSET / 105 * 1e6
 
 
-@pytest.mark.xfail(reason="listed miss: on the final sizing the shift read 1376 uV against 1122 uV expected, 23% over "
-                          "the 10% window; the short on the buffer still shows the buffer's offset whole")
 def test_short_on_buffer_keeps_buffer_offset():
     # The buffer's own offset stays whole too, so the 3 mV is taken against a run without it.
     alone, own = buffer_run("cycle_short_on_buffer_alone", short_on_buffer(netlist()))

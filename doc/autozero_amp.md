@@ -65,6 +65,10 @@ The detector's source resistance is part of the port's conditions. Every bench d
 
 The auto-zero phase shorts the non-inverting input to the VREF pin, not to the buffer's output. With both inputs on the buffer's output, the calibration loop cannot see the buffer's offset b, and the whole of b stays at the input. With the split short the loop corrects b too, and only b/G is left. The ideal-model run of the design review (b = 3 mV) left 28 uV with the split short and -2.9 mV with both inputs on the buffer. The cycle bench covers this, together with a run with the short moved to the buffer, which must show the offset.
 
+`tests/test_autozero_benches.py` makes both runs at tt on the schematic's netlist (plain ngspice, seed 1). With the split short the cycle bench reads -11.7 uV, and 3 mV in series with the buffer's input moves that by 16.1 uV, near b/G - b/(1 + B) = 13.8 uV. With the short on the buffer's output the input offset is -(G - 1)/G b: 1376.0 uV for the buffer's own offset of -1.390 mV (1376.8 uV expected), and a shift of -2971.5 uV when the 3 mV source raises b by 2.992 mV (-2963.5 uV expected). The core's finite gain leaves about 16 uV between its inputs there, but the bench divides by the gain it measures, which carries the same loss, so the two cancel.
+
+The buffer's offset is read as its average over an amplify phase. Under ngspice's default trapezoidal integration at the benches' 100 ns step, BUFOUT, TAP, VIN and the VREF pin alternate from one time step to the next, BUFOUT by about 0.4 mV either side of its level, while VOUT moves by a few microvolts. Read at one time point (499.9 us), BUFOUT gave -1.133 mV, and the expectation came to 1122 uV against the 1376 uV measured. With `.option method=gear` added to the same decks the alternation is gone, BUFOUT reads -1.390 mV throughout, and the cycle bench's offset moves by 3 to 4 uV (-7.9 uV with the split short, 1378.9 uV with the short on the buffer).
+
 ## VREF buffer
 
 The buffer is the two-stage op-amp's topology in unity gain, sized by gimsize for its own targets. Its noise reaches the input one to one, and its output impedance adds to R1.
