@@ -96,7 +96,7 @@ test export-point-corner {the values at L 0.45 um, VSB 1 V, VDS 0 V, VGS 1.5 V} 
     set table [synthetic export]
     set file [gimsize::chart::export $table [file join [temporaryDirectory] export out.csv]]
     lrange [split [row $file 10.0,0.45,1.0,0.0,1.5,] ,] 5 7
-} -result {104.0 10104.0 20104.0}
+} -result {404.0 10404.0 20404.0}
 
 test export-no-temporary {an export leaves only its CSV} -body {
     set table [synthetic export]

@@ -1,6 +1,7 @@
 # Small synthetic gm/ID table for the chart and export tests.
-# Every stored value is a whole number made of its grid indexes, 10000 q + 1000 l + 100 b + 10 d + g + 1,
-# so that a CSV row names the point it came from. gm/ID is then (10000 + c) / c, which falls as VGS rises.
+# Every stored value is a whole number made of its grid indexes, 10000 q + 1000 l + 100 b + 10 d + g + 301,
+# so that a CSV row names the point it came from. gm/ID is then (10000 + c) / c, which falls as VGS rises and
+# stays below q/kT at 27 C, 38.66 /V, which a lookup must not pass.
 
 namespace eval chart_table {
     variable grid {
@@ -12,7 +13,7 @@ namespace eval chart_table {
 }
 
 proc chart_table::value {quantity length vsb vds vgs} {
-    return [expr {10000.0 * $quantity + 1000 * $length + 100 * $vsb + 10 * $vds + $vgs + 1}]
+    return [expr {10000.0 * $quantity + 1000 * $length + 100 * $vsb + 10 * $vds + $vgs + 301}]
 }
 
 # Writes the table of DEVICE tt 27 into FOLDER and returns its path.

@@ -1,11 +1,12 @@
 # gm/ID tables
 
-gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and `sg13_hv_pmos`. A table holds, for one device, corner of `cornerMOShv.lib` and temperature, the PSP operating point of a 10 um wide, single-finger device over a grid of length, VSB, VDS and VGS. Every point comes from ngspice, and a lookup between points interpolates, so that sizing never runs a simulation of its own. Sizing reads six tables, both devices at tt 27 C, ss 125 C and ff -40 C.
+gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and `sg13_hv_pmos`. A table holds, for one device, corner of `cornerMOShv.lib` and temperature, the PSP operating point of a single-finger device over a grid of finger width, length, VSB, VDS and VGS. Every point comes from ngspice, and a lookup between points interpolates, so that sizing never runs a simulation of its own. Sizing reads six tables, both devices at tt 27 C, ss 125 C and ff -40 C.
 
 ## Grid
 
 | axis | values | points |
 |---|---|---|
+| finger width | 0.5, 1, 3, 10 um (NMOS); 0.5, 1, 10 um (PMOS) | 4, 3 |
 | L | 0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5, 10 um | 9 |
 | VSB | 0 to 2 V in 0.5 V steps | 5 |
 | VDS | 0, 25 mV, then 0.1 to 3.3 V in 0.1 V steps | 35 |
@@ -13,7 +14,9 @@ gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and
 
 The grid is set in `gimsize/grid.tcl`. The extra VDS point of 25 mV serves switches, which sit near VDS = 0.
 
-Each length and VSB is one ngspice deck (`gimsize::tables::deck`), so a table takes 45 runs. A deck sweeps VG inside VD in one DC analysis, then sweeps VG again at VDS 25 mV, and writes every quantity with `wrdata`. ngspice runs with one thread, and `--jobs` runs that many decks at once. The PMOS decks sweep negative voltages. The table stores the PMOS biases as magnitudes, and PSP reports ID, gm and the other quantities of a PMOS in the same sense as those of an NMOS, so that a PMOS table reads like an NMOS one.
+The finger widths are there because the card's narrow-width terms do not follow W scaling. In ngspice runs made for the width axis (ID per um at a fixed gm/ID against a 10 um finger, VDS 1.65 V), a 1 um NMOS finger carried 2.16 times the current per um of a 10 um one at ff -40 C, L 1 um, and 1.5, 2 and 3 um fingers carried 1.61, 1.34 and 1.16 times, so the dependence is neither linear in 1/W nor smooth (at L 0.45 um it stays near 1.8 from 1 to 3 um and drops to 1.2 at 5 um). The PMOS moved by 10% at most down to 1 um. Blended in 1/W between the widths of the grid, the same runs were within 10.5% of ngspice for NMOS fingers of 0.5 to 10 um (the worst at 1.25 um) and within 3% for the PMOS, against up to 2.2 times with 10 um fingers alone.
+
+Each length and VSB is one ngspice deck (`gimsize::tables::deck`), so a table takes 45 runs. A deck holds one device of each finger width between the same four nodes, so that one DC analysis serves every width: it sweeps VG inside VD, then sweeps VG again at VDS 25 mV, and writes every quantity of every device to a binary raw file (`set filetype=binary`, `write`). A deck of four devices took 0.48 s, against 0.20 s for one device written as text, because the DC solution costs less than writing the text. ngspice runs with one thread, and `--jobs` runs that many decks at once. The PMOS decks sweep negative voltages. The table stores the PMOS biases as magnitudes, and PSP reports ID, gm and the other quantities of a PMOS in the same sense as those of an NMOS, so that a PMOS table reads like an NMOS one.
 
 ## Quantities
 
@@ -61,25 +64,38 @@ A table is the file `DEVICE_CORNER_TEMP.tbl` (for example `build/tables/sg13_hv_
 
 | line | contents |
 |---|---|
-| `gimsize table 1` | format version |
+| `gimsize table 2` | format version |
 | `device`, `corner`, `temperature` | what the table holds |
 | `models` | checksum of the model files, the first 32 hex digits of the SHA-256 of the `sha256sum` lines of `cornerMOShv.lib`, `sg13g2_moshv_mod.lib`, `sg13g2_moshv_parm.lib`, `sg13g2_svaricaphv_mod.lib` and `psp103.osdi` |
 | `definition` | checksum of the quantities' names and their ngspice expressions (`gimsize::tables::definition`) |
 | `ngspice` | the ngspice version that built it |
-| `width`, `fingers` | device width in um and finger count |
-| `length`, `vsb`, `vds`, `vgs` | grid values of each axis |
+| `fingers` | finger count of every device, 1 |
+| `width`, `length`, `vsb`, `vds`, `vgs` | grid values of each axis, the width as the width of one finger |
 | `quantities` | quantity names in stored order |
-| `order` | `length vsb vds vgs quantity`, the last varying fastest |
+| `order` | `width length vsb vds vgs quantity`, the last varying fastest |
 
-The double of grid point (l, b, d, g) and quantity q lies at byte 8 ((((l 5 + b) 35 + d) 133 + g) 21 + q) after the `end` line. The data of one table is 209,475 points of 21 quantities, 35,191,800 bytes, and the header adds about 1.2 kB.
+The double of grid point (w, l, b, d, g) and quantity q lies at byte 8 (((((w 9 + l) 5 + b) 35 + d) 133 + g) 21 + q) after the `end` line. Each width's points are those of one finger of that width. An NMOS table is 837,900 points of 21 quantities, 140,767,200 bytes, a PMOS table three quarters of that, and the header adds about 1.2 kB.
 
-A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and both checksums match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and both checksums, and a table built on other model files or with other definitions of its quantities is refused as stale.
+The packing reads each raw file's header (its flags, variable names, point count and the length of its data), checks the VGS and VDS of every point against the grid, and takes each width's quantities point by point. A raw file that is short, complex, without its binary data or with other variables fails the build. A build writes the table through a temporary file and renames it. `gimsize tables` skips a table whose grid and both checksums match the present ones, and `--force` builds it anyway. Opening a table checks its header against its file name, its quantities, its data length and both checksums, and a table built on other model files or with other definitions of its quantities is refused as stale.
 
 ## Lookups
 
-`gimsize::gmid::lookup TABLE QUANTITY L VGS VDS VSB` interpolates between the 16 grid points around the bias point. The weights are linear in VGS, VDS and VSB and in log(L). Over the points of each VDS line a quantity is blended as its logarithm where it is positive at all of them, and as it is elsewhere, and the two VDS lines are then added linearly. Currents, conductances, noise densities and the weak-inversion charge change by decades over a few steps of VGS or VSB, which a logarithm follows and a straight line does not, while ID goes as VDS near VDS = 0. A point outside the grid is an error, never an extrapolation.
+`gimsize::gmid::lookup TABLE QUANTITY L VGS VDS VSB ?WIDTH?` gives a quantity of one finger of WIDTH um (the table's widest, 10 um, when none is given) at a bias point. A device of W um in NG fingers is the lookup at W/NG times NG. The lookup blends the grid points around the point with these weights:
 
-`gimsize::gmid::at_gmid TABLE QUANTITY L GMID VDS VSB` gives a quantity at a gm/ID. It takes the grid lines (L, VSB and VDS of the grid, every VGS) around the point and, on each line, finds the gm/ID peak and the VGS where gm/ID equals the target on the branch above the peak, where gm/ID falls as VGS rises. Below the peak gm/ID falls again towards VGS = 0, so most values of gm/ID occur twice, and the low branch is of no use for sizing. Between two grid points ln(gm/ID) is linear in VGS, because gm and ID are interpolated as logarithms along VGS, so each crossing is solved exactly rather than searched. The crossings are then weighted as a bias point would be, so that the quantities are blended at the same gm/ID rather than at the same VGS, and the VGS of the result is the weighted mean of the crossings. The highest gm/ID that a lookup takes is the least of the peaks of its grid lines.
+| axis | weights |
+|---|---|
+| finger width | linear in 1/W between the two grid widths around it; a finger wider than the widest takes the widest's values per um, and one narrower than the narrowest is an error |
+| L | linear in log(L) |
+| VSB | a cubic through the four grid points around the cell, the stencil shifted inside the axis in the two end cells |
+| VDS, VGS | linear |
+
+Before blending, every quantity but vth, vdsat and fug is scaled from the grid point's finger width to the width asked for, so that the blend is one of per-um values. Over the points of each VDS line a quantity is blended as its logarithm where it is positive at all of them, and as it is elsewhere, and the two VDS lines are then added linearly. Currents, conductances, noise densities and the weak-inversion charge change by decades over a few steps of VGS or VSB, which a logarithm follows and a straight line does not, while ID goes as VDS near VDS = 0. A point outside the grid is an error, never an extrapolation.
+
+The cubic along VSB is there because the threshold is concave in VSB. Blended linearly between VSB points 0.5 V apart, a lookup by gm/ID midway between them returned a VGS about 2 mV low and an ID per um 2% high (median), up to 12.6% high in moderate inversion. In a study of fine VSB sweeps (every 62.5 mV, both devices, the three sizing corners, L 0.45 to 10 um, gm/ID 6 to 20) the median VGS error at mid-cell was -2.0 mV linear on the 0.5 V grid, -0.50 mV linear on a 0.25 V grid and -0.011 mV with the cubic on the 0.5 V grid, and the largest ID error 12.6%, 3.7% and 1.5%. The cubic keeps the grid and the build time as they were.
+
+gm, gmb and fug are blended as their ratios to ID, and multiplied by the blended ID, wherever ID is positive at every point of a VDS line. Where they are positive at every point this is the same as blending each as a logarithm. In leakage at high VSB, PSP gives a small negative gm at some grid points (down to -1e-13 S at ff -40 C for the PMOS), and a logarithmic ID with a plainly blended gm then gave gm/ID near 1000 /V. A ratio blended plainly keeps gm/ID between the ratios of its grid points. The cubic's weights can be negative, so a blend whose gm/ID lands above q/kT at the table's temperature is made again with the two VSB points of its cell, and a lookup never returns gm/ID above q/kT. ID alone, which the sizing's solvers ask for most, is blended by the same rule from ID and gm. In deep leakage the ratio is still far off: at the PMOS point of ff -40 C, L 1.4 um, VGS 0.63 V, VDS 1.83 V and VSB 1.35 V the lookup gives ID within 7% of ngspice but gm/ID of -133 /V against 9.6 /V, because the grid points at VSB 1.5 and 2 V hold gm/ID of -25 to -450 /V, where PSP's leakage terms outweigh the channel.
+
+`gimsize::gmid::at_gmid TABLE QUANTITY L GMID VDS VSB ?WIDTH?` gives a quantity at a gm/ID. It takes the grid lines (finger width, L, VSB and VDS of the grid, every VGS) around the point with the weights above and, on each line, finds the gm/ID peak and the VGS where gm/ID equals the target on the branch above the peak, where gm/ID falls as VGS rises. Below the peak gm/ID falls again towards VGS = 0, so most values of gm/ID occur twice, and the low branch is of no use for sizing. Between two grid points ln(gm/ID) is linear in VGS, because gm/ID is blended as a logarithm along VGS, so each crossing is solved exactly rather than searched. The crossings are then weighted as a bias point would be, so that the quantities are blended at the same gm/ID rather than at the same VGS, and the VGS of the result is the weighted mean of the crossings. The cubic stencil reaches one VSB line further on each side, and where the target lies above the peak of such a line the lookup takes the cell's two VSB lines instead. The highest gm/ID that a lookup takes is the least of the peaks of the grid lines of its cell, and a target above q/kT is refused outright.
 
 Every error names the table. The messages below are those of the tt 27 C NMOS table.
 
@@ -91,8 +107,10 @@ Every error names the table. The messages below are those of the tt 27 C NMOS ta
 | off the grid | `VDS 4 V is outside the grid (0.0 to 3.3 V)` |
 | unknown quantity | `unknown quantity 'foo': give one of id, gm, ...` |
 | ID or gds zero | `ID is zero at L 1 um, VGS 0 V, VDS 0 V, VSB 0 V, so gmid has no value` |
-| gm/ID above the peak | `gm/ID 40 /V is above the peak of 28.89 /V at L 1 um, VDS 1.65 V, VSB 0 V (grid line L 1.0 um, VDS 1.6 V, VSB 0.0 V)` |
+| gm/ID above the peak | `gm/ID 30 /V is above the peak of 28.89 /V at L 1 um, VDS 1.65 V, VSB 0 V (grid line W 10.0 um, L 1.0 um, VDS 1.6 V, VSB 0.0 V)` |
+| gm/ID above q/kT | `gm/ID 40 /V is above q/kT of 38.66 /V at 27 C, which no device reaches` |
 | gm/ID below the grid | `gm/ID 0.1 /V is below the grid's least of 0.4473 /V (VGS 3.3 V) at L 1 um, ...` |
+| finger too narrow | `finger width 0.3 um is below the grid's narrowest of 0.5 um` |
 
 As an example, these commands give each quantity at gm/ID = 10 /V, L = 1 um, VDS = 1.65 V and VSB = 0 at tt 27 C (`bin/gimsize gmid DEVICE tt 27 QUANTITY 1 10 1.65 0`):
 
@@ -147,8 +165,8 @@ The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: w
 |---|---|
 | `bin/gimsize tables DEVICE CORNER TEMP` | builds one table |
 | `bin/gimsize tables --sizing` | builds the six tables that sizing reads |
-| `bin/gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB` | a quantity at a bias point |
-| `bin/gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the peak |
+| `bin/gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB [WIDTH]` | a quantity at a bias point, of one finger of WIDTH um |
+| `bin/gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB [WIDTH]` | a quantity at a gm/ID, above the peak, of one finger of WIDTH um |
 | `bin/gimsize chart DEVICE CORNER TEMP` | the four gm/ID charts as SVG in `build/charts` |
 | `bin/gimsize export DEVICE CORNER TEMP [FILE]` | the table as CSV, by default beside the tables |
 
@@ -162,9 +180,9 @@ The options go before the command: `--tables DIR` reads and builds the tables in
 
 `gimsize::chart::export` writes one row for each grid point, in the table's order, through a temporary file that is renamed when complete. The columns carry their units:
 
-`l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz,cdg_f,cdd_f,cds_f,csg_f,csd_f,css_f,cjd_f,cjs_f`
+`w_um,l_um,vsb_v,vds_v,vgs_v,id_a,gm_s,gds_s,gmb_s,cgg_f,cgd_f,cgs_f,cdb_f,vth_v,vdsat_v,sid_a2_hz,sfl_a2_hz,fug_hz,cdg_f,cdd_f,cds_f,csg_f,csd_f,css_f,cjd_f,cjs_f`
 
-PMOS biases are magnitudes, as in the table. Each value is written in the shortest form that reads back as the same double. The tt 27 C NMOS table gives 209,475 rows and 97,178,330 bytes.
+PMOS biases are magnitudes, as in the table. Each value is written in the shortest form that reads back as the same double. An NMOS table gives 837,900 rows, one for each point of its four finger widths.
 
 ## Charts at tt, 27 C
 
