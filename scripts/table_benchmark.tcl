@@ -1,15 +1,16 @@
 #!/usr/bin/env tclsh
 # Benchmark of the gm/ID tables: build times against the raw ngspice runs, lookups, sizes and memory.
 # Every table is built into FOLDER, never into build/tables. The pinned runs use the two cores of
-# --cores, the runs on all cores use every core of the machine.
+# --cores, the single runs the core of --single (the first of --cores unless given), and the runs on all
+# cores use every core of the machine (--wide 0 leaves them out).
 #
-# usage: tclsh scripts/table_benchmark.tcl [--cores 0,1] [--wide 8] FOLDER
+# usage: tclsh scripts/table_benchmark.tcl [--cores 0,1] [--single 1] [--wide 8] FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require gimsize
 
-set usage "usage: tclsh scripts/table_benchmark.tcl \[--cores A,B\] \[--wide JOBS\] FOLDER"
+set usage "usage: tclsh scripts/table_benchmark.tcl \[--cores A,B\] \[--single CORE\] \[--wide JOBS\] FOLDER"
 
 proc seconds {start} {
     return [expr {([clock microseconds] - $start) / 1e6}]
@@ -112,8 +113,9 @@ proc mode_build {folder jobs tables} {
     puts "phases total $total runs [expr {$phases(runs) / 1e6}] packing [expr {$phases(packing) / 1e6}]"
 }
 
-# single-point lookups and lookups by gm/ID at fixed pseudo-random points
-proc mode_lookups {folder count gmid_count} {
+# Single-point lookups and lookups by gm/ID at fixed pseudo-random points, at finger width WIDTH (the
+# table's widest if empty). A lookup that fails is counted and the loop goes on.
+proc mode_lookups {folder count gmid_count {width ""}} {
     set start [clock microseconds]
     set table [gimsize::tables::open_table $folder sg13_hv_nmos tt 27]
     set open [seconds $start]
@@ -124,18 +126,27 @@ proc mode_lookups {folder count gmid_count} {
         lappend points [expr {0.45 + 9.55 * rand()}] [expr {0.3 + 3.0 * rand()}] \
             [expr {0.1 + 3.2 * rand()}] [expr {2.0 * rand()}]
     }
+    set failed 0
     set start [clock microseconds]
     foreach {length vgs vds vsb} $points {
-        gimsize::gmid::lookup $table gm $length $vgs $vds $vsb
+        if {[catch {gimsize::gmid::lookup $table gm $length $vgs $vds $vsb $width}]} {
+            incr failed
+        }
     }
     set lookup [seconds $start]
+    set gmid_failed 0
     set start [clock microseconds]
     for {set i 0} {$i < $gmid_count} {incr i} {
         set length [lindex $lengths [expr {$i % [llength $lengths]}]]
-        gimsize::gmid::at_gmid $table vgs $length [expr {5 + $i % 16}] 1.65 0.0
+        if {[catch {gimsize::gmid::at_gmid $table vgs $length [expr {5 + $i % 16}] 1.65 0.0 $width}]} {
+            incr gmid_failed
+        }
     }
     set by_gmid [seconds $start]
-    puts "lookups open $open lookup $count $lookup at_gmid $gmid_count $by_gmid"
+    if {$width eq ""} {
+        set width [gimsize::tables::widest $table]
+    }
+    puts "lookups width $width open $open lookup $count $lookup failed $failed at_gmid $gmid_count $by_gmid failed $gmid_failed"
 }
 
 # chart and export of one table
@@ -157,76 +168,37 @@ proc mode_outputs {folder} {
     puts "outputs chart $chart export $export rows $rows bytes [file size $file]"
 }
 
-# Trial of packing from ngspice's binary raw file instead of the wrdata text: one sweep written both ways,
-# each packed 20 times. The raw file holds doubles point by point, the scale, v(g) and v(d) first.
-proc mode_packing {folder} {
-    set grid [gimsize::tables::grid]
-    set deck [gimsize::tables::deck sg13_hv_nmos tt 27 0.45 0.0 $grid]
-    set raw_deck [string map {"set wr_vecnames" "set filetype=binary"} $deck]
-    regsub -all -line {^wrdata (\S+)\.txt } $raw_deck {write \1.raw } raw_deck
-    set spiceinit [file join [gimsize::tables::kit] .spiceinit]
-    foreach {kind text} [list text $deck raw $raw_deck] {
-        set sweep [file join $folder trial $kind]
-        file mkdir $sweep
-        set channel [open [file join $sweep sweep.spice] w]
-        puts -nonewline $channel $text
-        close $channel
-        file copy -force $spiceinit [file join $sweep .spiceinit]
-        exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b sweep.spice > ngspice.out 2>&1} sh $sweep
-    }
-
-    set start [clock microseconds]
-    for {set i 0} {$i < 20} {incr i} {
-        set from_text [gimsize::tables::pack_sweep [file join $folder trial text] sg13_hv_nmos $grid]
-    }
-    set text_time [expr {[seconds $start] / 20}]
-
-    set start [clock microseconds]
-    for {set i 0} {$i < 20} {incr i} {
-        set blocks {}
-        foreach name [concat main [lmap value $gimsize::grid::vds_extra {string cat extra_$value}]] {
-            set channel [open [file join $folder trial raw $name.raw] rb]
-            set text [read $channel]
-            close $channel
-            regexp {No. Variables: (\d+)} $text -> variables
-            regexp {No. Points: (\d+)} $text -> points
-            set at [expr {[string first "Binary:\n" $text] + 8}]
-            set row [expr {8 * $variables}]
-            set packed {}
-            for {set p 0} {$p < $points} {incr p} {
-                append packed [string range $text [expr {$at + 24}] [expr {$at + $row - 1}]]
-                incr at $row
+# Packing of every finished sweep folder of the floor, each REPEATS times in a row, as a build packs it.
+# Prints, for each table, the sweeps and the mean, least and most time of one packing.
+proc mode_packing {folder repeats} {
+    foreach table [sizing_tables] {
+        lassign $table device corner temperature
+        set grid [gimsize::tables::grid $device]
+        set times {}
+        foreach length [dict get $grid length] {
+            foreach vsb [dict get $grid vsb] {
+                set sweep [file join $folder decks ${device}_${corner}_$temperature L${length}_VSB$vsb]
+                set start [clock microseconds]
+                for {set i 0} {$i < $repeats} {incr i} {
+                    set packed [gimsize::tables::pack_sweep $sweep $device $grid]
+                }
+                lappend times [expr {[seconds $start] / $repeats}]
             }
-            lappend blocks $packed
         }
-
-        # the extra VDS of 25 mV goes after the sweep at VDS 0
-        set size [expr {8 * [llength $gimsize::tables::quantities] * [llength [dict get $grid vgs]]}]
-        lassign $blocks main extra
-        set from_raw [string range $main 0 $size-1]$extra[string range $main $size end]
+        set bytes [tcl::mathop::+ {*}[lmap block $packed {string length $block}]]
+        puts [format "packing %s: %d sweeps of %d bytes, %d times each, mean %.4f s, least %.4f s, most %.4f s, sum %.2f s" \
+            $table [llength $times] $bytes $repeats [expr {[tcl::mathop::+ {*}$times] / [llength $times]}] \
+            [tcl::mathfunc::min {*}$times] [tcl::mathfunc::max {*}$times] [tcl::mathop::+ {*}$times]]
     }
-    set raw_time [expr {[seconds $start] / 20}]
-
-    binary scan $from_text q* text_values
-    binary scan $from_raw q* raw_values
-    set worst 0.0
-    foreach a $text_values b $raw_values {
-        if {$a != $b} {
-            set worst [expr {max($worst, abs($a - $b) / max(abs($a), abs($b)))}]
-        }
-    }
-    puts [format "packing text %.4f raw %.4f values %d %d largest_relative_difference %.2g" \
-        $text_time $raw_time [llength $text_values] [llength $raw_values] $worst]
-    file delete -force [file join $folder trial]
 }
 
 # raw ngspice runs of every sweep deck of TABLES, one at a time on CORE
 proc floor {folder core tables} {
-    set grid [gimsize::tables::grid]
     set spiceinit [file join [gimsize::tables::kit] .spiceinit]
     set results {}
     foreach table $tables {
         lassign $table device corner temperature
+        set grid [gimsize::tables::grid $device]
         set times {}
         foreach length [dict get $grid length] {
             foreach vsb [dict get $grid vsb] {
@@ -243,7 +215,6 @@ proc floor {folder core tables} {
         }
         lappend results $table $times
     }
-    file delete -force [file join $folder decks]
     return $results
 }
 
@@ -261,16 +232,18 @@ proc main {arguments} {
     }
 
     set cores 0,1
+    set single ""
     set wide [gimsize::tables::cores]
     while {[string match --* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         switch -- $option {
             --cores { set cores $value }
+            --single { set single $value }
             --wide { set wide $value }
             default { error $usage }
         }
     }
-    if {[llength $arguments] != 1} {
+    if {[llength $arguments] != 1 || ![string is integer -strict $wide] || $wide < 0} {
         error $usage
     }
     set folder [file normalize [lindex $arguments 0]]
@@ -280,7 +253,7 @@ proc main {arguments} {
     file mkdir $folder
     set tables_folder [file join $folder tables]
     set log [open [file join $folder benchmark.txt] w]
-    set first [lindex [split $cores ,] 0]
+    set first [expr {$single eq "" ? [lindex [split $cores ,] 0] : $single}]
     set script [file normalize [info script]]
     set gimsize [file join $root bin gimsize]
     set one {sg13_hv_nmos tt 27}
@@ -290,8 +263,9 @@ proc main {arguments} {
     regexp -line {^model name\s*:\s*(.*)$} [read $channel] -> model
     close $channel
     note "machine: $model, [gimsize::tables::cores] cores, [gimsize::tables::ngspice_version], Tcl [info patchlevel]"
-    note "pinned cores: $cores; single ngspice runs on core $first; wide runs: --jobs $wide on every core"
+    note "pinned cores: $cores; single runs on core $first; wide runs: [expr {$wide ? "--jobs $wide on every core" : "left out"}]"
     note "load average at start: [string range [exec cat /proc/loadavg] 0 13]"
+    note "ngspice processes running at start: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
     set code [code_checksums]
     note "code: $code"
 
@@ -307,6 +281,11 @@ proc main {arguments} {
     }
     note [format "floor of six tables: sum %.2f s (the loop took %.2f s)" \
         [tcl::mathop::+ {*}[dict values $sums]] [seconds $start]]
+
+    # packing of the floor's sweeps
+    set run [measured [list taskset -c $first tclsh $script --mode packing $folder 3]]
+    note "packing on core $first (wall [format %.2f [dict get $run wall]] s, peak [dict get $run peak] kB):\n[dict get $run output]"
+    file delete -force [file join $folder decks]
 
     # one table, pinned, as the command line runs it
     set run [measured [list taskset -c $cores tclsh $gimsize --tables $tables_folder --jobs 2 --force tables {*}$one]]
@@ -327,28 +306,28 @@ proc main {arguments} {
         [dict get $run output] [dict get $run wall]]
 
     # six tables, every core
-    set before [core_sample]
-    after 3000
-    note "load of every core in the 3 s before the wide run: [format_loads [core_load $before [core_sample]]]"
-    note "ngspice processes running before the wide run: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
-    set run [measured [list tclsh $gimsize --tables $tables_folder --jobs $wide --force tables --sizing]]
-    note [format "build six tables, --jobs %d on every core: %.2f s, peak %d kB, load %s" $wide \
-        [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
-    set before [core_sample]
-    after 3000
-    note "load of every core in the 3 s after the wide run: [format_loads [core_load $before [core_sample]]]"
+    if {$wide > 0} {
+        set before [core_sample]
+        after 3000
+        note "load of every core in the 3 s before the wide run: [format_loads [core_load $before [core_sample]]]"
+        note "ngspice processes running before the wide run: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
+        set run [measured [list tclsh $gimsize --tables $tables_folder --jobs $wide --force tables --sizing]]
+        note [format "build six tables, --jobs %d on every core: %.2f s, peak %d kB, load %s" $wide \
+            [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
+        set before [core_sample]
+        after 3000
+        note "load of every core in the 3 s after the wide run: [format_loads [core_load $before [core_sample]]]"
+    }
 
     # lookups, chart and export
-    set run [measured [list taskset -c $first tclsh $script --mode lookups $tables_folder 20000 200]]
-    note [format "lookup session on core %s: %s (wall %.2f s, peak %d kB)" $first \
-        [dict get $run output] [dict get $run wall] [dict get $run peak]]
+    foreach width {{} 0.89} {
+        set run [measured [list taskset -c $first tclsh $script --mode lookups $tables_folder 20000 200 {*}$width]]
+        note [format "lookup session on core %s: %s (wall %.2f s, peak %d kB)" $first \
+            [dict get $run output] [dict get $run wall] [dict get $run peak]]
+    }
     set run [measured [list taskset -c $first tclsh $script --mode outputs $tables_folder]]
     note [format "chart and export on core %s: %s (wall %.2f s, peak %d kB)" $first \
         [dict get $run output] [dict get $run wall] [dict get $run peak]]
-
-    # packing trial
-    set run [measured [list taskset -c $first tclsh $script --mode packing $folder]]
-    note "packing of one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0 V) on core $first, in s: [dict get $run output]"
 
     # sizes, and the same bytes as the project's tables where those exist
     foreach table [sizing_tables] {

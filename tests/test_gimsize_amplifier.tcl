@@ -129,8 +129,8 @@ test block-supply-sum {the supply is the reference, the core's sources and the b
     foreach name {MB3 MP5 MP9 MP7} {
         set sum [expr {$sum + [dict get $op devices $name id] * 1e6}]
     }
-    format %.6f [expr {[dict get $op figures idd_ua] - $sum}]
-} -result 0.000000
+    expr {abs([dict get $op figures idd_ua] - $sum) < 1e-6}
+} -result 1
 
 # Just past each row and floor
 
