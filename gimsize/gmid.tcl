@@ -176,6 +176,11 @@ proc gimsize::gmid::blend {table corners width} {
     set count [llength $names]
     set zero [lrepeat $count 0.0]
     set ratio_flags [lmap name $names {expr {$name in $ratios}}]
+
+    # In leakage PSP's gm takes in GIDL and junction terms that ids leaves out, and reads below zero where
+    # the channel's gm/ID is near q/kT, so a ratio is held between zero and q/kT (fug/ID only above zero).
+    set thermal [thermal $table]
+    set ceilings [lmap name $names {expr {$name in {gm gmb} ? $thermal : Inf}}]
     set groups {}
     set single {}
     foreach {iw il ib id ig weight} $corners {
@@ -194,7 +199,7 @@ proc gimsize::gmid::blend {table corners width} {
         set positive [lmap flag $positive value $values {expr {$flag && $value > 0}}]
         set logs [lmap sum $logs value $values {expr {$value > 0 ? $sum + $weight * log($value) : $sum}}]
         if {$current > 0} {
-            set ratio_values [lmap value $values {expr {$value / $current}}]
+            set ratio_values [lmap value $values ceiling $ceilings {expr {min(max($value / $current, 0.0), $ceiling)}}]
             set ratio_linear [lmap sum $ratio_linear value $ratio_values {expr {$sum + $weight * $value}}]
             set ratio_positive [lmap flag $ratio_positive value $ratio_values {expr {$flag && $value > 0}}]
             set ratio_logs [lmap sum $ratio_logs value $ratio_values {expr {$value > 0 ? $sum + $weight * log($value) : $sum}}]
@@ -260,6 +265,7 @@ proc gimsize::gmid::stored_id {table length vgs vds vsb {width ""}} {
 
 # ID and gm blended as blend does, from the first two stored quantities
 proc gimsize::gmid::blend_id {table corners width} {
+    set thermal [thermal $table]
     lassign [dict get $table strides] sw sl sb sd sg
     set data [dict get $table data]
     set widths [dict get $table width]
@@ -287,7 +293,7 @@ proc gimsize::gmid::blend_id {table corners width} {
         foreach point $points {
             lassign $point weight value(current) value(gm)
             set total [expr {$total + $weight}]
-            set value(ratio) [expr {$value(current) > 0 ? $value(gm) / $value(current) : 0.0}]
+            set value(ratio) [expr {$value(current) > 0 ? min(max($value(gm) / $value(current), 0.0), $thermal) : 0.0}]
             foreach name {current gm ratio} {
                 set plain($name) [expr {$plain($name) + $weight * $value($name)}]
                 if {$value($name) > 0} {

@@ -661,7 +661,7 @@ test vsb-weights {the cubic weights sum to one, take the stencil inside the axis
 proc known_leak {width length vsb vds vgs} {
     set values [known $length $vsb $vds $vgs]
     set current [dict get $values id]
-    set ratio [expr {$vsb == 2.0 ? -2000.0 : ($vsb == 0.0 ? -500.0 : 30.0)}]
+    set ratio [expr {$vsb == 2.0 ? -2000.0 : ($vsb == 0.0 ? -500.0 : 38.0)}]
     dict set values gm [expr {$ratio * $current}]
     return $values
 }
@@ -671,12 +671,12 @@ proc known_hot {width length vsb vds vgs} {
     return $values
 }
 
-test ratio-bounded {where a grid point has gm below zero, gm/ID lies between its grid values, never above q/kT} -body {
+test ratio-bounded {where a grid point has gm below zero, gm/ID lies between zero and its largest grid value} -body {
     set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory leak] -grid $bulk_grid \
         -function known_leak]] sg13_hv_nmos tt 27]
     lmap vsb {1.25 1.75 0.25} {
         set gmid [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 $vsb]
-        list [expr {$gmid <= 30.0 + 1e-9}] [expr {$gmid >= -2000.0}] [expr {$gmid <= [gimsize::gmid::thermal $table]}]
+        list [expr {$gmid <= 38.0 + 1e-9}] [expr {$gmid >= 0.0}] [expr {$gmid <= [gimsize::gmid::thermal $table]}]
     }
 } -result {{1 1 1} {1 1 1} {1 1 1}}
 
@@ -685,16 +685,17 @@ test ratio-cubic-falls-back {a cubic blend of the ratio above q/kT is made again
         -function known_leak]] sg13_hv_nmos tt 27]
     set cubic [gimsize::gmid::blend $table [gimsize::gmid::corners $table 1.0 1.0 1.5 1.25 10.0 0] 10.0]
     list [expr {[dict get $cubic gm] / [dict get $cubic id] > [gimsize::gmid::thermal $table]}] \
-        [near [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 1.25] 30.0 1e-9] \
+        [near [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 1.25] 38.0 1e-9] \
         [near [gimsize::gmid::stored_one $table id 1.0 1.0 1.5 1.25] [gimsize::gmid::lookup $table id 1.0 1.0 1.5 1.25] 1e-12]
 } -result {1 1 1}
 
-test ratio-above-thermal {a table whose gm/ID is above q/kT everywhere fails a lookup and names q/kT} -body {
+test ratio-above-thermal {in a table whose gm/ID is above q/kT a blend holds q/kT, and a grid point fails and names q/kT} -body {
     set table [gimsize::tables::open_table [file dirname [write_table [makeDirectory hot] -grid $bulk_grid \
         -function known_hot]] sg13_hv_nmos tt 27]
-    lassign [failure {gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 0.7}] code message
-    list $code [lacks $message "gm/ID 45 /V is above q/kT of 38.66 /V" "VSB 0.7 V"]
-} -result {{GIMSIZE LOOKUP} {}}
+    set held [gimsize::gmid::lookup $table gmid 1.0 1.0 1.5 0.7]
+    lassign [failure {gimsize::gmid::lookup $table gmid 2.0 1.0 1.5 0.5}] code message
+    list [near $held [gimsize::gmid::thermal $table] 1e-12] $code [lacks $message "gm/ID 45 /V is above q/kT of 38.66 /V" "VSB 0.5 V"]
+} -result {1 {GIMSIZE LOOKUP} {}}
 
 test thermal-refused {a gm/ID just past q/kT is refused where it is asked for, and names q/kT} -body {
     set table [real_table sg13_hv_nmos tt 27]
