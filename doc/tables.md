@@ -93,7 +93,7 @@ Before blending, every quantity but vth, vdsat and fug is scaled from the grid p
 
 The cubic along VSB is there because the threshold is concave in VSB. Blended linearly between VSB points 0.5 V apart, a lookup by gm/ID midway between them returned a VGS about 2 mV low and an ID per um 2% high (median), up to 12.6% high in moderate inversion. In a study of fine VSB sweeps (every 62.5 mV, both devices, the three sizing corners, L 0.45 to 10 um, gm/ID 6 to 20) the median VGS error at mid-cell was -2.0 mV linear on the 0.5 V grid, -0.50 mV linear on a 0.25 V grid and -0.011 mV with the cubic on the 0.5 V grid, and the largest ID error 12.6%, 3.7% and 1.5%. The cubic keeps the grid and the build time as they were.
 
-gm, gmb and fug are blended as their ratios to ID, and multiplied by the blended ID, wherever ID is positive at every point of a VDS line. Where they are positive at every point this is the same as blending each as a logarithm. In leakage at high VSB, PSP gives a small negative gm at some grid points (down to -1e-13 S at ff -40 C for the PMOS), and a logarithmic ID with a plainly blended gm then gave gm/ID near 1000 /V. A ratio blended plainly keeps gm/ID between the ratios of its grid points. The cubic's weights can be negative, so a blend whose gm/ID lands above q/kT at the table's temperature is made again with the two VSB points of its cell, and a lookup never returns gm/ID above q/kT. ID alone, which the sizing's solvers ask for most, is blended by the same rule from ID and gm. In deep leakage the ratio is still far off: at the PMOS point of ff -40 C, L 1.4 um, VGS 0.63 V, VDS 1.83 V and VSB 1.35 V the lookup gives ID within 7% of ngspice but gm/ID of -133 /V against 9.6 /V, because the grid points at VSB 1.5 and 2 V hold gm/ID of -25 to -450 /V, where PSP's leakage terms outweigh the channel.
+gm, gmb and fug are blended as their ratios to ID, and multiplied by the blended ID, wherever ID is positive at every point of a VDS line. Where they are positive at every point this is the same as blending each as a logarithm. In leakage at high VSB, PSP's gm takes in GIDL and junction terms that its ids leaves out, and reads below zero at some grid points (gm/ID of -25 to -450 /V at VSB 1.5 V and down to -3e5 /V at 2 V for the PMOS at ff -40 C), and a logarithmic ID with a plainly blended gm then gave gm/ID near 1000 /V. Each grid point's gm/ID and gmb/ID is therefore held between zero and q/kT (fug/ID above zero) before the blend, and a ratio that is not positive everywhere is blended plainly, so that the result lies between the held ratios of its grid points. The cubic's weights can be negative, so a blend whose gm/ID still lands above q/kT at the table's temperature is made again with the two VSB points of its cell, and a lookup never returns gm/ID above q/kT. ID alone, which the sizing's solvers ask for most, is blended by the same rule from ID and gm. At the PMOS point of ff -40 C, L 1.4 um, VGS 0.63 V, VDS 1.83 V and VSB 1.35 V the lookup gives ID 1.148e-15 A and gm/ID 10.6 /V, against 1.121e-15 A and 9.6 /V from ngspice; without the hold the same blend gave -133 /V.
 
 `gimsize::gmid::at_gmid TABLE QUANTITY L GMID VDS VSB ?WIDTH?` gives a quantity at a gm/ID. It takes the grid lines (finger width, L, VSB and VDS of the grid, every VGS) around the point with the weights above and, on each line, finds the gm/ID peak and the VGS where gm/ID equals the target on the branch above the peak, where gm/ID falls as VGS rises. Below the peak gm/ID falls again towards VGS = 0, so most values of gm/ID occur twice, and the low branch is of no use for sizing. Between two grid points ln(gm/ID) is linear in VGS, because gm/ID is blended as a logarithm along VGS, so each crossing is solved exactly rather than searched. The crossings are then weighted as a bias point would be, so that the quantities are blended at the same gm/ID rather than at the same VGS, and the VGS of the result is the weighted mean of the crossings. The cubic stencil reaches one VSB line further on each side, and where the target lies above the peak of such a line the lookup takes the cell's two VSB lines instead. The highest gm/ID that a lookup takes is the least of the peaks of the grid lines of its cell, and a target above q/kT is refused outright.
 
