@@ -59,6 +59,8 @@ signoff: netlists layout
 # own checks of what signoff does not judge; the predictions need the sign-off's figures
 check: tables sizing build/venv/ready
 	build/venv/bin/python checks/tables.py
+	build/venv/bin/python checks/lookups.py draw
+	build/venv/bin/python checks/lookups.py leakage
 	build/venv/bin/python checks/predict.py
 	build/venv/bin/python checks/autozero.py
 
