@@ -939,8 +939,9 @@ def fresh_values(measured, axes, k, plan):
 
 def comparisons(axes, data, tool, measured, plans):
     """Rows (deviation, tolerance, passed, lookup error, grid error, point) by check and quantity, and rows of the
-    VSB blend (point, quantity, error of the lookup, error of the same law with linear VSB weights, VSB term of the
-    bound, the same for linear weights), all against the op at the point. The checks are "table" (lookup against the
+    VSB blend of the quantities positive at every grid point (point, quantity, error of the lookup, error of the same
+    law with linear VSB weights, VSB term of the bound, the same for linear weights), all against the op at the
+    point. The checks are "table" (lookup against the
     grid points' blend), "second" (the same carried to the second W) and "direct" (lookup against the op at the
     point, where the tolerance is the interpolation bound and both errors are the lookup's)."""
     rows = {}
@@ -989,6 +990,8 @@ def comparisons(axes, data, tool, measured, plans):
             linear, _ = law(axes, point, table_values(data), linear_vsb=True)
             for quantity in QUANTITIES:
                 field = density[..., QUANTITIES.index(quantity)]
+                if not all(field[indexes] > 0 for _, _, indexes in corners):
+                    continue
                 values = {position: fresh_per_um[position][quantity] for position in fresh_per_um}
                 terms = []
                 for flag in (False, True):
@@ -1012,8 +1015,8 @@ def vsb_summary(label, vsb_rows):
                          and row[5] > 0])
     ratio = float(numpy.median(terms[:, 0] / terms[:, 1])) if len(terms) else math.nan
     points = len({row[0] for row in vsb_rows})
-    return (f"{label}, VSB blend at {points} points between VSB grid points, {len(vsb_rows)} quantities: error "
-            f"against ngspice median {numpy.median(cubic):.3%}, largest {cubic.max():.3%} (cubic), median "
+    return (f"{label}, VSB blend at {points} points between VSB grid points, {len(vsb_rows)} positive quantities: "
+            f"error against ngspice median {numpy.median(cubic):.3%}, largest {cubic.max():.3%} (cubic), median "
             f"{numpy.median(linear):.3%}, largest {linear.max():.3%} (linear weights); VSB term of the bound, cubic "
             f"against linear, median ratio {ratio:.3g}")
 

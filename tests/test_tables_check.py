@@ -634,7 +634,7 @@ def test_real_table_matches_the_model(real_run):
     assert len(second) == len(lines) and all(line.endswith(": pass") for line in second), output
     cross = [line for line in output.splitlines() if "weak inversion" in line or ", noise " in line]
     assert len(cross) == 4 and all(line.endswith(": pass") for line in cross), output
-    assert sum(", VSB blend at 6 points between VSB grid points" in line for line in output.splitlines()) == 1, output
+    assert sum(", VSB blend at 9 points between VSB grid points" in line for line in output.splitlines()) == 1, output
     assert (folder / "out" / "tables" / TABLE.stem / ".spiceinit").is_file()
     assert (folder / "out" / "tables.txt").read_text() == output
 
