@@ -5,15 +5,15 @@ leakage at high VSB.
 For each point of the draw (tests/cases/gmid_points.csv) gimsize gives VGS and ID/W at the gm/ID asked for, and a
 fresh device at the same L, VDS and VSB is swept in VGS by 1 mV. The sweep gives the VGS where ngspice's gm/ID equals
 the target, above its peak, and the ID/W at the VGS that gimsize returned. Between sweep points gm/ID is taken as
-linear and ln(ID) as linear in VGS. Over 1 mV ln(ID) curves by d(gm/ID)/dVGS, 200 /V^2 at most here, so both are off
-by parts in 1e5. The draw passes where the median of the ID/W errors' magnitudes is within 1% and the median of the
-VGS errors (gimsize less ngspice) within 0.5 mV.
+linear and ln(ID) as linear in VGS. ln(ID) curves by d(gm/ID)/dVGS, at most 1.7e3 /V^2 in these sweeps where gm/ID
+is 5 to 25 /V, so over 1 mV ID is off by 0.02% at most. The draw passes where the median of the ID/W errors'
+magnitudes is within 1% and the median of the VGS errors (gimsize less ngspice) within 0.5 mV.
 
 A leakage point is looked up by VGS (lookup_all) and compared with a fresh op at the point. Its gm/ID must not exceed
 q/kT at the table's temperature and must be within 25% of ngspice's, and gm and fug within a factor of 2. The factor
 is the lookup's ID error in weak inversion between two VSB points, up to +62% in the table check of the first
-release, times the gm/ID tolerance. Anything that keeps a figure from being trusted fails: a missing or garbled
-points file, tclsh or ngspice failing, or an ngspice value that is missing or cannot be read.
+release, times the gm/ID tolerance (1.62 times 1.25). Anything that keeps a figure from being trusted fails: a
+missing or garbled points file, tclsh or ngspice failing, or an ngspice value that is missing or cannot be read.
 """
 
 import csv

@@ -95,7 +95,8 @@ def test_blend_of_one_grid_point_is_the_stored_value():
 
 def random_table(tmp_path, negative=0.1):
     """A copy of the real table's header over random values, a share NEGATIVE of them negative but for id and gds,
-    which the derived quantities divide by."""
+    which the derived quantities divide by. gm and gmb are id times a ratio from -20 to 30 /V and from -5 to 10 /V, so
+    that gm/ID stays below q/kT at 27 C (38.7 /V) but where the cubic VSB weights reach past it."""
     assert TABLE.is_file(), MISSING_TABLE
     raw = TABLE.read_bytes()
     header = raw[:raw.index(b"\nend\n") + len(b"\nend\n")]
@@ -105,6 +106,9 @@ def random_table(tmp_path, negative=0.1):
     sign = numpy.where(generator.random(data.shape) < negative, -1.0, 1.0)
     sign[..., [tables.QUANTITIES.index("id"), tables.QUANTITIES.index("gds")]] = 1.0
     values *= sign
+    current = values[..., tables.QUANTITIES.index("id")]
+    values[..., tables.QUANTITIES.index("gm")] = current * generator.uniform(-20, 30, current.shape)
+    values[..., tables.QUANTITIES.index("gmb")] = current * generator.uniform(-5, 10, current.shape)
     (tmp_path / TABLE.name).write_bytes(header + values.astype("<f8").tobytes())
     return axes, values
 
@@ -115,7 +119,7 @@ LAW_POINTS = tables.POINTS + ((1.0, 0.5, 1.0, 0.5, 10.0), (1.73, 0.4125, 1.2, 0.
 
 
 def mirror(axes, values, points):
-    return [tables.law(axes, point, tables.table_values(values))[0] for point in points]
+    return [tables.law(axes, point, tables.table_values(values), tables.thermal_limit("27"))[0] for point in points]
 
 
 def test_blend_matches_gimsize(tmp_path):
