@@ -128,7 +128,7 @@ def test_blend_matches_gimsize(tmp_path):
     plain = 0
     for point, lookup, expected in zip(LAW_POINTS, looked_up, mirror(axes, values, LAW_POINTS)):
         for quantity in tables.QUANTITIES:
-            assert lookup[quantity] == pytest.approx(expected[quantity], rel=1e-12), (point, quantity)
+            assert lookup[quantity] == pytest.approx(expected[quantity], rel=1e-12, abs=0), (point, quantity)
         plain += any(values[indexes + (tables.QUANTITIES.index("gm"),)] <= 0
                      for _, _, indexes in tables.cell(axes, point))
     assert plain > 0
@@ -156,8 +156,14 @@ def test_law_differences_part_from_gimsize(tmp_path, monkeypatch, change):
         monkeypatch.setattr(tables, "scaled", unscaled)
     else:
         monkeypatch.setattr(tables, "ratio_blend", plain_ratios)
-    differing = [point for point, lookup, expected in zip(LAW_POINTS, looked_up, mirror(axes, values, LAW_POINTS))
-                 if lookup["gm"] != pytest.approx(expected["gm"], rel=1e-3)]
+    differing = []
+    for point, lookup in zip(LAW_POINTS, looked_up):
+        try:
+            expected = mirror(axes, values, [point])[0]["gm"]
+        except tables.CheckError:
+            expected = None
+        if expected is None or lookup["gm"] != pytest.approx(expected, rel=1e-3, abs=0):
+            differing.append(point)
     assert differing
 
 
