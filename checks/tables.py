@@ -419,10 +419,17 @@ def blend(samples):
                for group in sorted({index for _, index, _ in used}))
 
 
-def ratio_blend(samples, quantity):
+def held_ratio(quantity, value, thermal):
+    """A grid point's ratio of QUANTITY to id as a lookup blends it: gm/id and gmb/id within zero and q/kT, fug/id
+    above zero."""
+    ceiling = thermal if quantity in ("gm", "gmb") else math.inf
+    return min(max(value, 0.0), ceiling)
+
+
+def ratio_blend(samples, quantity, thermal):
     """gm, gmb or fug from SAMPLES (weight, VDS index, values by quantity): in a VDS group where id is positive at
-    every point, id's blend times the blend of the ratios to id (of their logarithms where every ratio is positive,
-    else plain, as a weighted mean); elsewhere plainly."""
+    every point, id's blend times the blend of the held ratios to id (of their logarithms where every ratio is
+    positive, else plain, as a weighted mean); elsewhere by group_blend of the quantity itself."""
     used = [sample for sample in samples if sample[0] != 0]
     if len(used) == 1:
         return used[0][2][quantity]
@@ -430,10 +437,11 @@ def ratio_blend(samples, quantity):
     for group in sorted({index for _, index, _ in used}):
         members = [(weight, values) for weight, index, values in used if index == group]
         if not all(values["id"] > 0 for _, values in members):
-            result += sum(weight * values[quantity] for weight, values in members)
+            result += group_blend([(weight, values[quantity]) for weight, values in members])
             continue
         total = sum(weight for weight, _ in members)
-        ratios = [(weight, values[quantity] / values["id"]) for weight, values in members]
+        ratios = [(weight, held_ratio(quantity, values[quantity] / values["id"], thermal))
+                  for weight, values in members]
         current = group_blend([(weight, values["id"]) for weight, values in members])
         result += current * group_blend(ratios) / total
     return result
@@ -445,18 +453,18 @@ def scaled(values, width, grid_width):
             for quantity, value in values.items()}
 
 
-def law(axes, point, values_at, limit=None, linear_vsb=None):
+def law(axes, point, values_at, limit, linear_vsb=None):
     """The stored quantities at POINT blended by gimsize's law from VALUES_AT(indexes), the unscaled values by quantity
-    at a grid point, and whether VSB was blended linearly. Where LIMIT (q/kT) is given and LINEAR_VSB is None, a blend
-    whose gm/ID exceeds LIMIT is made again with linear VSB weights, and one still above fails."""
+    at a grid point, and whether VSB was blended linearly. LIMIT is q/kT at the table's temperature. Where LINEAR_VSB
+    is None, a blend whose gm/ID exceeds LIMIT is made again with linear VSB weights, and one still above fails."""
     tries = (False, True) if linear_vsb is None else (linear_vsb,)
     for linear in tries:
         samples = [(weight, indexes[VDS], scaled(values_at(indexes), point[4], axes["width"][indexes[0]]))
                    for weight, _, indexes in cell(axes, point, linear)]
         result = {quantity: blend([(weight, index, values[quantity]) for weight, index, values in samples])
                   for quantity in QUANTITIES if quantity not in RATIOS}
-        result.update({quantity: ratio_blend(samples, quantity) for quantity in RATIOS})
-        if limit is None or linear_vsb is not None or not (result["id"] > 0 and result["gm"] / result["id"] > limit):
+        result.update({quantity: ratio_blend(samples, quantity, limit) for quantity in RATIOS})
+        if linear_vsb is not None or not (result["id"] > 0 and result["gm"] / result["id"] > limit):
             return result, linear
     raise CheckError(f"gm/ID is above q/kT at {where(point)}")
 
@@ -683,7 +691,7 @@ def group_kind(field, current, quantity, members):
     if quantity not in RATIOS:
         return "logarithm" if positive else "plain"
     if not all(current[indexes] > 0 for _, indexes in members):
-        return "plain"
+        return "logarithm" if positive else "plain"
     return "logarithm" if positive else "ratio"
 
 
@@ -937,7 +945,7 @@ def fresh_values(measured, axes, k, plan):
     return {position: per_um(values, position_width(axes, position)) for position, values in fresh.items()}
 
 
-def comparisons(axes, data, tool, measured, plans):
+def comparisons(axes, data, tool, measured, plans, limit):
     """Rows (deviation, tolerance, passed, lookup error, grid error, point) by check and quantity, and rows of the
     VSB blend of the quantities positive at every grid point (point, quantity, error of the lookup, error of the same
     law with linear VSB weights, VSB term of the bound, the same for linear weights), all against the op at the
@@ -954,7 +962,7 @@ def comparisons(axes, data, tool, measured, plans):
         second = point_values(measured, f"q{k}", width * SECOND_FINGERS)
         fresh = {indexes: {quantity: measured[f"c{k}x{j}_{quantity}"] for quantity in QUANTITIES}
                  for j, (_, _, indexes) in enumerate(corners)}
-        grid, _ = law(axes, point, fresh.__getitem__, linear_vsb=linear_vsb)
+        grid, _ = law(axes, point, fresh.__getitem__, limit, linear_vsb=linear_vsb)
         grid.update(derived(grid, width))
         fresh_per_um = fresh_values(measured, axes, k, plan)
         direct_per_um = per_um({quantity: direct[quantity] for quantity in QUANTITIES}, width)
@@ -987,7 +995,7 @@ def comparisons(axes, data, tool, measured, plans):
 
         # the cubic VSB blend against a linear one
         if not linear_vsb and interpolated(axes, point, "vsb") is not None:
-            linear, _ = law(axes, point, table_values(data), linear_vsb=True)
+            linear, _ = law(axes, point, table_values(data), limit, linear_vsb=True)
             for quantity in QUANTITIES:
                 field = density[..., QUANTITIES.index(quantity)]
                 if not all(field[indexes] > 0 for _, _, indexes in corners):
@@ -1131,7 +1139,7 @@ def check_table(path, outdir, timeout=TIMEOUT):
     lines = []
     passed = True
     names = {"table": "lookup", "second": f"{SECOND_FINGERS} fingers", "direct": "direct op"}
-    rows, vsb_rows = comparisons(axes, data, tool, measured, plans)
+    rows, vsb_rows = comparisons(axes, data, tool, measured, plans, limit)
     for (check, quantity), check_rows in rows.items():
         deviation, tolerance, _, lookup_error, grid_error, point = worst(check_rows)
         ok = all(row[2] for row in check_rows)

@@ -194,12 +194,13 @@ def leakage(tmp_path_factory):
 
 
 # In the PMOS cells of these points the stored gm/id at VSB 1.5 V is -25 to -449 /V, because PSP's gm holds the
-# falling drain leakage while ids is the channel current alone. The law blends gm there as id times the plain mean of
-# gm/id, which the negative ratios outweigh.
-NEGATIVE_RATIO = pytest.mark.xfail(strict=True, reason="the lookup's gm/ID is negative (-133, -15.7 and -14.0 /V "
-                                   "against 9.6, 13.6 and 10.5 /V from ngspice): the law takes the plain mean of gm/id "
-                                   "where a grid point's gm is negative")
-LEAKAGE_CASES = [pytest.param(point, marks=NEGATIVE_RATIO) if point[0] == "sg13_hv_pmos" else point
+# falling drain leakage while ids is the channel current alone. The law holds each grid point's gm/id within zero and
+# q/kT and takes their plain mean, which gives 10.6 /V against 9.6 /V at the first point, but at the other two the
+# zeros of VSB 1.5 V halve the channel's ratio of VSB 1 V.
+HALVED_RATIO = pytest.mark.xfail(strict=True, reason="gm/ID reads 7.0 and 5.5 /V against 13.6 and 10.5 /V from "
+                                 "ngspice: the held gm/id of the grid points at VSB 1.5 V is zero, where the channel's "
+                                 "is near that of VSB 1 V")
+LEAKAGE_CASES = [pytest.param(point, marks=HALVED_RATIO) if point[0] == "sg13_hv_pmos" and point[1] != "ff" else point
                  for point in lookups.LEAKAGE_POINTS]
 
 

@@ -142,7 +142,7 @@ def unscaled(values, width, grid_width):
     return dict(values)
 
 
-def plain_ratios(samples, quantity):
+def plain_ratios(samples, quantity, thermal):
     return tables.blend([(weight, index, values[quantity]) for weight, index, values in samples])
 
 
@@ -173,6 +173,9 @@ def flat(pairs):
 
 
 FIVE_VSB = (0.0, 0.5, 1.0, 1.5, 2.0)
+
+# q/kT at 27 C
+LIMIT = tables.thermal_limit("27")
 
 
 @pytest.mark.parametrize("vsb, expected", [
@@ -221,57 +224,80 @@ def test_lookup_scales_with_the_finger_width():
     axes, data = small_table({"id": exact, "cgg": exact, "vth": exact})
     for width in (1.0, 2.0, 7.0, 10.0, 20.0):
         point = (1.7, 0.0375, 0.06, 0.3, width)
-        values, linear = tables.law(axes, point, tables.table_values(data))
+        values, linear = tables.law(axes, point, tables.table_values(data), tables.thermal_limit("27"))
         assert not linear
         assert values["id"] == pytest.approx(width * at(exact, point), rel=1e-12)
         assert values["cgg"] == pytest.approx(width * at(exact, point), rel=1e-12)
         assert values["vth"] == pytest.approx(at(exact, point), rel=1e-12)
 
 
-def test_gm_is_id_times_its_plain_ratio_where_a_gm_is_negative():
+def test_gm_is_id_times_its_plain_held_ratio_where_a_gm_is_negative():
+    # the negative ratio is held at zero
     samples = [(0.25, 1, {"id": 1e-9, "gm": -1e-9}), (0.75, 1, {"id": 4e-9, "gm": 8e-8})]
     current = 1e-9 ** 0.25 * 4e-9 ** 0.75
-    assert tables.ratio_blend(samples, "gm") == pytest.approx(current * (0.25 * -1 + 0.75 * 20))
+    assert tables.ratio_blend(samples, "gm", LIMIT) == pytest.approx(current * (0.25 * 0 + 0.75 * 20))
+
+
+def test_gm_ratio_held_at_thermal_limit():
+    samples = [(0.25, 1, {"id": 1e-9, "gm": -1e-9}), (0.75, 1, {"id": 4e-9, "gm": 4e-9 * 60})]
+    current = 1e-9 ** 0.25 * 4e-9 ** 0.75
+    assert tables.ratio_blend(samples, "gm", LIMIT) == pytest.approx(current * 0.75 * LIMIT)
+
+
+def test_fug_ratio_held_only_at_zero():
+    samples = [(0.25, 1, {"id": 1e-9, "fug": -1.0}), (0.75, 1, {"id": 4e-9, "fug": 4e-9 * 1e12})]
+    current = 1e-9 ** 0.25 * 4e-9 ** 0.75
+    assert tables.ratio_blend(samples, "fug", LIMIT) == pytest.approx(current * 0.75 * 1e12)
 
 
 def test_gm_is_its_logarithmic_blend_where_every_gm_is_positive():
     samples = [(0.25, 1, {"id": 1e-9, "gm": 2e-8}), (0.75, 1, {"id": 4e-9, "gm": 8e-8}),
                (0.5, 2, {"id": 3e-9, "gm": 1e-8}), (0.5, 2, {"id": 5e-9, "gm": 1e-7})]
-    assert tables.ratio_blend(samples, "gm") == pytest.approx(
+    assert tables.ratio_blend(samples, "gm", LIMIT) == pytest.approx(
         tables.blend([(weight, index, values["gm"]) for weight, index, values in samples]))
 
 
-def test_gm_is_plain_where_an_id_is_not_positive():
+def test_gm_takes_its_own_blend_where_an_id_is_not_positive():
     samples = [(0.25, 1, {"id": -1e-12, "gm": 1e-9}), (0.75, 1, {"id": 4e-9, "gm": 8e-8})]
-    assert tables.ratio_blend(samples, "gm") == pytest.approx(0.25 * 1e-9 + 0.75 * 8e-8)
+    assert tables.ratio_blend(samples, "gm", LIMIT) == pytest.approx(math.exp(0.25 * math.log(1e-9) + 0.75 * math.log(8e-8)))
+    samples = [(0.25, 1, {"id": -1e-12, "gm": -1e-9}), (0.75, 1, {"id": 4e-9, "gm": 8e-8})]
+    assert tables.ratio_blend(samples, "gm", LIMIT) == pytest.approx(0.25 * -1e-9 + 0.75 * 8e-8)
 
 
-def thermal_table(high):
-    """gm/id of 30 /V everywhere but at VSB 1.5 V, where it is HIGH. At VSB 1.25 V the cubic weight of 1.5 V is
-    0.5625 and the linear one 0.5, so 48.5 /V there gives 39.3 /V with cubic weights and 38.1 /V with linear ones, on
-    either side of q/kT at 27 C (38.66 /V)."""
+def thermal_table(ratio, outer=-1.0):
+    """gm/id of RATIO /V everywhere but at VSB 2 V, where it is OUTER (held at zero when negative). At VSB 1.25 V the
+    cubic weight of 2 V is -0.0625, so 38 /V gives 40.4 /V with cubic weights, above q/kT at 27 C (38.66 /V), and
+    38 /V with linear ones; 30 /V gives 31.9 /V."""
     def current(length, vsb, vds, vgs):
         return 1e-6 + 0 * vsb
 
     def transconductance(length, vsb, vds, vgs):
-        return 1e-6 * numpy.where(vsb == 1.5, high, 30.0)
+        return 1e-6 * numpy.where(vsb == 2.0, outer, ratio)
 
     return small_table({"id": current, "gm": transconductance}, FIVE_VSB)
 
 
-@pytest.mark.parametrize("high, linear", [(48.5, True), (10.0, False)], ids=["above q/kT", "below"])
-def test_lookup_above_thermal_limit_takes_linear_vsb_weights(high, linear):
-    axes, data = thermal_table(high)
+@pytest.mark.parametrize("ratio, linear", [(38.0, True), (30.0, False)], ids=["above q/kT", "below"])
+def test_lookup_above_thermal_limit_takes_linear_vsb_weights(ratio, linear):
+    axes, data = thermal_table(ratio)
     limit = tables.thermal_limit("27")
     values, fallback = tables.law(axes, (1.0, 0.05, 0.1, 1.25, 10.0), tables.table_values(data), limit)
     assert fallback is linear
     assert values["gm"] / values["id"] <= limit
 
 
-def test_lookup_still_above_thermal_limit_fails():
+def test_lookup_on_a_grid_point_above_thermal_limit_fails():
+    # a grid point keeps its own values, so a table above q/kT there fails
     axes, data = thermal_table(48.5)
     with pytest.raises(tables.CheckError, match="above q/kT"):
-        tables.law(axes, (1.0, 0.05, 0.1, 1.4, 10.0), tables.table_values(data), tables.thermal_limit("27"))
+        tables.law(axes, (1.0, 0.05, 0.1, 1.5, 10.0), tables.table_values(data), tables.thermal_limit("27"))
+
+
+def test_lookup_off_the_grid_holds_ratios_above_thermal_limit():
+    axes, data = thermal_table(48.5, 48.5)
+    limit = tables.thermal_limit("27")
+    values, _ = tables.law(axes, (1.0, 0.05, 0.1, 1.4, 10.0), tables.table_values(data), limit)
+    assert values["gm"] / values["id"] == pytest.approx(limit)
 
 
 def test_thermal_limit():
@@ -304,7 +330,7 @@ def at(function, point):
 
 def lookup_of(axes, data, quantity, point):
     """The law's value per um of finger width."""
-    value = tables.law(axes, point, tables.table_values(data))[0][quantity]
+    value = tables.law(axes, point, tables.table_values(data), LIMIT)[0][quantity]
     return value if quantity in tables.INTENSIVE else value / point[4]
 
 
