@@ -3,7 +3,8 @@
 
 Every corner of the limits file is simulated from the schematic netlist twice: an operating point of the op-amp as a
 unity-gain buffer gives each MOS device's gm and id and the supply current, and the project's ac bench gives the
-gain, the unity-gain frequency and the phase margin. The offset bench is run for 200 seeds, and the sample sigma of
+gain, the unity-gain frequency and the phase margin. The ac bench also runs at one crossing of the corners (ss, 3.0 V,
+125 C with bcs passives), which gimsize predicts for its phase margin. The offset bench is run for 200 seeds, and the sample sigma of
 their offsets is held to the predicted sigma like any other figure. Signoff's figures of the extracted netlist are the
 second source, where the predicted sigma must lie within the 99% confidence interval of the true sigma behind
 signoff's few samples. A prediction fails when it is off by more than 25%, or outside that interval, or has nothing to
@@ -40,6 +41,13 @@ SOURCES = ("schematic", "extracted")
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_PATTERN = re.compile(r"^sg13_\w*[np]mos$", re.I)
+
+# The crossing of the limits' corners that the ac bench runs besides the corners: ss, 3.0 V and 125 C with bcs
+# passives, where the extracted op-amp's margin was least of ten crossings. gimsize names a crossing
+# PROCESS_VDDV_TEMPC_PASSIVES and predicts the AC figures alone there.
+CROSSING = {"process": "ss", "vdd": 3.0, "temp": 125, "res": "bcs", "cap": "bcs"}
+CROSSING_NAME = re.compile(r"^([a-z]+)_(\d+\.\d+)V_(-?\d+(?:\.\d+)?)C_([a-z]+)$")
+CROSSING_FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
 
 # quantities of the predict file and their units
 DEVICE_UNITS = {"gm": "S", "id": "A", "gds": "S", "gmid": "1/V"}
@@ -251,6 +259,36 @@ def read_predict(path, figure_units=FIGURE_UNITS):
     if not ended:
         raise CheckError(f"{path}: no end line (truncated)")
     return block, predictions
+
+
+def crossing_name(corner):
+    """gimsize's name of a crossing: ss_3.0V_125C_bcs."""
+    vdd = f"{corner['vdd']:g}"
+    if "." not in vdd:
+        vdd += ".0"
+    return f"{corner['process']}_{vdd}V_{corner['temp']:g}C_{corner['res']}"
+
+
+def read_crossing(name, corners):
+    """The crossing NAME of the span of CORNERS (every process, supply, temperature and passive corner that one of
+    them has) as a corner, or the CheckError that says why it is none."""
+    match = CROSSING_NAME.match(name)
+    if not match:
+        raise CheckError(f"{name} is no corner of the limits and no crossing PROCESS_VDDV_TEMPC_PASSIVES")
+    process, vdd, temp, passives = match.groups()
+    # a whole temperature stays whole, as in the limits, so that the deck reads .temp 125
+    temperature = float(temp)
+    crossing = {"name": name, "process": process, "vdd": float(vdd),
+                "temp": int(temperature) if temperature.is_integer() else temperature, "res": passives, "cap": passives}
+    for part in ("process", "vdd", "temp"):
+        if crossing[part] not in {corner[part] for corner in corners}:
+            raise CheckError(f"{name}: {part} {match.group(('process', 'vdd', 'temp').index(part) + 1)} is at no "
+                             "corner of the limits")
+    if (passives, passives) not in {(corner["res"], corner["cap"]) for corner in corners}:
+        raise CheckError(f"{name}: passives {passives} are at no corner of the limits")
+    if crossing_name(crossing) != name:
+        raise CheckError(f"{name} is not written as gimsize names a crossing ({crossing_name(crossing)})")
+    return crossing
 
 
 def at_corner(predictions, corner, quantities):
@@ -734,11 +772,18 @@ def schematic(options, block, corners, predictions):
     for corner in corners:
         decks[(corner["name"], "op")] = op_deck(options.netlist, name, devices, corner)
         decks[(corner["name"], "ac")] = ac_deck(template, corner)
+    rows, lines = [], []
+    crossings = []
+    try:
+        crossing = checked_crossing(corners)
+        decks[(crossing["name"], "ac")] = ac_deck(template, crossing)
+        crossings.append(crossing)
+    except CheckError as error:
+        lines.append(f"schematic ac, crossing: cannot run: {error}: FAIL")
     results = simulate_decks(decks, options.run, options.jobs)
 
-    rows, lines = [], []
     for deck, quantities in (("op", OP_QUANTITIES), ("ac", tuple(AC_FIGURES))):
-        for corner in corners:
+        for corner in corners + (crossings if deck == "ac" else []):
             result = results[(corner["name"], deck)]
             if isinstance(result, CheckError):
                 lines.append(f"schematic {deck}, {corner['name']}: cannot run: {result}: FAIL")
@@ -800,9 +845,17 @@ def extracted(options, corners, predictions):
     return rows, lines
 
 
-def skipped(predictions, sources):
+def skipped(predictions, sources, corners):
     """Lines for the predicted quantities not compared, with the reason."""
     lines = []
+    names = {corner["name"] for corner in corners}
+    if "schematic" in sources:
+        names.add(crossing_name(CROSSING))
+    others = list(dict.fromkeys(key[0] for key in predictions if key[0] not in names))
+    if others:
+        lines.append(f"{', '.join(others)}: not compared: the ac bench runs at one crossing, "
+                     f"{crossing_name(CROSSING)}, in the schematic source")
+    predictions = {key: value for key, value in predictions.items() if key[0] in names}
     for (corner, device, quantity), value in predictions.items():
         if quantity == "gm1_cc_mhz":
             lines.append(f"{corner}, {quantity}: predicted {value:.4g} {FIGURE_UNITS[quantity]}, not compared: "
@@ -891,13 +944,32 @@ def autozero_skipped(predictions):
     return lines
 
 
-def corner_lines(predictions, names, prefix=""):
-    """Failing lines for predictions at a corner the limits do not hold, and for a corner without predictions."""
-    lines = [f"{prefix}predictions at {corner}, a corner the limits do not hold: FAIL"
-             for corner in dict.fromkeys(key[0] for key in predictions) if corner not in names]
+def corner_lines(predictions, corners, prefix=""):
+    """Failing lines for predictions at a corner the limits do not hold, unless it is a crossing of their corners with
+    the AC figures alone, and for a corner without predictions."""
+    names = [corner["name"] for corner in corners]
+    lines = []
+    for corner in dict.fromkeys(key[0] for key in predictions):
+        if corner in names:
+            continue
+        try:
+            read_crossing(corner, corners)
+        except CheckError as error:
+            lines.append(f"{prefix}predictions at {corner}, a corner the limits do not hold ({error}): FAIL")
+            continue
+        others = [" ".join(filter(None, key[1:])) for key in predictions
+                  if key[0] == corner and (key[1] or key[2] not in CROSSING_FIGURES)]
+        if others:
+            lines.append(f"{prefix}{corner}: {', '.join(others)} at a crossing, which has "
+                         f"{', '.join(CROSSING_FIGURES)} alone: FAIL")
     lines += [f"{prefix}{corner}: no predictions: FAIL" for corner in names
               if not any(key[0] == corner for key in predictions)]
     return lines
+
+
+def checked_crossing(corners):
+    """CROSSING as a corner of the span of CORNERS, or the CheckError where the span does not hold it."""
+    return read_crossing(crossing_name(CROSSING), corners)
 
 
 # blocks
@@ -909,7 +981,7 @@ def opamp_block(options, sources):
         corners = read_limits(options.limits)
     except CheckError as error:
         return [f"predict: cannot check: {error}: FAIL"], []
-    lines = corner_lines(predictions, [corner["name"] for corner in corners])
+    lines = corner_lines(predictions, corners)
 
     rows = []
     for source in sources:
@@ -923,7 +995,7 @@ def opamp_block(options, sources):
         lines += [render(row) for row in found] + problems
         rows += found
 
-    lines += skipped(predictions, sources)
+    lines += skipped(predictions, sources, corners)
     lines += summary(rows)
     return lines, rows
 
@@ -941,10 +1013,9 @@ def autozero_block(options, sources):
                 raise CheckError(f"{path}: predictions for {block}, expected {name}")
     except CheckError as error:
         return [f"{AUTOZERO}: cannot check: {error}: FAIL"], []
-    names = [corner["name"] for corner in corners]
     lines = []
     for name, found in predictions.items():
-        lines += corner_lines(found, names, f"{name}, ")
+        lines += corner_lines(found, corners, f"{name}, ")
 
     try:
         rows, problems = autozero_schematic(options, corners, predictions)

@@ -4,8 +4,8 @@ namespace eval gimsize::grid {
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 125}
 
-    # the tables that sizing reads
-    variable sizing {{tt 27} {ss 125} {ff -40}}
+    # the tables that sizing reads: the op-amps' corners, and tt and ff at 125 C for the margin's crossings
+    variable sizing {{tt 27} {ss 125} {ff -40} {tt 125} {ff 125}}
 
     # lengths in um; width in um at one finger
     variable lengths {0.45 0.6 0.8 1 1.5 2 3 5 10}

@@ -4,6 +4,7 @@
 # left-half-plane zero placed below the second pole, and every W from the current density at its gm/ID and L.
 # A prediction solves the operating point from the tables and takes gain, unity-gain frequency and phase
 # margin from the whole small-signal network (both stages, the class-AB control, RZ, Cc and the mirror).
+# The margin is also predicted and held at crossings of the corners, where hot devices meet low Cc and RZ.
 
 namespace eval gimsize::opamp {
     variable pi 3.141592653589793
@@ -225,6 +226,21 @@ proc gimsize::opamp::vgs_for {tabs size name target vds vsb {diode 0}} {
 # Node voltages and the bias point of every device at a corner, for the block as a unity-gain buffer at
 # the common mode with no output current.
 proc gimsize::opamp::operating_point {spec sizes corner} {
+    # The zero's search and the predictions ask for the same points; RZ does not move them.
+    variable solved
+    set key [list [dict get $spec conditions] [dict get $sizes devices] $corner $gimsize::opamp::folder]
+    if {[info exists solved] && [dict exists $solved $key]} {
+        return [dict get $solved $key]
+    }
+    set result [solve_point $spec $sizes $corner]
+    if {![info exists solved] || [dict size $solved] > 100} {
+        set solved {}
+    }
+    dict set solved $key $result
+    return $result
+}
+
+proc gimsize::opamp::solve_point {spec sizes corner} {
     set tabs [corner_tables $corner]
     set vdd [dict get $corner vdd]
     set vcm [lindex [dict get $spec conditions common_mode] 0]
@@ -263,16 +279,32 @@ proc gimsize::opamp::operating_point {spec sizes corner} {
         set vcn [expr {$vgs13 + $vgs14}]
     }
 
-    # input pair and mirror
+    # Input pair and mirror. The tail sets the pair's VSB, and at ss and -40 C the pair's VSG moves back by
+    # about 0.6 of a step in the tail, so plain passes swing about the solution and five of them left MP1
+    # and MP2 20% apart. Secant steps on the tail's error settle it.
     set tail [expr {$vcm + 0.9}]
-    set n3 0.8
-    for {set pass 0} {$pass < 5} {incr pass} {
+    set last ""
+    for {set pass 0} {1} {incr pass} {
         set i5 [current $tabs [dict get $s MP5] MP5 $vsg3 [expr {$vdd - $tail}] 0]
         set half [expr {$i5 / 2}]
         set n3 [vgs_for $tabs [dict get $s MN3] MN3 $half 0 0 1]
         set vsg1 [vgs_for $tabs [dict get $s MP1] MP1 $half [expr {$tail - $n3}] [expr {$vdd - $tail}]]
-        set tail [expr {$vcm + $vsg1}]
+        set error [expr {$vcm + $vsg1 - $tail}]
+        if {abs($error) < 1e-6} {
+            break
+        }
+        if {$pass == 30} {
+            fail "the pair's tail does not settle at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C"
+        }
+        set next [expr {$vcm + $vsg1}]
+        if {$last ne "" && $error != [lindex $last 1]} {
+            lassign $last before before_error
+            set next [expr {$tail - $error * ($tail - $before) / ($error - $before_error)}]
+        }
+        set last [list $tail $error]
+        set tail $next
     }
+    set tail [expr {$vcm + $vsg1}]
 
     # output stage: N1 and N2 such that MP6 and MN7 carry equal currents and MPC and MNC share MP8's
     set n1 [solve_output $tabs $s $vdd $vcm $vsg3 $vcp $vcn]
@@ -398,9 +430,16 @@ proc gimsize::opamp::csolve {matrix rhs} {
             if {[lindex $factor 0] == 0 && [lindex $factor 1] == 0} {
                 continue
             }
+            # the row update inline, because it is most of a sweep's time
+            lassign $factor fr fi
+            set target [lindex $matrix $i]
+            set source [lindex $matrix $k]
             for {set j $k} {$j < $n} {incr j} {
-                lset matrix $i $j [csub [lindex $matrix $i $j] [cmul $factor [lindex $matrix $k $j]]]
+                lassign [lindex $target $j] ar ai
+                lassign [lindex $source $j] br bi
+                lset target $j [list [expr {$ar - ($fr * $br - $fi * $bi)}] [expr {$ai - ($fr * $bi + $fi * $br)}]]
             }
+            lset matrix $i $target
             lset rhs $i [csub [lindex $rhs $i] [cmul $factor [lindex $rhs $k]]]
         }
     }
@@ -467,6 +506,17 @@ proc gimsize::opamp::stamp {matrix_name rhs_name index known r column term} {
 # injected currents node -> complex current. TIED names nodes outside the solved ones that are wired to
 # one of them (INN to OUT for a unity-gain buffer). AMONG, where given, replaces the solved nodes.
 proc gimsize::opamp::solve_network {branches frequency known injected {tied {}} {among {}}} {
+    lassign [assemble $branches $frequency $known $injected $tied $among] matrix rhs nodes
+    set solved [csolve $matrix $rhs]
+    set result {}
+    foreach node $nodes value $solved {
+        dict set result $node $value
+    }
+    return $result
+}
+
+# the nodal equations of solve_network: matrix, right-hand side and the solved nodes
+proc gimsize::opamp::assemble {branches frequency known injected tied among} {
     variable pi
     if {[llength $among]} {
         set nodes $among
@@ -530,17 +580,25 @@ proc gimsize::opamp::solve_network {branches frequency known injected {tied {}} 
             }
         }
     }
-    set solved [csolve $matrix $rhs]
-    set result {}
-    foreach node $nodes value $solved {
-        dict set result $node $value
-    }
-    return $result
+    return [list $matrix $rhs $nodes]
 }
 
-# open-loop gain from INP to OUT
-proc gimsize::opamp::open_loop {branches frequency} {
-    return [dict get [solve_network $branches $frequency {INP {1.0 0.0}} {}] OUT]
+# The open-loop equations from INP to OUT as A + f B and r + f s, so that a sweep solves them without
+# stamping every branch again at each frequency (most of a sweep's time): A, B, r, s and OUT's index.
+proc gimsize::opamp::open_loop_system {branches} {
+    lassign [assemble $branches 0.0 {INP {1.0 0.0}} {} {} {}] matrix rhs nodes
+    lassign [assemble $branches 1.0 {INP {1.0 0.0}} {} {} {}] unit_matrix unit_rhs
+    set slope [lmap row $matrix unit_row $unit_matrix {lmap a $row b $unit_row {csub $b $a}}]
+    set rhs_slope [lmap a $rhs b $unit_rhs {csub $b $a}]
+    return [list $matrix $slope $rhs $rhs_slope [lsearch -exact $nodes OUT]]
+}
+
+proc gimsize::opamp::open_loop_at {system frequency} {
+    lassign $system matrix slope rhs rhs_slope out
+    set f [list $frequency 0.0]
+    set matrix [lmap row $matrix slope_row $slope {lmap a $row b $slope_row {cadd $a [cmul $f $b]}}]
+    set rhs [lmap a $rhs b $rhs_slope {cadd $a [cmul $f $b]}]
+    return [lindex [csolve $matrix $rhs] $out]
 }
 
 proc gimsize::opamp::phase {value} {
@@ -550,7 +608,8 @@ proc gimsize::opamp::phase {value} {
 # DC gain, the unity-gain frequency of the whole transfer function and the phase there, with the phase
 # followed continuously from 10 Hz
 proc gimsize::opamp::response {branches} {
-    set start [open_loop $branches 10.0]
+    set system [open_loop_system $branches]
+    set start [open_loop_at $system 10.0]
     set gain [cabs $start]
     set previous [phase $start]
     set unwrapped $previous
@@ -561,7 +620,7 @@ proc gimsize::opamp::response {branches} {
     # six points a decade keep the phase step well below 180 degrees
     for {set k 1} {$k <= 8 * 6} {incr k} {
         set frequency [expr {10.0 * pow(10, $k / 6.0)}]
-        set value [open_loop $branches $frequency]
+        set value [open_loop_at $system $frequency]
         set now [phase $value]
         set jump [expr {$now - $previous}]
         set unwrapped [expr {$unwrapped + $jump - 360 * round($jump / 360)}]
@@ -582,14 +641,14 @@ proc gimsize::opamp::response {branches} {
     set high $frequency
     for {set step 0} {$step < 24} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        if {[cabs [open_loop $branches $middle]] >= 1} {
+        if {[cabs [open_loop_at $system $middle]] >= 1} {
             set low $middle
         } else {
             set high $middle
         }
     }
     set unity [expr {sqrt($low * $high)}]
-    set jump [expr {[phase [open_loop $branches $unity]] - $low_raw}]
+    set jump [expr {[phase [open_loop_at $system $unity]] - $low_raw}]
     set phase_unity [expr {$low_phase + $jump - 360 * round($jump / 360)}]
     return [dict create gain $gain unity $unity phase $phase_unity]
 }
@@ -1165,51 +1224,200 @@ proc gimsize::opamp::second_pole {spec sizes op} {
     return [list $pole $gm_out $first $load $cc]
 }
 
-# The zero's place below the second pole: of the ratios from 0.3 to 1 in steps of 0.05, the one with the
-# largest least margin over the corners, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays
-# below the design's plateau at every corner. Near 1 the gain flattens at the crossing and the unity-gain
-# frequency moves far for a small change. The operating points do not depend on RZ, so only the network
-# is solved again.
+# The zero's place below the second pole: of the ratios from 0.3 to 1 in steps of 0.05, and then in
+# steps of 0.01 around the best of them, the one with the largest least margin over the corners and the
+# crossings, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays below the design's plateau
+# at every corner. Near 1 the gain flattens at the crossing and the unity-gain frequency moves far for a
+# small change. The margin falls by about 0.4 degrees for each 0.01 of the ratio above the plateau's, so
+# the finer steps matter. The operating points do not depend on RZ, so only the network is solved again.
+# Where no ratio keeps the plateau, the one nearest it is taken and noted, so that the refusal names it
+# with every other row that misses.
 proc gimsize::opamp::tune_zero {spec sizes} {
     set plateau [choice $spec compensation plateau]
     set ops {}
-    dict for {name corner} [dict get $spec corners] {
+    dict for {name corner} [dict merge [dict get $spec corners] [crossings $spec]] {
         set op [operating_point $spec $sizes $corner]
         dict set op passives [corner_passives $corner [dict get $spec design]]
         dict set ops $name $op
     }
     set margin_corner [choice $spec compensation pm_corner]
+    # The least margin has one peak over the ratio, so the scan stops after two falls in a row.
+    set trials {}
+    set falls 0
+    set previous ""
+    for {set step 0} {$step <= 14 && $falls < 2} {incr step} {
+        set trial [zero_trial $spec $sizes $ops [expr {0.3 + 0.05 * $step}] $plateau]
+        lappend trials $trial
+        set least [lindex $trial 3 0]
+        if {$least ne "" && $previous ne ""} {
+            set falls [expr {$least < $previous ? $falls + 1 : 0}]
+        }
+        if {$least ne ""} {
+            set previous $least
+        }
+    }
     set best ""
-    for {set step 0} {$step <= 14} {incr step} {
-        set ratio [expr {0.3 + 0.05 * $step}]
-        set trial [resistor_for $spec $sizes [dict get $ops $margin_corner] $ratio]
-        set least ""
-        set flat 0.0
-        dict for {name op} $ops {
-            set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
-            set level [expr {[dict get $op devices MP2 gm] * ([rz_value $trial [dict get $op passives]] - 1.0 / $gm_out)}]
-            set flat [expr {max($flat, $level)}]
-            set margin [expr {180 + [dict get [response [branches $spec $trial $op]] phase]}]
-            if {$least eq "" || $margin < $least} {
-                set least $margin
+    foreach trial $trials {
+        if {[lindex $trial 3] ne "" && ($best eq "" || [lindex $trial 3 0] > [lindex $best 3 0])} {
+            set best $trial
+        }
+    }
+    if {$best ne ""} {
+        set center [lindex $best 1]
+        foreach offset {-4 -3 -2 -1 1 2 3 4} {
+            set ratio [expr {round($center * 100 + $offset) / 100.0}]
+            if {$ratio < 0.3 || $ratio > 1.0} {
+                continue
+            }
+            set trial [zero_trial $spec $sizes $ops $ratio $plateau]
+            if {[lindex $trial 3] ne "" && [lindex $trial 3 0] > [lindex $best 3 0]} {
+                set best $trial
             }
         }
-        if {$flat > $plateau} {
-            continue
-        }
-        if {$best eq "" || $least > [lindex $best 1]} {
-            set best [list $trial $least $ratio $flat]
+        lassign $best sizes ratio flat least
+    } else {
+        set flattest [lindex [lsort -real -index {2 0} $trials] 0]
+        lassign $flattest sizes ratio flat
+        lassign [zero_trial $spec $sizes $ops $ratio Inf] sizes ratio flat least
+        dict set sizes plateau [list [lindex $flat 1] [lindex $flat 0] $plateau]
+    }
+    lassign $least margin where
+    lassign [second_pole $spec $sizes [dict get $ops $margin_corner]] pole gm_out first
+    dict lappend sizes notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $margin_corner (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF)"
+    dict lappend sizes notes "zero at [format %.2f $ratio] of the second pole, RZ l [dict get $sizes rz l] um: least margin [format %.1f $margin] deg at [place $where], gain above the zero up to [format %.2f [lindex $flat 0]]"
+    return $sizes
+}
+
+# RZ for the zero at RATIO of the second pole at the margin corner: sizes, ratio, the gain above the zero
+# {level corner} at its highest over the corners, and the least margin {deg name} over OPS, empty where
+# that gain is above PLATEAU.
+proc gimsize::opamp::zero_trial {spec sizes ops ratio plateau} {
+    set trial [resistor_for $spec $sizes [dict get $ops [choice $spec compensation pm_corner]] $ratio]
+    set corners [dict keys [dict get $spec corners]]
+    set flat [list 0.0 ""]
+    foreach name $corners {
+        set op [dict get $ops $name]
+        set gm_out [expr {[dict get $op devices MP6 gm] + [dict get $op devices MN7 gm]}]
+        set level [expr {[dict get $op devices MP2 gm] * ([rz_value $trial [dict get $op passives]] - 1.0 / $gm_out)}]
+        if {$level > [lindex $flat 0]} {
+            set flat [list $level $name]
         }
     }
-    if {$best eq ""} {
-        return -code error -errorcode {GIMSIZE INFEASIBLE} \
-            "phase_margin: no RZ keeps the gain above the zero below [format %g $plateau] at every corner"
+    if {[lindex $flat 0] > $plateau} {
+        return [list $trial $ratio $flat ""]
     }
-    lassign $best trial least ratio flat
-    lassign [second_pole $spec $trial [dict get $ops $margin_corner]] pole gm_out first
-    dict lappend trial notes "second pole [format %.1f [expr {$pole / 1e6}]] MHz at $margin_corner (gm_out [format %.0f [expr {$gm_out * 1e6}]] uS, C1 [format %.0f [expr {$first * 1e15}]] fF)"
-    dict lappend trial notes "zero at [format %.2f $ratio] of the second pole, RZ l [dict get $trial rz l] um: least margin [format %.1f $least] deg, gain above the zero up to [format %.2f $flat]"
-    return $trial
+    set least ""
+    dict for {name op} $ops {
+        set margin [expr {180 + [dict get [response [branches $spec $trial $op]] phase]}]
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $name]
+        }
+    }
+    return [list $trial $ratio $flat $least]
+}
+
+# Crossings of the margin
+
+# The crossings of the corners' span at which the margin is predicted besides the corners: every process
+# and every supply of the span at its hottest temperature, with the passives whose Cc unit is smallest
+# (and RZ lowest of equals). Hot devices lower gm_out and raise 1/gm_out, which takes the zero up, and low
+# Cc and RZ raise the unity-gain frequency and take the zero up further, while process and supply move the
+# margin by about a degree either way and not in step. A crossing that is one of the corners is left out.
+# Names read PROCESS_VDDV_TEMPC_PASSIVES, such as ss_3.0V_125C_bcs.
+proc gimsize::opamp::crossings {spec} {
+    set processes {}
+    set supplies {}
+    set hottest ""
+    set passives {}
+    dict for {name corner} [dict get $spec corners] {
+        lappend processes [dict get $corner process]
+        lappend supplies [dict get $corner vdd]
+        set temperature [dict get $corner temp]
+        if {$hottest eq "" || $temperature > $hottest} {
+            set hottest $temperature
+        }
+        lappend passives [list [dict get $corner res] [dict get $corner cap]]
+    }
+    set least ""
+    foreach pair [lsort -unique $passives] {
+        lassign $pair res cap
+        set values [corner_passives [dict create res $res cap $cap temp $hottest] [dict get $spec design]]
+        set key [list [dict get $values unit] [expr {[dict get $values offset] + 10 * [dict get $values slope]}]]
+        if {$least eq "" || [lindex $key 0] < [lindex $least 0 0]
+                || ([lindex $key 0] == [lindex $least 0 0] && [lindex $key 1] < [lindex $least 0 1])} {
+            set least [list $key $res $cap]
+        }
+    }
+    lassign $least - res cap
+    set result {}
+    foreach process [lsort -unique $processes] {
+        foreach vdd [lsort -real -unique $supplies] {
+            set corner [dict create process $process vdd $vdd temp $hottest res $res cap $cap]
+            if {[corner_named $spec $corner] ne ""} {
+                continue
+            }
+            dict set result [crossing_name $corner] $corner
+        }
+    }
+    return $result
+}
+
+# the name of a corner of the specification that CORNER is, or empty
+proc gimsize::opamp::corner_named {spec corner} {
+    dict for {name values} [dict get $spec corners] {
+        set same 1
+        foreach key {process temp res cap} {
+            if {[dict get $values $key] ne [dict get $corner $key]} {
+                set same 0
+            }
+        }
+        if {$same && [dict get $values vdd] == [dict get $corner vdd]} {
+            return $name
+        }
+    }
+    return ""
+}
+
+proc gimsize::opamp::crossing_name {corner} {
+    set vdd [format %g [dict get $corner vdd]]
+    if {[string first . $vdd] < 0} {
+        append vdd .0
+    }
+    set passives [dict get $corner res]
+    if {[dict get $corner cap] ne $passives} {
+        fail "a crossing needs res and cap at one corner, not [dict get $corner res] and [dict get $corner cap]"
+    }
+    return "[dict get $corner process]_${vdd}V_[format %g [dict get $corner temp]]C_$passives"
+}
+
+# a corner or crossing as the report names it: ss_3.0V_125C_bcs as "ss, 3.0 V, 125 C, bcs"
+proc gimsize::opamp::place {name} {
+    if {[regexp {^([a-z]+)_([0-9.]+)V_(-?[0-9.]+)C_([a-z]+)$} $name -> process vdd temperature passives]} {
+        return "$process, $vdd V, $temperature C, $passives"
+    }
+    return $name
+}
+
+# gain, unity-gain frequency and margin at a crossing
+proc gimsize::opamp::predict_margin {spec sizes corner} {
+    set op [operating_point $spec $sizes $corner]
+    dict set op passives [corner_passives $corner [dict get $spec design]]
+    set response [response [branches $spec $sizes $op]]
+    dict set op figures [dict create gain_db [expr {20 * log10([dict get $response gain])}] \
+        ugf_mhz [expr {[dict get $response unity] / 1e6}] pm_deg [expr {180 + [dict get $response phase]}]]
+    return $op
+}
+
+# the least margin over the predictions and crossings: value, name
+proc gimsize::opamp::least_margin {predictions crossings} {
+    set least ""
+    dict for {name op} [dict merge $predictions $crossings] {
+        set margin [dict get $op figures pm_deg]
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $name]
+        }
+    }
+    return $least
 }
 
 # RZ's length for the zero at RATIO of the second pole at the margin corner's operating point
@@ -1299,8 +1507,9 @@ proc gimsize::opamp::fit_offset {spec sizes} {
 # below it when the second pole comes down (a larger load, say). Where it misses the GBW row at the GBW
 # corner, the margin on gm1 is raised by 10% and the block sized again. Where the output impedance misses
 # its limit at a corner, the second pole's multiple is raised by 20%, so that the output devices take a
-# higher gm/ID up to the design's most. Both are tried up to five times, and the GBW that gm1 is sized
-# for is fixed before the first.
+# higher gm/ID up to the design's most. Where the least phase margin over the corners and the crossings
+# falls below the aim, that multiple is raised by 10%. These are tried up to five times in all, and the
+# GBW that gm1 is sized for is fixed before the first.
 proc gimsize::opamp::size {spec} {
     set corner [choice $spec compensation gbw_corner]
     set margin [choice $spec compensation gbw_margin]
@@ -1308,6 +1517,7 @@ proc gimsize::opamp::size {spec} {
     set target [gbw_target $spec]
     set before ""
     set shortfalls {}
+    set raised ""
     for {set round 0} {$round <= 5} {incr round} {
         set trial $spec
         dict set trial gbw_target $target
@@ -1341,6 +1551,24 @@ proc gimsize::opamp::size {spec} {
                 }
             }
         }
+        set crossed {}
+        dict for {name values} [crossings $trial] {
+            dict set crossed $name [predict_margin $trial $sizes $values]
+        }
+        # a higher second pole that lowers the least margin (wider output devices load N1 more) is undone
+        set shortfall [margin_shortfall $spec $predictions $crossed]
+        if {$raised ne "" && $shortfall ne "" && [lindex $shortfall 2] < [lindex $raised 0]} {
+            lassign [lindex $raised 1] sizes predictions crossed
+            set shortfalls [lrange $shortfalls 0 end-1]
+            break
+        }
+        set raised ""
+        if {$short eq "" && $shortfall ne ""} {
+            lassign $shortfall least where
+            set short "phase margin [format %.1f $least] deg at [place $where] below the aim of [format %g [margin_aim $spec [dict exists $crossed $where]]] with the second pole at [format %.3g $multiple] times gm1/(2 pi Cc)"
+            set multiple [expr {$multiple * 1.1}]
+            set raised [list [lindex $shortfall 2] [list $sizes $predictions $crossed]]
+        }
         # an output at its most gm/ID leaves the sizes as they were
         if {$short eq "" || [dict get $sizes devices] eq $before} {
             break
@@ -1349,15 +1577,51 @@ proc gimsize::opamp::size {spec} {
         lappend shortfalls $short
     }
     dict set sizes notes [concat $shortfalls [dict get $sizes notes]]
-    return [dict create sizes $sizes predictions $predictions]
+    return [dict create sizes $sizes predictions $predictions crossings $crossed]
 }
 
-# Figures against the rows: a list of {figure corner value bound limit} that fail
-proc gimsize::opamp::misses {spec predictions} {
-    set misses {}
-    set pm_target [choice $spec compensation pm]
+# The margin that the sizing holds at the corners: the design's aim, or the row where that is higher. At
+# the crossings it holds the design's crossing_pm where given, and the same otherwise.
+proc gimsize::opamp::margin_aim {spec {crossing 0}} {
+    if {$crossing && [dict exists $spec design compensation crossing_pm]} {
+        return [choice $spec compensation crossing_pm]
+    }
+    set aim [choice $spec compensation pm]
     if {[dict exists $spec rows phase_margin min]} {
-        set pm_target [expr {max($pm_target, [dict get $spec rows phase_margin min])}]
+        set aim [expr {max($aim, [dict get $spec rows phase_margin min])}]
+    }
+    return $aim
+}
+
+# The least margin below its aim over the corners and the crossings: {margin name} with the largest
+# shortfall, or empty where every margin holds its aim
+proc gimsize::opamp::margin_shortfall {spec predictions crossings} {
+    set worst ""
+    foreach {group crossing} [list $predictions 0 $crossings 1] {
+        set aim [margin_aim $spec $crossing]
+        dict for {name op} $group {
+            set margin [dict get $op figures pm_deg]
+            if {$margin < $aim && ($worst eq "" || $margin - $aim < [lindex $worst 2])} {
+                set worst [list $margin $name [expr {$margin - $aim}]]
+            }
+        }
+    }
+    return $worst
+}
+
+# Figures against the rows: a list of {figure corner value bound limit} that fail. The margin is held at
+# the crossings as well, and a zero that no RZ could keep below the plateau is a miss of the margin.
+proc gimsize::opamp::misses {spec predictions {crossings {}} {sizes {}}} {
+    set misses {}
+    set pm_target [margin_aim $spec]
+    if {[dict exists $sizes plateau]} {
+        lassign [dict get $sizes plateau] corner flat plateau
+        lappend misses [list "phase_margin (gain above the zero)" $corner $flat max $plateau]
+    }
+    dict for {corner op} $crossings {
+        if {[dict get $op figures pm_deg] < [margin_aim $spec 1]} {
+            lappend misses [list phase_margin $corner [dict get $op figures pm_deg] min [margin_aim $spec 1]]
+        }
     }
     dict for {corner op} $predictions {
         set figures [dict get $op figures]

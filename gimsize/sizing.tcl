@@ -61,7 +61,7 @@ proc gimsize::size {spec_path args} {
         }
         return -options $failure $result
     }
-    set misses [gimsize::opamp::misses $spec [dict get $result predictions]]
+    set misses [gimsize::opamp::misses $spec [dict get $result predictions] [dict get $result crossings] [dict get $result sizes]]
     set report [gimsize::sizing::report $spec $result $misses]
     if {[llength $misses]} {
         set lines [lmap miss $misses {gimsize::sizing::miss_line $miss}]
@@ -168,6 +168,9 @@ proc gimsize::sizing::predict_text {spec_path spec result} {
         set lines [linsert $lines 3 "# zout_ohm is the largest closed-loop output impedance in unity gain up to\
             [frequency_text [dict get $spec rows output_impedance up_to]]"]
     }
+    if {[dict size [dict get $result crossings]]} {
+        lappend lines "# a crossing PROCESS_VDDV_TEMPC_PASSIVES of the corners' span has gain_db, ugf_mhz and pm_deg alone"
+    }
     set offset_corner [gimsize::opamp::choice $spec offset corner]
     dict for {corner op} [dict get $result predictions] {
         foreach name [lsort -dictionary [dict keys [dict get $op devices]]] {
@@ -190,6 +193,11 @@ proc gimsize::sizing::predict_text {spec_path spec result} {
         }
         if {[dict exists $values zout_ohm]} {
             lappend lines [format "%s figure zout_ohm %.6g Ohm" $corner [dict get $values zout_ohm]]
+        }
+    }
+    dict for {crossing op} [dict get $result crossings] {
+        foreach {key unit} {gain_db dB ugf_mhz MHz pm_deg deg} {
+            lappend lines [format "%s figure %s %.6g %s" $crossing $key [dict get $op figures $key] $unit]
         }
     }
     lappend lines end
@@ -287,6 +295,20 @@ proc gimsize::sizing::report {spec result misses} {
             append line [format " %10.4g" $value]
         }
         lappend lines $line
+    }
+
+    # margin at the crossings
+    set crossings [dict get $result crossings]
+    if {[dict size $crossings]} {
+        lassign [gimsize::opamp::least_margin {} $crossings] least where
+        lappend lines "" [format "phase margin at %d crossings, aim %g: least %.2f deg at %s" [dict size $crossings] \
+            [gimsize::opamp::margin_aim $spec 1] $least [gimsize::opamp::place $where]]
+        set header [format "%-22s %10s %10s %10s" crossing "gain (dB)" "UGF (MHz)" "pm (deg)"]
+        lappend lines $header [string repeat - [string length $header]]
+        dict for {name op} $crossings {
+            set figures [dict get $op figures]
+            lappend lines [format "%-22s %10.2f %10.2f %10.2f" $name [dict get $figures gain_db] [dict get $figures ugf_mhz] [dict get $figures pm_deg]]
+        }
     }
     if {[llength $misses]} {
         lappend lines "" "not met:"

@@ -129,7 +129,8 @@ test block-supply-sum {the supply is the reference, the core's sources and the b
     foreach name {MB3 MP5 MP9 MP7} {
         set sum [expr {$sum + [dict get $op devices $name id] * 1e6}]
     }
-    format %.6f [expr {[dict get $op figures idd_ua] - $sum}]
+    # abs, so that a rounding below the last digit does not print -0.000000
+    format %.6f [expr {abs([dict get $op figures idd_ua] - $sum)}]
 } -result 0.000000
 
 # Just past each row and floor

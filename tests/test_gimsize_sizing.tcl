@@ -184,9 +184,69 @@ test sizing-files {sizes and predictions are written, ending in end, with both U
         [llength [glob -nocomplain -directory [file join [temporaryDirectory] out] *.tmp]]
 } -result {1 1 1 1 1 0 0}
 
-test sizing-rows {the predictions meet every row at every corner} -body {
-    gimsize::opamp::misses [dict get $sized spec] [dict get $sized predictions]
+test sizing-rows {the predictions meet every row at every corner and the margin aim at every crossing} -body {
+    gimsize::opamp::misses [dict get $sized spec] [dict get $sized predictions] [dict get $sized crossings] $sizes
 } -result {}
+
+# Crossings of the margin
+
+test crossings-set {every process and supply of the limits' corners at 125 C with bcs passives, none a corner} -body {
+    set crossings [gimsize::opamp::crossings [dict get $sized spec]]
+    set temperatures [lsort -unique [lmap {name corner} $crossings {dict get $corner temp}]]
+    set passives [lsort -unique [lmap {name corner} $crossings {list [dict get $corner res] [dict get $corner cap]}]]
+    list [dict size $crossings] [lsort [dict keys $crossings]] $temperatures $passives
+} -result {9 {ff_3.0V_125C_bcs ff_3.3V_125C_bcs ff_3.6V_125C_bcs ss_3.0V_125C_bcs ss_3.3V_125C_bcs ss_3.6V_125C_bcs tt_3.0V_125C_bcs tt_3.3V_125C_bcs tt_3.6V_125C_bcs} 125 {{bcs bcs}}}
+
+test crossings-passives-order {the passives of least Cc are taken whichever corner comes first} -body {
+    set spec [dict get $sized spec]
+    set corners [dict get $spec corners]
+    set result {}
+    foreach order [list [dict keys $corners] [lreverse [dict keys $corners]]] {
+        set reordered {}
+        foreach name $order {
+            dict set reordered $name [dict get $corners $name]
+        }
+        dict set spec corners $reordered
+        lappend result [lsort -unique [lmap {name corner} [gimsize::opamp::crossings $spec] {dict get $corner res}]]
+    }
+    set result
+} -result {bcs bcs}
+
+test crossings-named-corner {a crossing that is a corner of the specification is left out} -body {
+    set spec [dict get $sized spec]
+    dict set spec corners hot_fast {process ff vdd 3.0 temp 125 res bcs cap bcs}
+    set crossings [gimsize::opamp::crossings $spec]
+    list [dict size $crossings] [dict exists $crossings ff_3.0V_125C_bcs] [gimsize::opamp::crossing_name {process ss vdd 3 temp -40 res typ cap typ}]
+} -result {8 0 ss_3.0V_-40C_typ}
+
+foreach {name first second} {"low after high" 70.5 66.0 "low before high" 66.0 70.5} {
+    test crossings-least-$name "the least margin is found in either order ($name)" -body {
+        set predictions [dict create tt [dict create figures [dict create pm_deg 75.0]]]
+        set crossings [dict create a_3.0V_125C_bcs [dict create figures [dict create pm_deg $first]] \
+            b_3.0V_125C_bcs [dict create figures [dict create pm_deg $second]]]
+        set least [gimsize::opamp::least_margin $predictions $crossings]
+        list [lindex $least 0] [expr {[lindex $least 1] eq ($first < $second ? "a_3.0V_125C_bcs" : "b_3.0V_125C_bcs")}]
+    } -result {66.0 1}
+}
+
+test crossings-aim-held {the sizing holds the margin aim at the worst crossing and reports it} -body {
+    set crossings [dict get $sized crossings]
+    lassign [gimsize::opamp::least_margin {} $crossings] least where
+    set text [read_text [dict get $sized predict_path]]
+    list [expr {$least >= 68}] [dict exists $crossings $where] \
+        [regexp "phase margin at 9 crossings, aim 68: least [format %.2f $least] deg at [string map {_ {, } V { V} C { C}} $where]" [dict get $sized report]] \
+        [regexp {\nss_3.0V_125C_bcs figure pm_deg [\d.]+ deg\n} $text] [regexp {\nss_3.0V_125C_bcs device } $text]
+} -result {1 1 1 1 0}
+
+test crossings-just-short {an aim just above the least margin over the crossings is missed at that crossing} -body {
+    set spec [dict get $sized spec]
+    lassign [gimsize::opamp::least_margin {} [dict get $sized crossings]] least where
+    dict set spec design compensation crossing_pm [expr {$least + 0.01}]
+    set short [gimsize::opamp::misses $spec [dict get $sized predictions] [dict get $sized crossings] $sizes]
+    dict set spec design compensation crossing_pm [expr {$least - 0.01}]
+    set held [gimsize::opamp::misses $spec [dict get $sized predictions] [dict get $sized crossings] $sizes]
+    list [llength $short] [lindex $short 0 0] [expr {[lindex $short 0 1] eq $where}] $held
+} -result {1 phase_margin 1 {}}
 
 test sizing-shared-arrays {devices that share a finger array share finger width and L} -body {
     set groups {{MB1 MB2 MN12} {MB3 MP5 MP8 MP16} {MN17 MN9} {MN3 MN4}}
@@ -203,7 +263,8 @@ test sizing-shared-arrays {devices that share a finger array share finger width 
 } -match glob -result {{1 1 1 1} 0 * 1}
 
 # The variants aim at a 62 degree margin, between the row's 60 and the block's 68, because the block's
-# own choices leave no room for 20% more GBW or 50% more load at 68.
+# own choices leave no room for 20% more GBW or 50% more load at 68. With 50% more load the crossings
+# reach 61.3 degrees, so they are held at the row there.
 test sizing-higher-gbw {a higher GBW row gives more gm1} -body {
     set result [gimsize::size [variant gbw12 {"row gbw gbw" "limit gbw min 12 MHz" "pm 68" "pm 62"}] -write 0]
     set before [dict get $sized predictions slow_hot devices MP2 gm]
@@ -212,7 +273,7 @@ test sizing-higher-gbw {a higher GBW row gives more gm1} -body {
 } -result {1 1}
 
 test sizing-larger-load {a larger load moves the output stage} -body {
-    set result [gimsize::size [variant load7 {"condition load 5p" "condition load 7.5p" "pm 68" "pm 62"}] -write 0]
+    set result [gimsize::size [variant load7 {"condition load 5p" "condition load 7.5p" "pm 68" "pm 62 crossing_pm 60"}] -write 0]
     set before [dict get $sizes devices]
     set after [dict get $result sizes devices]
     list [expr {[dict get $after MP6 w] > [dict get $before MP6 w]}] [expr {[dict get $after MN7 w] > [dict get $before MN7 w]}]
@@ -223,7 +284,9 @@ test sizing-slow-table {an ss table gives wider devices than a tt table at the s
     set gimsize::opamp::folder [file join $root build tables]
     set slow [expr {10e-6 / [gimsize::opamp::density $spec pmos slow_hot 10.5 2 0.8 0.5]}]
     set typical [expr {10e-6 / [gimsize::opamp::density $spec pmos tt 10.5 2 0.8 0.5]}]
-    set result [gimsize::size [variant pair_tt {"step 4 corner slow_hot" "step 4 corner tt"}] -write 0]
+    # the output devices of this variant are not sized by the second pole, so a higher pole cannot lift
+    # the crossings' 67.8 degrees, and the crossings are held at the row
+    set result [gimsize::size [variant pair_tt {"step 4 corner slow_hot" "step 4 corner tt" "pm 68" "pm 68 crossing_pm 60"}] -write 0]
     list [expr {$slow > 1.2 * $typical}] \
         [expr {[dict get $result sizes devices MP5 ng] == [dict get $sizes devices MP5 ng]}] \
         [expr {[dict get $result sizes devices MP1 w] < [dict get $sizes devices MP1 w]}]
@@ -234,6 +297,16 @@ test sizing-infeasible {GBW 200 MHz in 200 uA is refused with the figure that fa
     lassign [error_of {gimsize::size [variant gbw200 {"row gbw gbw" "limit gbw min 200 MHz"}] -out $out}] code message
     list $code [regexp {not met:\n  supply at slow_hot: \d+ uA before the output swings, above the limit of 200} $message] [file exists $out]
 } -result {{GIMSIZE INFEASIBLE} 1 0}
+
+test sizing-refused-margin-and-supply {a specification refused for its margin names the supply that also misses, with its figures} -body {
+    set out [file join [temporaryDirectory] margin_and_supply]
+    lassign [error_of {gimsize::size [file join $cases sizing_margin_and_supply.tcl] -out $out}] code message
+    list $code [regexp {not met:\n  phase_margin at \S+_125C_bcs: predicted [\d.]+, below the limit of 75\n} $message] \
+        [regexp {\n  supply at tt: predicted [\d.]+, above the limit of 165\n} $message] \
+        [regexp {\n  supply at fast_cold: predicted [\d.]+, above the limit of 165\n} $message] \
+        [regexp {\n  phase_margin at fast_cold: predicted [\d.]+, below the limit of 75} $message] \
+        [regexp {supply current \(uA\) +<= 165(\.0)? +[\d.]+ +[\d.]+ +[\d.]+\n} $message] [file exists $out]
+} -result {{GIMSIZE INFEASIBLE} 1 1 1 1 1 0}
 
 # VREF buffer
 
@@ -296,10 +369,11 @@ test buffer-devices {the buffer's matched output, two control units and a one-un
 test buffer-files {the buffer's predictions name the noise frequency and the output impedance's range} -body {
     set text [read_text [dict get $buffered predict_path]]
     list [regexp {slow_hot figure vn_100k_nv } $text] [regexp {fast_cold figure zout_ohm } $text] \
+        [regexp {\nss_3.3V_125C_bcs figure pm_deg } $text] \
         [regexp {# zout_ohm is the largest closed-loop output impedance in unity gain up to 1 MHz} $text] \
         [regexp {output impedance to 1 MHz \(Ohm\) +<= 200} [dict get $buffered report]] \
         [regexp {supply current \(uA\) +<= 55 budget} [dict get $buffered report]]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test buffer-schematic {the committed buffer schematic holds the buffer's sizing within 1%} -body {
     set drawn [gimsize::xschem::instance_sizes [file join $root design vref_buffer.sch]]
@@ -335,6 +409,11 @@ foreach {name replacements pattern} {
         list $code [regexp $pattern $message] [file exists $out]
     } -result {{GIMSIZE INFEASIBLE} 1 0}
 }
+
+test buffer-refused-plateau {a gain above the zero that no RZ keeps is refused as a margin miss, with the level and the corner} -body {
+    lassign [error_of {gimsize::size [variant buffer_plateau {"plateau 0.8" "plateau 0.1"} $buffer_spec] -write 0}] code message
+    list $code [regexp {not met:\n  phase_margin \(gain above the zero\) at (tt|slow_hot|fast_cold): predicted [\d.]+, above the limit of 0.1\n} $message]
+} -result {{GIMSIZE INFEASIBLE} 1}
 
 test buffer-refused-budget {a budget just below the predicted supply is refused on the supply at the corner that draws most} -body {
     set most [tcl::mathfunc::max {*}[lmap corner {tt slow_hot fast_cold} {dict get $buffered predictions $corner figures idd_ua}]]

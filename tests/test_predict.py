@@ -3,6 +3,7 @@ stand-in ngspice, one real operating point and eight real offset runs."""
 
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -39,6 +40,7 @@ sys.path.insert(0, str(CHECK.parent))
 import predict  # noqa: E402
 
 SEEDS = predict.SEEDS
+HAND_MADE_CROSSING = {"process": "ss", "vdd": 3.3, "temp": 125, "res": "wcs", "cap": "wcs"}
 
 
 def variant(tmp_path, source, old, new):
@@ -77,6 +79,9 @@ def fake(monkeypatch):
 
     # Whole runs take four seeds of the offset bench to stay short, and the offset's own tests take every seed.
     monkeypatch.setattr(predict, "SEEDS", SEEDS[:4])
+
+    # the hand-made limits have no bcs corner, so the ac bench's crossing is one of their own span
+    monkeypatch.setattr(predict, "CROSSING", HAND_MADE_CROSSING)
     return monkeypatch
 
 
@@ -212,7 +217,8 @@ def test_reads_the_predict_file():
     assert predictions[("tt", "MP1", "gm")] == 2.48e-4
     assert predictions[("tt", "", "ugf_mhz")] == 24.8
     assert predictions[("slow_hot", "MN3", "gmid")] == 6.7
-    assert len(predictions) == 31
+    assert predictions[("ss_3.3V_125C_wcs", "", "pm_deg")] == 78.0
+    assert len(predictions) == 35
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -227,6 +233,43 @@ def test_reads_the_predict_file():
 def test_faulty_predict_file(tmp_path, old, new, message):
     with pytest.raises(predict.CheckError, match=message):
         predict.read_predict(variant(tmp_path, GOOD, old, new))
+
+
+# crossings
+def test_crossing_of_the_op_amps_limits():
+    corners = predict.read_limits(LIMITS)
+    crossing = predict.checked_crossing(corners)
+    assert crossing == {"name": "ss_3.0V_125C_bcs", "process": "ss", "vdd": 3.0, "temp": 125, "res": "bcs",
+                        "cap": "bcs"}
+    assert crossing["name"] not in [corner["name"] for corner in corners]
+
+
+@pytest.mark.parametrize("name", ["ss_3.3V_125C_wcs", "tt_3.0V_27C_typ", "ss_3.0V_125C_typ"])
+def test_crossings_of_the_span(name):
+    crossing = predict.read_crossing(name, predict.read_limits(CASE_LIMITS))
+    assert predict.crossing_name(crossing) == name
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ss_3.3V_125_wcs", "no corner of the limits and no crossing"),
+    ("ss_3V_125C_wcs", "no corner of the limits and no crossing"),
+    ("ss_3.30V_125C_wcs", "not written as gimsize names a crossing (ss_3.3V_125C_wcs)"),
+    ("ff_3.3V_125C_wcs", "process ff is at no corner"),
+    ("ss_3.6V_125C_wcs", "vdd 3.6 is at no corner"),
+    ("ss_3.3V_-40C_wcs", "temp -40 is at no corner"),
+    ("ss_3.3V_125C_bcs", "passives bcs are at no corner"),
+], ids=["no C", "supply without a decimal", "supply written long", "process", "supply", "temperature", "passives"])
+def test_crossing_outside_the_span_or_garbled(name, message):
+    with pytest.raises(predict.CheckError, match=re.escape(message)):
+        predict.read_crossing(name, predict.read_limits(CASE_LIMITS))
+
+
+def test_ac_deck_at_the_crossing():
+    crossing = predict.read_crossing("ss_3.0V_125C_bcs", predict.read_limits(LIMITS))
+    lines = predict.ac_deck(CASE_AC.read_text(), crossing)[0].splitlines()
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_bcs", ".lib cornerCAP.lib cap_bcs",
+                 ".temp 125", ".param vdd=3.0"):
+        assert lines.count(line) == 1
 
 
 # signoff values
@@ -389,12 +432,66 @@ def test_hand_made_inputs_pass(fake, every_seed, check, tmp_path):
             "amplifier") in lines
     assert "worst gm: ratio 1.240 at schematic op, tt, gm MP1: pass" in lines
     assert "worst id: ratio 0.760 at schematic op, tt, id MN3: pass" in lines
-    assert lines[-1] == "predict: PASS (30 quantities, 0 failing)"
+    assert lines[-1] == "predict: PASS (33 quantities, 0 failing)"
     assert (tmp_path / "predict.txt").read_text() == output
     assert (tmp_path / "run" / "slow_hot_ac" / "check.spice").is_file()
     for seed in (1001, 1200):
         assert (tmp_path / "run" / f"offset_{seed}" / "check.spice").read_text().splitlines()[1] == \
             f".option seed={seed}"
+
+
+def test_crossing_is_compared(fake, check, tmp_path):
+    status, output = check()
+    assert status == 0, output
+    lines = output.splitlines()
+    assert "schematic ac, ss_3.3V_125C_wcs, pm_deg: predicted 78 deg, simulated 80 deg, ratio 0.975: pass" in lines
+    assert ("schematic ac, ss_3.3V_125C_wcs, ugf_mhz vs gbw: predicted 21 MHz, simulated 20 MHz, ratio 1.050: pass"
+            in lines)
+    assert ("tt_3.0V_125C_wcs: not compared: the ac bench runs at one crossing, ss_3.3V_125C_wcs, in the schematic "
+            "source") in lines
+    deck = (tmp_path / "run" / "ss_3.3V_125C_wcs_ac" / "check.spice").read_text().splitlines()
+    for line in (".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".temp 125", ".param vdd=3.3"):
+        assert line in deck
+
+
+@pytest.mark.parametrize("margin, ratio, passes", [(100.8, "1.260", False), (59.2, "0.740", False),
+                                                   (99.2, "1.240", True), (60.8, "0.760", True)])
+def test_crossing_margin_at_the_tolerance(fake, check, tmp_path, margin, ratio, passes):
+    status, output = check(predict=variant(tmp_path, GOOD, "ss_3.3V_125C_wcs figure pm_deg",
+                                           f"ss_3.3V_125C_wcs figure pm_deg {margin} deg"))
+    assert status == (0 if passes else 1), output
+    assert (f"schematic ac, ss_3.3V_125C_wcs, pm_deg: predicted {margin:g} deg, simulated 80 deg, ratio {ratio}: "
+            f"{'pass' if passes else 'FAIL'}") in output.splitlines()
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("ss_3.3V_125C_wcs figure pm_deg", None,
+     "schematic ac, ss_3.3V_125C_wcs, pm_deg: simulated 80 deg, no prediction: FAIL"),
+    ("ss_3.3V_125C_wcs figure pm_deg", "ss_3.3V_125C_wcs figure pm_deg seventy deg", "unparsed value seventy: FAIL"),
+    ("tt_3.0V_125C_wcs figure pm_deg", "tt_3.0V_125_wcs figure pm_deg 75 deg",
+     "predictions at tt_3.0V_125_wcs, a corner the limits do not hold (tt_3.0V_125_wcs is no corner of the limits "
+     "and no crossing PROCESS_VDDV_TEMPC_PASSIVES): FAIL"),
+    ("tt_3.0V_125C_wcs figure pm_deg", "ff_3.0V_125C_wcs figure pm_deg 75 deg",
+     "predictions at ff_3.0V_125C_wcs, a corner the limits do not hold (ff_3.0V_125C_wcs: process ff is at no "
+     "corner of the limits): FAIL"),
+    ("tt_3.0V_125C_wcs figure pm_deg", "tt_3.0V_125C_wcs device MP1 gm 2e-04 S",
+     "tt_3.0V_125C_wcs: MP1 gm at a crossing, which has gain_db, ugf_mhz, pm_deg alone: FAIL"),
+    ("tt_3.0V_125C_wcs figure pm_deg", "tt_3.0V_125C_wcs figure idd_ua 150 uA",
+     "tt_3.0V_125C_wcs: idd_ua at a crossing, which has gain_db, ugf_mhz, pm_deg alone: FAIL"),
+], ids=["missing", "garbled value", "garbled name", "outside the span", "device", "figure"])
+def test_faulty_crossing_predictions_fail(fake, check, tmp_path, old, new, expected):
+    status, output = check(predict=variant(tmp_path, GOOD, old, new))
+    assert status == 1
+    assert expected in output
+
+
+def test_crossing_outside_the_limits_is_not_run(fake, check, tmp_path):
+    fake.setattr(predict, "CROSSING", {"process": "ss", "vdd": 3.0, "temp": 125, "res": "bcs", "cap": "bcs"})
+    status, output = check()
+    assert status == 1
+    assert ("schematic ac, crossing: cannot run: ss_3.0V_125C_bcs: passives bcs are at no corner of the limits: FAIL"
+            in output.splitlines())
+    assert not (tmp_path / "run" / "ss_3.0V_125C_bcs_ac").exists()
 
 
 def test_past_the_tolerance_fails(fake, check, tmp_path):
@@ -407,7 +504,7 @@ def test_past_the_tolerance_fails(fake, check, tmp_path):
     assert "extracted, tt, slew_v_us: predicted 15.75 V/us, simulated 12.5 V/us, ratio 1.260: FAIL" in lines
     assert "extracted, tt, vn_10k_nv: predicted 18.5 nV/rtHz, simulated 25 nV/rtHz, ratio 0.740: FAIL" in lines
     assert "worst slew: ratio 1.260 at extracted, tt, slew_v_us: FAIL" in lines
-    assert lines[-1] == "predict: FAIL (30 quantities, 2 failing)"
+    assert lines[-1] == "predict: FAIL (33 quantities, 2 failing)"
 
 
 @pytest.mark.parametrize("spread, simulated, ratio, interval, status", [
@@ -442,7 +539,8 @@ def test_garbled_count_of_samples_fails(fake, check, tmp_path):
      "extracted, slow_hot, vos_sigma_mv: predicted 0.6 mV, no simulated value: FAIL"),
     ("tt figure pm_deg", "tt figure pm_deg", "predict: cannot check: "),
     ("tt device MP1 id", "fast_cold device MP1 id 1.5e-05 A",
-     "predictions at fast_cold, a corner the limits do not hold: FAIL"),
+     "predictions at fast_cold, a corner the limits do not hold (fast_cold is no corner of the limits and no crossing "
+     "PROCESS_VDDV_TEMPC_PASSIVES): FAIL"),
 ], ids=["figure", "device", "offset", "device not in the netlist", "offset at another corner", "unparsed line",
         "corner not in the limits"])
 def test_faulty_predictions_fail(fake, check, tmp_path, old, new, expected):
@@ -566,7 +664,14 @@ def test_reads_the_built_predictions(name, units):
     assert built.is_file(), f"no {built.relative_to(ROOT)}: build it with 'make sizing'"
     block, predictions = predict.read_predict(built, getattr(predict, units))
     assert block == name
-    assert {key[0] for key in predictions} == {"tt", "slow_hot", "fast_cold"}
+    corners = predict.read_limits(ROOT / "signoff" / "autozero_amp.limits.toml")
+    names = {key[0] for key in predictions}
+    assert names >= {"tt", "slow_hot", "fast_cold"}
+    if name == "autozero_amp":
+        assert names == {"tt", "slow_hot", "fast_cold"}
+    else:
+        assert "ss_3.0V_125C_bcs" in names
+        assert predict.corner_lines(predictions, corners) == []
 
 
 def test_unit_of_another_block_fails(tmp_path):
@@ -760,7 +865,8 @@ def test_autozero_worst_is_furthest_from_one(fake, autozero_check, tmp_path, cor
     ("buffer_predict", AUTOZERO_BUFFER, "slow_hot device MP1 gm", None,
      "autozero_amp buffer op, slow_hot, gm MP1: simulated 0.0002 S, no prediction: FAIL"),
     ("buffer_predict", AUTOZERO_BUFFER, "tt device MP1 id", "fast_cold device MP1 id 1e-05 A",
-     "vref_buffer, predictions at fast_cold, a corner the limits do not hold: FAIL"),
+     "vref_buffer, predictions at fast_cold, a corner the limits do not hold (fast_cold is no corner of the limits "
+     "and no crossing PROCESS_VDDV_TEMPC_PASSIVES): FAIL"),
     ("autozero_predict", AUTOZERO_GOOD, "tt figure bandwidth_mhz", "tt figure bandwidth_mhz 2.2",
      "autozero_amp: cannot check: "),
     ("autozero_predict", AUTOZERO_GOOD, "tt figure bandwidth_mhz", "tt figure bandwidth_mhz two MHz",
@@ -860,7 +966,7 @@ def test_both_blocks_in_one_report(fake, check, check_all, tmp_path):
     opamp = alone.splitlines()[:-1]
     assert lines[:len(opamp)] == opamp
     assert lines[len(opamp)].startswith("autozero_amp core op, tt, gm MP1: ")
-    assert lines[-1] == "predict: PASS (54 quantities, 0 failing)"
+    assert lines[-1] == "predict: PASS (57 quantities, 0 failing)"
     assert sum(line.startswith("predict: ") for line in lines) == 1
     assert (tmp_path / "predict.txt").read_text() == output
 
@@ -870,7 +976,7 @@ def test_one_failing_block_fails_both(fake, check_all, tmp_path):
     assert status == 1
     lines = output.splitlines()
     assert "schematic op, tt, gm MP1: predicted 0.000248 S, simulated 0.0002 S, ratio 1.240: pass" in lines
-    assert lines[-1] == "predict: FAIL (30 quantities, 0 failing)"
+    assert lines[-1] == "predict: FAIL (33 quantities, 0 failing)"
 
 
 def test_block_for_working(check):

@@ -13,7 +13,7 @@ This release holds the two-stage op-amp as gimsize sizes it from its gm/ID table
 | command | what it does |
 |---|---|
 | `gimsize tables DEVICE CORNER TEMP` | builds one table in `build/tables`, unless one built on the present models exists |
-| `gimsize tables --sizing` | the six tables that sizing reads (`make tables`) |
+| `gimsize tables --sizing` | the ten tables that sizing reads (`make tables`) |
 | `gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB` | a quantity at a bias point |
 | `gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the gm/ID peak |
 | `gimsize chart DEVICE CORNER TEMP` | the gm/ID charts as SVG in `build/charts` |
@@ -30,7 +30,7 @@ On a fresh machine two commands do all set-up:
 
 | command | what it does |
 |---|---|
-| `bin/gimsize size` | the main job: builds the six gm/ID tables that sizing reads (about 2 minutes on two cores, with progress), then sizes the two-stage op-amp from `specs/two_stage_opamp.tcl` and prints the report |
+| `bin/gimsize size` | the main job: builds the ten gm/ID tables that sizing reads (about 3 minutes on two cores, with progress), then sizes the two-stage op-amp from `specs/two_stage_opamp.tcl` and prints the report |
 | `make test` | builds the netlists, layouts and tables it needs and runs the Tcl and Python tests; `.ci/run` calls it |
 
 The report of `bin/gimsize size` on the committed specification:

@@ -38,7 +38,7 @@ These are the decisions that a designer makes before sizing. The values are thos
 | mirror | MN3, MN4 | L 6 um, gm/ID 4.5 at tt, two fingers |
 | control | MPC, MNC, MP11, MN14 | L 1 um, gm/ID 8 at tt |
 | output | MP6, MN7, MP10, MN13 | L 0.5 um, gm/ID 8 at tt (16 at most), class-AB ratio 15, fingers of 10 um (MP6) and 6 um (MN7), 1.5 times the swing current at 1.2 V of gate drive |
-| compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), gain above the zero at most 0.8, margin aim 68 degrees, GBW at slow_hot and margin at fast_cold |
+| compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), gain above the zero at most 0.8, margin aim 68 degrees at the corners and the crossings, GBW at slow_hot and second pole at fast_cold |
 | offset | | 3 sigma 1.3 times inside the row, at tt |
 
 The margin aim of 68 degrees is 8 above the row, for the extracted wiring and the corners that a review adds. The finger arrays of the layout share finger width and L between the devices of a group (the bias line MP16, MB3, MP5 and MP8, for instance), so a group gets one finger width.
@@ -51,11 +51,33 @@ The sizing runs three passes. Each pass sizes every device at a bias point, and 
 2. Cc is five units at the GBW corner (slow_hot, cap wcs, 10% high). gm1 = 2 pi GBW Cc with the margin, and the tail takes the whole number of units whose pair gm/ID comes nearest the design's, but no fewer than the slew row needs. The pair's W comes from the current density at that gm/ID at its corner, in steps of four 10 um fingers, so that the layout's common centroid holds.
 3. The mirror's W comes from the current density at its gm/ID, and the class-AB control devices from half a unit each at theirs, with MP11 and MN14 twice as wide at a whole unit.
 4. The output devices take the widest of three widths: the idle current (15 units through the translinear loops) at the design's gm/ID, the gm/ID at which gm6 + gm7 puts the second pole at twice gm1/(2 pi Cc) at fast_cold (with N1's capacitance and the load of the pass before), and the swing currents at VDS 0.3 V and 1.2 V of gate drive at every corner. MP10 and MN13 are 1/15 of them.
-5. RZ puts the left-half-plane zero at a fraction of the second pole. From 0.3 to 1 in steps of 0.05, the tool takes the fraction with the largest least phase margin over the three corners, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays at 0.8 or less at every corner.
+5. RZ puts the left-half-plane zero at a fraction of the second pole. From 0.3 to 1 in steps of 0.05, and then in steps of 0.01 around the best of them, the tool takes the fraction with the largest least phase margin over the three corners and the crossings (below), as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays at 0.8 or less at every corner. The least margin has one peak over the fraction, so the coarse steps stop after two falls in a row. Where the gain above the zero binds, the margin falls by about 0.4 degrees for each 0.01 of the fraction, which is why the finer steps are taken.
 6. The offset sigma must fit the row with its margin. The largest term is enlarged until it does: the pair by four more fingers, the mirror by a longer L at the same gm/ID.
-7. If the unity-gain frequency of the whole transfer function misses the GBW row at slow_hot, gm1's margin rises by 10% and the block is sized again, up to five times.
+7. If the unity-gain frequency of the whole transfer function misses the GBW row at slow_hot, gm1's margin rises by 10% and the block is sized again.
+8. If the least margin over the corners and the crossings is below the aim, the second pole's multiple rises by 10% and the block is sized again, so that the output devices take a higher gm/ID and the zero can sit lower under the same gain above it. A round that lowers the least margin (wider output devices load N1 more than their gm gains) is undone and ends the search. Steps 7 and 8 share five rounds.
 
-The sizing then predicts every corner and refuses the specification, with the figure that fails, where a prediction misses a row or the margin aim. A tail current that alone takes the supply over its row is refused before the rest is sized.
+The sizing then predicts every corner and crossing and refuses the specification where a prediction misses a row or the margin aim. The refusal lists every miss, each with its figure at the corner or crossing where it misses, so a specification refused for its margin also names its supply or any other row that misses. The whole report follows, with every figure at every corner. A fraction that no RZ keeps below the gain above the zero is such a miss too (`phase_margin (gain above the zero)`). A tail current that alone takes the supply over its row is refused before the rest is sized.
+
+### The margin at the crossings
+
+The corners of a limits file pair their extremes. slow_hot has slow devices at 125 C and 3.0 V with wcs passives (high RZ and Cc), and fast_cold has fast devices at -40 C and 3.6 V with bcs passives. The margin is least where low Cc and RZ meet hot devices, a pairing that no corner holds. bcs passives lower Cc, which raises the unity-gain frequency, and lower RZ, which takes the zero up. At 125 C gm_out falls, so 1/gm_out rises and takes the zero, at 1/(2 pi Cc (RZ - 1/gm_out)), further up. The op-amp of the previous release was sized for 68 degrees at fast_cold (70.4 degrees extracted there) and fell to 66.0 degrees extracted at ss, 3.0 V, 125 C with bcs passives.
+
+The sizing therefore also predicts gain, unity-gain frequency and margin at crossings of the span of the corners, that is, of the processes, supplies, temperatures and passive corners that the corners have. It takes every process and every supply at the hottest temperature, with the passive corner whose Cc unit is smallest (bcs). For the op-amp these are nine crossings, named like `ss_3.0V_125C_bcs`, and a crossing that is one of the corners is left out. The aim holds at the crossings as at the corners, unless the specification gives the crossings an aim of their own (`crossing_pm` in the compensation group).
+
+The set comes from `tclsh sizing/margin_crossings.tcl SPEC`, which sizes a block and predicts its margin at all 81 crossings of its span. On the previous release's sizes (predicted with this release's operating point), the nine crossings at 125 C with bcs passives had the nine least margins of the 81, 65.5 to 67.1 degrees. The least of the others was 68.2 degrees (ff, 3.0 V, 27 C, bcs), and every crossing with typ or wcs passives had 72.3 degrees or more. Process and supply moved the margin at 125 C by 1.6 degrees at most and not in step. For the op-amp 3.3 V gave the most margin, and for the VREF buffer the least, so every process and supply is kept. On this release's sizes the same run gives the table below.
+
+| where | op-amp, previous sizes | op-amp, this sizing | VREF buffer, this sizing |
+|---|---|---|---|
+| least of the nine crossings | 65.54 (tt, 3.0 V) | 68.11 (tt, 3.0 V) | 57.21 (ss, 3.3 V) |
+| ss, 3.0 V, 125 C, bcs | 65.57 | 68.25 | 57.59 |
+| most of the nine crossings | 67.09 | 69.64 | 59.58 |
+| least of the other 72 crossings | 68.18 (ff, 3.0 V, 27 C, bcs) | 70.41 (ff, 3.0 V, 27 C, bcs) | 59.02 (ss, 3.3 V, 27 C, bcs) |
+
+The op-amp holds its aim at the crossings with the second pole at 2.42 times gm1/(2 pi Cc), up from 2.0, after two rounds that fell short (67.0 and 67.8 degrees at tt, 3.0 V, 125 C, bcs). That takes the output devices from gm/ID 9.2 to 11.1 (MP6 from 70 to 110 um, MN7 from 18 to 30 um, MP10 and MN13 with them) and RZ from 13.86 to 14.42 um, and adds about 3 uA of supply at every corner. The zero sits at 0.38 of the second pole in place of 0.50, and the margins at the corners rise to 79.2, 81.0 and 71.8 degrees.
+
+Each pair of process and temperature needs its two tables, so `make tables` (`gimsize::grid::sizing`) also builds tt and ff at 125 C, ten tables in place of six.
+
+The pair's tail node is solved by secant steps. The tail sets the pair's VSB, and at ss and -40 C the pair's VSG moves back by about 0.6 of each step of the tail, so the five plain passes of the earlier release swung about the solution and left MP1 and MP2 about 20% apart there. At the three corners the change moved the predictions little, but it moved the VREF buffer's output devices by 5% (their gm/ID for the second pole at fast_cold).
 
 ## Predictions
 
@@ -74,11 +96,13 @@ Gain, unity-gain frequency and phase margin come from the small-signal network o
 | vn_10k_nv | the network's output noise from each device's sid and sfl, with the kit's flicker exponent (1.15 for the hv PMOS), and RZ's thermal noise, over the gain |
 | zout_ohm | the network in unity gain with a current into OUT, for a block with an output impedance row |
 
+At a crossing the predictions file holds gain_db, ugf_mhz and pm_deg alone.
+
 The flicker exponent matters: sfl is the density at 1 Hz, and sfl/f read the noise at 10 kHz 26 to 31% high against the extracted figures.
 
 ## Predicted and simulated
 
-`checks/predict.py` (`make check`, run by CI after sign-off) holds every prediction within 25% of ngspice. It runs the schematic's netlist at the three corners (operating points for every device, the `ac` bench, and 200 offset samples with seeds 1001 to 1200), and reads signoff's extracted figures from `build/signoff/two_stage_opamp/spec/values.csv`. The extracted offset is 40 samples, whose sigma scatters by about 11%, so the prediction is held to the 99% interval of the true sigma that those samples give.
+`checks/predict.py` (`make check`, run by CI after sign-off) holds every prediction within 25% of ngspice. It runs the schematic's netlist at the three corners (operating points for every device, the `ac` bench, and 200 offset samples with seeds 1001 to 1200) and the `ac` bench at the crossing ss, 3.0 V, 125 C with bcs passives, and reads signoff's extracted figures from `build/signoff/two_stage_opamp/spec/values.csv`. The other crossings are listed as not compared, and a crossing in the predictions that is not one of the limits' span fails the check. The extracted offset is 40 samples, whose sigma scatters by about 11%, so the prediction is held to the 99% interval of the true sigma that those samples give.
 
 The figures below are from the run of `make check` on this release's commit (`build/check/predict.txt`), with the extracted figures of the `signoff run signoff/two_stage_opamp.toml` before it.
 
@@ -106,6 +130,19 @@ The figures below are from the run of `make check` on this release's commit (`bu
 
 gm1/(2 pi Cc) is 15.32, 11.19 and 20.49 MHz at tt, slow_hot and fast_cold, 9 to 13% below the predicted unity-gain frequency, because above RZ's zero the open-loop gain flattens near gm1 (RZ - 1/gm_out), up to 0.73 here, instead of falling on Cc's slope.
 
+The sizes of this release's sizing are not yet in the schematic. To hold them to ngspice before they are, they were written into a copy of `design/two_stage_opamp.sch` (with its symbol), netlisted with xschem as the Makefile does, and the `ac` bench ran on that netlist at the three corners and three crossings, with the decks that `checks/predict.py` builds (run folder `/tmp/margin/xcheck/run_after`, and `run_before` on the committed netlist).
+
+| where | pm_deg predicted | pm_deg simulated | ugf_mhz predicted | gbw_mhz simulated |
+|---|---|---|---|---|
+| tt | 79.23 | 77.89 | 17.72 | 19.45 |
+| slow_hot | 81.04 | 81.22 | 12.86 | 13.05 |
+| fast_cold | 71.75 | 71.88 | 24.46 | 26.60 |
+| ss, 3.0 V, 125 C, bcs | 68.25 | 68.44 | 13.97 | 14.15 |
+| tt, 3.0 V, 125 C, bcs | 68.11 | 68.56 | 14.52 | 14.57 |
+| ff, 3.0 V, 125 C, bcs | 68.58 | 68.65 | 14.73 | 14.99 |
+
+On the committed schematic the same bench gave 65.83, 65.98 and 66.13 degrees at the three crossings, against 65.57, 65.54 and 66.15 predicted for its sizes.
+
 Worst ratio of predicted to simulated for each kind of figure, over both sources:
 
 | kind | worst ratio | where |
@@ -127,6 +164,8 @@ Worst ratio of predicted to simulated for each kind of figure, over both sources
 - The noise counts the drain current noise of every device on the solved nodes. The bias lines VBP, VBN, VCP and VCN are taken as AC grounds, so their own noise is left out.
 - The offset counts the threshold and current-factor mismatch of four matched pairs. The systematic offset (-0.25 mV mean over 900 schematic samples) is not predicted.
 - The swing rows are met by the output devices' drive (1.5 times the swing current at 0.3 V), not predicted as the 1% gain-loss figure that the `swing` bench measures.
+- The VREF buffer holds only 56 degrees at its crossings (`crossing_pm 56` in `specs/vref_buffer.tcl`), below its own 60-degree row. At 125 C with bcs passives its least predicted margin is 57.2 degrees (ss, 3.3 V), because at its 15 uA of output idle current 1/gm_out is close to RZ and the zero rises far. A higher second pole found nothing at its most output gm/ID of 16, and trial sizings with a most gm/ID of 20 gave 54.9 degrees, and 56.0 with a gain above the zero of up to 0.9 besides (an earlier state of this change's code, run folder `/tmp/margin/buf`). The sizing read the buffer's margin 3 to 6 degrees below the schematic's at its corners, and no bench measures the buffer alone at a crossing yet.
+- The second pole's multiple lifts the margin only where the second pole sizes the output devices. With the pair sized at tt (a variant in `tests/test_gimsize_sizing.tcl`) the output devices are sized at the design's gm/ID, a higher multiple did not lift the crossings' 67.8 degrees, and the variant holds its crossings at the row.
 
 ## Benchmark
 
@@ -134,7 +173,7 @@ Measured on this machine (AMD EPYC, 8 cores, Tcl 8.6.16, ngspice-45).
 
 | what | time | command |
 |---|---|---|
-| one sizing with the tables built | 6.0 to 6.4 s (three runs) | `taskset -c 0 bin/gimsize size` |
+| one sizing with the tables built | 10.7 to 11.1 s (three runs; 3.1 to 3.5 s before the crossings) | `taskset -c 2 bin/gimsize --jobs 1 size` |
 | first use, building the six tables it needs on two cores, then sizing | 96.2 s (one run, with `/usr/bin/time`) | `taskset -c 0,1 bin/gimsize --tables /tmp/bench_tables --jobs 2 size` |
 
-Most of a sizing is the operating-point solves (about 1,000 VGS solves of 30 ID lookups each) and the network sweeps of the zero's placement (15 fractions at three corners).
+Most of a sizing is the operating-point solves (about 1,000 VGS solves of 30 ID lookups each) and the network sweeps of the zero's placement (up to 23 fractions at three corners and nine crossings), and the op-amp is now sized three times, at the second pole's multiples 2.0, 2.2 and 2.42. A sweep assembles the network once as A + f B and solves it at each frequency, which halved its time.
