@@ -141,7 +141,7 @@ The sizes of this release's sizing are not yet in the schematic. To hold them to
 | tt, 3.0 V, 125 C, bcs | 68.11 | 68.56 | 14.52 | 14.57 |
 | ff, 3.0 V, 125 C, bcs | 68.58 | 68.65 | 14.73 | 14.99 |
 
-On the committed schematic the same bench gave 65.83, 65.98 and 66.13 degrees at the three crossings, against 65.57, 65.54 and 66.15 predicted for its sizes.
+On the committed schematic the same bench gave 65.83, 65.98 and 66.13 degrees at the three crossings, against 65.57, 65.54 and 66.15 predicted for its sizes. `checks/predict.py --block two_stage_opamp --only schematic` on that netlist, with the `ac` and offset decks holding it (run folder `/tmp/margin/check`), passed with 148 quantities, and held the margin at ss, 3.0 V, 125 C, bcs with a ratio of 0.997.
 
 Worst ratio of predicted to simulated for each kind of figure, over both sources:
 
