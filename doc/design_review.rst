@@ -120,5 +120,5 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
    * - W6
      - The signed-off op-amp's extracted netlist met every row at ten corner crossings, but its phase margin fell to 66.0 degrees at ss, 3.0 V, 125 C with bcs passives and 66.6 degrees at ff, 3.0 V, 125 C with bcs, below the sizing's 68 degree aim (70.4 at fast_cold, where the aim was set), because low Cc and RZ were never paired with slow or hot devices in the sizing.
      - minor
-     - The sizing predicts the margin at the crossings that the limits file's corners span and holds its aim at the worst.
-     - ``checks/predict.py``'s comparison of the predicted phase margin at the crossing ss, 3.0 V, 125 C, bcs with an ngspice ``ac`` run.
+     - The sizing predicts the margin at nine crossings (every process and supply at 125 C with bcs passives, where the review's lowest margins lay) and holds its aim at the worst. The VREF buffer holds 56 degrees there, its own crossing aim, against 63 degrees at its corners.
+     - ``checks/predict.py`` (``make check``), which holds the predicted margin at ``ss_3.0V_125C_bcs`` to an ngspice run of the ``ac`` bench there, with its tests ``test_crossing_is_compared`` and ``test_crossing_margin_at_the_tolerance`` in ``tests/test_predict.py``; ``crossings-aim-held`` and ``sizing-refused-margin-and-supply`` in ``tests/test_gimsize_sizing.tcl``. The op-amp's extracted netlist at the crossings is run only through signoff's corners, which are not crossings.

@@ -92,25 +92,28 @@ proc note {line} {
 
 # modes run as subprocesses
 
-# Builds TABLES with the build procedures traced, and prints the time of each phase. The runs' time
-# holds the packing, as each sweep is packed when its run ends.
+# Builds TABLES with the build procedures timed, and prints the time of each phase. The runs' time
+# holds the packing, as each sweep is packed when its run ends. Each procedure is wrapped rather than
+# traced, because an execution trace made pack_sweep about 3.5 times slower.
 proc mode_build {folder jobs tables} {
-    variable phases
-    array set phases {runs 0 packing 0}
+    array set ::phases {runs 0 packing 0}
     foreach {name procedure} {runs gimsize::tables::run_all packing gimsize::tables::pack_sweep} {
-        trace add execution $procedure enter [list apply {{name args} {
-            set ::started($name) [clock microseconds]
-        }} $name]
-        trace add execution $procedure leave [list apply {{name args} {
-            set ::phases($name) [expr {$::phases($name) + [clock microseconds] - $::started($name)}]
-        }} $name]
+        rename $procedure ${procedure}_timed
+        proc $procedure args [string map [list NAME $name PROCEDURE ${procedure}_timed] {
+            set start [clock microseconds]
+            try {
+                return [PROCEDURE {*}$args]
+            } finally {
+                set ::phases(NAME) [expr {$::phases(NAME) + [clock microseconds] - $start}]
+            }
+        }]
     }
     set start [clock microseconds]
     foreach table $tables {
         gimsize::tables::build $folder {*}$table -jobs $jobs -force 1 -progress {apply {{line} {}}}
     }
     set total [seconds $start]
-    puts "phases total $total runs [expr {$phases(runs) / 1e6}] packing [expr {$phases(packing) / 1e6}]"
+    puts "phases total $total runs [expr {$::phases(runs) / 1e6}] packing [expr {$::phases(packing) / 1e6}]"
 }
 
 # Single-point lookups and lookups by gm/ID at fixed pseudo-random points, at finger width WIDTH (the
@@ -260,9 +263,10 @@ proc main {arguments} {
 
     # machine
     set channel [open /proc/cpuinfo r]
-    regexp -line {^model name\s*:\s*(.*)$} [read $channel] -> model
+    set text [read $channel]
     close $channel
-    note "machine: $model, [gimsize::tables::cores] cores, [gimsize::tables::ngspice_version], Tcl [info patchlevel]"
+    regexp -line {^model name\s*:\s*(.*)$} $text -> model
+    note "machine: $model, [regexp -all -line {^processor\s*:} $text] cores, [gimsize::tables::ngspice_version], Tcl [info patchlevel]"
     note "pinned cores: $cores; single runs on core $first; wide runs: [expr {$wide ? "--jobs $wide on every core" : "left out"}]"
     note "load average at start: [string range [exec cat /proc/loadavg] 0 13]"
     note "ngspice processes running at start: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
@@ -270,8 +274,10 @@ proc main {arguments} {
     note "code: $code"
 
     # floor: every sweep deck alone on one core
+    set before [core_sample]
     set start [clock microseconds]
     set floor [floor $folder $first [sizing_tables]]
+    set loads [core_load $before [core_sample]]
     set sums {}
     foreach {table times} $floor {
         set sum [tcl::mathop::+ {*}$times]
@@ -279,12 +285,12 @@ proc main {arguments} {
         note [format "floor %s: %d runs, sum %.2f s, least %.3f s, most %.3f s" $table [llength $times] \
             $sum [tcl::mathfunc::min {*}$times] [tcl::mathfunc::max {*}$times]]
     }
-    note [format "floor of six tables: sum %.2f s (the loop took %.2f s)" \
-        [tcl::mathop::+ {*}[dict values $sums]] [seconds $start]]
+    note [format "floor of six tables: sum %.2f s (the loop took %.2f s, load %s)" \
+        [tcl::mathop::+ {*}[dict values $sums]] [seconds $start] [format_loads $loads]]
 
     # packing of the floor's sweeps
     set run [measured [list taskset -c $first tclsh $script --mode packing $folder 3]]
-    note "packing on core $first (wall [format %.2f [dict get $run wall]] s, peak [dict get $run peak] kB):\n[dict get $run output]"
+    note "packing on core $first (wall [format %.2f [dict get $run wall]] s, peak [dict get $run peak] kB, load [format_loads [dict get $run loads]]):\n[dict get $run output]"
     file delete -force [file join $folder decks]
 
     # one table, pinned, as the command line runs it
@@ -292,9 +298,9 @@ proc main {arguments} {
     note [format "build %s, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" $one $cores \
         [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
 
-    # one table, traced
+    # one table, timed by phase
     set run [measured [list taskset -c $cores tclsh $script --mode build $tables_folder 2 $one]]
-    note [format "traced build %s, --jobs 2 on cores %s: %s (wall %.2f s)" $one $cores \
+    note [format "timed build %s, --jobs 2 on cores %s: %s (wall %.2f s)" $one $cores \
         [dict get $run output] [dict get $run wall]]
 
     # six tables, pinned
@@ -302,7 +308,7 @@ proc main {arguments} {
     note [format "build six tables, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" $cores \
         [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
     set run [measured [list taskset -c $cores tclsh $script --mode build $tables_folder 2 {*}[sizing_tables]]]
-    note [format "traced build of six tables, --jobs 2 on cores %s: %s (wall %.2f s)" $cores \
+    note [format "timed build of six tables, --jobs 2 on cores %s: %s (wall %.2f s)" $cores \
         [dict get $run output] [dict get $run wall]]
 
     # six tables, every core
@@ -322,12 +328,12 @@ proc main {arguments} {
     # lookups, chart and export
     foreach width {{} 0.89} {
         set run [measured [list taskset -c $first tclsh $script --mode lookups $tables_folder 20000 200 {*}$width]]
-        note [format "lookup session on core %s: %s (wall %.2f s, peak %d kB)" $first \
-            [dict get $run output] [dict get $run wall] [dict get $run peak]]
+        note [format "lookup session on core %s: %s (wall %.2f s, peak %d kB, load %s)" $first \
+            [dict get $run output] [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
     }
     set run [measured [list taskset -c $first tclsh $script --mode outputs $tables_folder]]
-    note [format "chart and export on core %s: %s (wall %.2f s, peak %d kB)" $first \
-        [dict get $run output] [dict get $run wall] [dict get $run peak]]
+    note [format "chart and export on core %s: %s (wall %.2f s, peak %d kB, load %s)" $first \
+        [dict get $run output] [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
 
     # sizes, and the same bytes as the project's tables where those exist
     foreach table [sizing_tables] {
