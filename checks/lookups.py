@@ -4,10 +4,12 @@ leakage at high VSB.
 
 For each point of the draw (tests/cases/gmid_points.csv) gimsize gives VGS and ID/W at the gm/ID asked for, and a
 fresh device at the same L, VDS and VSB is swept in VGS by 1 mV. The sweep gives the VGS where ngspice's gm/ID equals
-the target, above its peak, and the ID/W at the VGS that gimsize returned. Between sweep points gm/ID is taken as
-linear and ln(ID) as linear in VGS. ln(ID) curves by d(gm/ID)/dVGS, at most 1.7e3 /V^2 in these sweeps where gm/ID
-is 5 to 25 /V, so over 1 mV ID is off by 0.02% at most. The draw passes where the median of the ID/W errors'
-magnitudes is within 1% and the median of the VGS errors (gimsize less ngspice) within 0.5 mV.
+the target, above its peak, and the ID/W and vth at the VGS that gimsize returned. Between sweep points gm/ID and vth
+are taken as linear and ln(ID) as linear in VGS. ln(ID) curves by d(gm/ID)/dVGS, at most 1.7e3 /V^2 in these sweeps
+where gm/ID is 5 to 25 /V, so over 1 mV ID is off by 0.02% at most. The draw passes where the median of the ID/W
+errors' magnitudes is within 1%, the median of the VGS errors (gimsize less ngspice) within 0.5 mV and the median of
+the vth errors' magnitudes within 0.1%. vth falls with VSB along a concave curve, so a blend that leaves the curve out
+reads it low at nearly every point between VSB grid points (0.33% at the median before the cubic).
 
 A leakage point is looked up by VGS (lookup_all) and compared with a fresh op at the point. Its gm/ID must not exceed
 q/kT at the table's temperature and must be within 25% of ngspice's, and gm and fug within a factor of 2. The factor
@@ -50,6 +52,7 @@ SWEEP_STEP = 0.001
 # limits of the draw
 IDW_LIMIT = 0.01
 VGS_LIMIT = 0.5e-3
+VTH_LIMIT = 0.001
 MODERATE = (10.0, 20.0)
 
 # leakage points: device, corner, temperature, L (um), VGS, VDS, VSB (V, magnitudes)
@@ -178,7 +181,7 @@ def at_gmid(folder, device, corner, temperature, points, timeout=TIMEOUT):
              f"{point['vsb']!r}" for point in points]
     values = tcl_session(folder, device, corner, temperature, calls, timeout)
     for point, value in zip(points, values):
-        missing = [name for name in ("vgs", "idw", "id", "gm") if name not in value]
+        missing = [name for name in ("vgs", "idw", "id", "gm", "vth") if name not in value]
         if missing:
             raise CheckError(f"gimsize gave no {', '.join(missing)} at {where(point)}")
     return values
@@ -205,7 +208,7 @@ def element(name, device, length, vds, vsb, gate):
 
 def sweep_deck(device, corner, temperature, points):
     """A deck sweeping the common gate of one device per point from 0 to SWEEP_STOP in SWEEP_STEP, writing VGS and
-    each device's ids and gm to sweep.txt."""
+    each device's ids, gm and vth to sweep.txt."""
     sign = -1 if device == "sg13_hv_pmos" else 1
     lines = [f"gimsize gm/ID points: {device} {corner} {temperature} C", f".lib cornerMOShv.lib mos_{corner}",
              f".temp {temperature}", "vg g 0 dc 0"]
@@ -213,12 +216,13 @@ def sweep_deck(device, corner, temperature, points):
     vectors = ["v(g)"]
     for k, point in enumerate(points):
         lines += element(f"p{k}", device, point["length"], point["vds"], point["vsb"], "g")
-        saves += [f"{instance(f'p{k}', device)}[ids]", f"{instance(f'p{k}', device)}[gm]"]
+        saves += [f"{instance(f'p{k}', device)}[{name}]" for name in ("ids", "gm", "vth")]
     lines += [".save " + " ".join(saves), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=15", f"dc vg 0 {sign * SWEEP_STOP:g} {sign * SWEEP_STEP:g}"]
     for k in range(len(points)):
-        lines += [f"let id{k} = {instance(f'p{k}', device)}[ids]", f"let gm{k} = {instance(f'p{k}', device)}[gm]"]
-        vectors += [f"id{k}", f"gm{k}"]
+        lines += [f"let id{k} = {instance(f'p{k}', device)}[ids]", f"let gm{k} = {instance(f'p{k}', device)}[gm]",
+                  f"let vth{k} = {instance(f'p{k}', device)}[vth]"]
+        vectors += [f"id{k}", f"gm{k}", f"vth{k}"]
     lines += [f"wrdata sweep.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -232,13 +236,13 @@ def run_ngspice(rundir, text, timeout=TIMEOUT):
 
 
 def read_sweep(path, count):
-    """VGS (magnitude) and the ids and gm of COUNT devices from a wrdata file, as arrays."""
+    """VGS (magnitude) and the ids, gm and vth of COUNT devices from a wrdata file, as arrays."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise CheckError(f"cannot read {path}: {error}")
     names = lines[0].split() if lines else []
-    wanted = ["v-sweep", "v(g)"] + [name for k in range(count) for name in (f"id{k}", f"gm{k}")]
+    wanted = ["v-sweep", "v(g)"] + [name for k in range(count) for name in (f"id{k}", f"gm{k}", f"vth{k}")]
     if names != wanted:
         raise CheckError(f"{path}: columns {' '.join(names)}")
     try:
@@ -249,7 +253,7 @@ def read_sweep(path, count):
     if table.ndim != 2 or table.shape != (expected, len(wanted)) or not numpy.all(numpy.isfinite(table)):
         raise CheckError(f"{path}: {table.shape} values where {expected} rows of {len(wanted)} are needed")
     vgs = numpy.abs(table[:, 1])
-    return vgs, table[:, 2::2], table[:, 3::2]
+    return vgs, table[:, 2::3], table[:, 3::3], table[:, 4::3]
 
 
 def crossing(vgs, gm, current, target):
@@ -281,15 +285,17 @@ def where(point):
             f"{point['gmid']:g} /V, VDS {point['vds']:g} V, VSB {point['vsb']:g} V")
 
 
-def draw_rows(points, tool, vgs, current, gm):
-    """Rows (point, gimsize VGS, ngspice VGS at the target, VGS error, ID/W error at gimsize's VGS)."""
+def draw_rows(points, tool, vgs, current, gm, threshold):
+    """Rows (point, gimsize VGS, ngspice VGS at the target, VGS error, ID/W error and vth error at gimsize's VGS)."""
     rows = []
     for k, (point, value) in enumerate(zip(points, tool)):
         target = crossing(vgs, gm[:, k], current[:, k], point["gmid"])
         if target is None:
             raise CheckError(f"ngspice's gm/ID does not reach {point['gmid']:g} /V at {where(point)}")
         measured = current_at(vgs, current[:, k], value["vgs"]) / WIDTH
-        rows.append((point, value["vgs"], target, value["vgs"] - target, value["idw"] / measured - 1))
+        vth = float(numpy.interp(value["vgs"], vgs, numpy.abs(threshold[:, k])))
+        rows.append((point, value["vgs"], target, value["vgs"] - target, value["idw"] / measured - 1,
+                     value["vth"] / vth - 1))
     return rows
 
 
@@ -301,13 +307,19 @@ def summary(rows):
     median_idw = float(numpy.median(numpy.abs(idw_errors)))
     signed_idw = float(numpy.median(idw_errors))
     low = sum(error < 0 for error in vgs_errors)
+    vth_errors = numpy.array([row[5] for row in rows])
+    median_vth = float(numpy.median(numpy.abs(vth_errors)))
     vgs_ok = abs(median_vgs) <= VGS_LIMIT
     idw_ok = median_idw <= IDW_LIMIT
+    vth_ok = median_vth <= VTH_LIMIT
     lines = [
         f"draw: {len(rows)} points, VGS error (gimsize less ngspice) median {median_vgs * 1e3:+.3f} mV, {low} of "
         f"{len(rows)} low, limit {VGS_LIMIT * 1e3:g} mV: {'pass' if vgs_ok else 'FAIL'}",
         f"draw: ID/W error at gimsize's VGS median magnitude {median_idw:.3%} (signed median {signed_idw:+.3%}, "
         f"{sum(idw_errors > 0)} of {len(rows)} high), limit {IDW_LIMIT:.0%}: {'pass' if idw_ok else 'FAIL'}",
+        f"draw: vth error at gimsize's VGS median magnitude {median_vth:.3%} (signed median "
+        f"{float(numpy.median(vth_errors)):+.3%}, {sum(vth_errors < 0)} of {len(rows)} low), limit {VTH_LIMIT:.1%}: "
+        f"{'pass' if vth_ok else 'FAIL'}",
     ]
     moderate = [row for row in rows if MODERATE[0] <= row[0]["gmid"] <= MODERATE[1]]
     if moderate:
@@ -316,7 +328,7 @@ def summary(rows):
                      f"{largest[4]:+.3%} at {where(largest[0])}")
     largest = max(rows, key=lambda row: abs(row[3]))
     lines.append(f"draw: largest VGS error {largest[3] * 1e3:+.3f} mV at {where(largest[0])}")
-    return lines, vgs_ok and idw_ok
+    return lines, vgs_ok and idw_ok and vth_ok
 
 
 def check_draw(tables, outdir, path=None, timeout=TIMEOUT):
@@ -327,10 +339,11 @@ def check_draw(tables, outdir, path=None, timeout=TIMEOUT):
         tool = at_gmid(tables, device, corner, temperature, members, timeout)
         rundir = outdir / "draw" / f"{device}_{corner}_{temperature}"
         run_ngspice(rundir, sweep_deck(device, corner, temperature, members), timeout)
-        vgs, current, gm = read_sweep(rundir / "sweep.txt", len(members))
-        rows += draw_rows(members, tool, vgs, current, gm)
+        vgs, current, gm, threshold = read_sweep(rundir / "sweep.txt", len(members))
+        rows += draw_rows(members, tool, vgs, current, gm, threshold)
     lines = [f"{where(point)}: VGS {value * 1e3:.2f} mV, ngspice {target * 1e3:.2f} mV, {vgs_error * 1e3:+.3f} mV, "
-             f"ID/W {idw_error:+.3%}" for point, value, target, vgs_error, idw_error in rows]
+             f"ID/W {idw_error:+.3%}, vth {vth_error:+.3%}" for point, value, target, vgs_error, idw_error, vth_error
+             in rows]
     summary_lines, passed = summary(rows)
     return lines + summary_lines, passed, rows
 

@@ -103,9 +103,9 @@ def test_current_between_sweep_points_is_log_linear():
 
 
 # the summary, with its largest errors in both orders
-def rows_of(errors):
+def rows_of(errors, vth_error=0.0):
     return [({"device": "sg13_hv_nmos", "corner": "tt", "temperature": "27", "length": 1.0, "gmid": gmid,
-              "vds": 1.0, "vsb": 0.25}, 0.8, 0.8 - vgs_error, vgs_error, idw_error)
+              "vds": 1.0, "vsb": 0.25}, 0.8, 0.8 - vgs_error, vgs_error, idw_error, vth_error)
             for gmid, vgs_error, idw_error in errors]
 
 
@@ -113,8 +113,8 @@ def rows_of(errors):
 def test_summary_names_the_largest_moderate_error(order):
     rows = rows_of([(8.0, -1e-3, -0.09), (12.0, -1e-4, 0.02), (15.0, 2e-4, -0.05)])[::order]
     lines, passed = lookups.summary(rows)
-    assert "-5.000% at sg13_hv_nmos tt 27 C, L 1 um, gm/ID 15 /V" in lines[2]
-    assert "largest VGS error -1.000 mV" in lines[3]
+    assert "-5.000% at sg13_hv_nmos tt 27 C, L 1 um, gm/ID 15 /V" in lines[3]
+    assert "largest VGS error -1.000 mV" in lines[4]
     assert not passed
 
 
@@ -128,6 +128,14 @@ def test_summary_names_the_largest_moderate_error(order):
 ], ids=["inside high", "inside low", "VGS above", "VGS below", "ID/W above", "ID/W below"])
 def test_summary_limits(vgs_error, idw_error, passes):
     assert lookups.summary(rows_of([(12.0, vgs_error, idw_error)] * 3))[1] is passes
+
+
+@pytest.mark.parametrize("vth_error, passes", [
+    (0.999 * lookups.VTH_LIMIT, True), (-0.999 * lookups.VTH_LIMIT, True),
+    (1.001 * lookups.VTH_LIMIT, False), (-1.001 * lookups.VTH_LIMIT, False),
+], ids=["inside high", "inside low", "above", "below"])
+def test_summary_vth_limit(vth_error, passes):
+    assert lookups.summary(rows_of([(12.0, 0.0, 0.0)] * 3, vth_error))[1] is passes
 
 
 # failures of the tools
@@ -145,7 +153,7 @@ def test_failing_ngspice_fails(tmp_path):
 
 def test_short_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text("v-sweep v(g) id0 gm0\n0 0 1e-12 1e-11\n")
+    path.write_text("v-sweep v(g) id0 gm0 vth0\n0 0 1e-12 1e-11 0.6\n")
     with pytest.raises(lookups.CheckError, match="rows"):
         lookups.read_sweep(path, 1)
 
@@ -169,7 +177,7 @@ def test_command_fails_on_a_garbled_draw(tmp_path, monkeypatch):
 def draw(tmp_path_factory):
     tables_present()
     lines, passed, rows = lookups.check_draw(TABLES, tmp_path_factory.mktemp("draw"))
-    print("\n".join(lines[-4:]))
+    print("\n".join(lines[-5:]))
     return lines, passed, rows
 
 
@@ -183,6 +191,12 @@ def test_draw_idw_error(draw):
     lines, _, rows = draw
     median = float(numpy.median([abs(row[4]) for row in rows]))
     assert median <= lookups.IDW_LIMIT, "\n".join(lines[-4:])
+
+
+def test_draw_vth_error(draw):
+    lines, _, rows = draw
+    median = float(numpy.median([abs(row[5]) for row in rows]))
+    assert median <= lookups.VTH_LIMIT, "\n".join(lines[-5:])
 
 
 # leakage at high VSB
