@@ -9,6 +9,11 @@ second source, where the predicted sigma must lie within the 99% confidence inte
 signoff's few samples. A prediction fails when it is off by more than 25%, or outside that interval, or has nothing to
 be compared with, and so does anything that cannot be read or run.
 
+MNC's gm and the output devices' id are held to 10% of the operating point at every corner, because the class-AB
+loop's narrow devices set the output stage's idle current. The same holds for a variant with a wide output stage
+(specs/two_stage_opamp_wide_output.tcl): gimsize sizes it, writes its sizes into a copy of the schematic, and xschem
+netlists the copy, whose operating point and ac bench are then compared at every corner like the op-amp's.
+
 The auto-zeroed amplifier has no layout yet, so its one source is its schematic netlist. Its own DC operating point
 defeats ngspice (the clock generator's latch), so its core is solved alone in the auto-zero phase with the block's VREF
 buffer, which gives the devices of both predictions files and the buffer's current. Its amplify and cycle benches give
@@ -23,7 +28,9 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import statistics
+import subprocess
 import sys
 
 import autozero
@@ -37,6 +44,24 @@ NGSPICE = "ngspice"
 TIMEOUT = 300
 TOLERANCE = 0.25
 SOURCES = ("schematic", "extracted")
+
+# The narrow devices of the class-AB loop, MNC the narrowest, set the output stage's idle current, so MNC's gm and
+# the output devices' id are held to 10% at every corner of the schematic's operating point.
+NARROW = (("MNC", "gm"), ("MN7", "id"), ("MP6", "id"))
+NARROW_TOLERANCE = 0.10
+
+# A variant of the op-amp with a wide output stage (output gm/ID 16), sized by gimsize into a copy of the schematic
+VARIANT = "two_stage_opamp_wide_output"
+GIMSIZE = ROOT / "bin" / "gimsize"
+XSCHEM = "xschem"
+XSCHEM_OPTIONS = ("-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschemrc"), "--tcl",
+                  "set undo_type memory; set top_is_subckt 1")
+VARIANT_KINDS = ("gm", "id", "gain", "ugf", "pm", "idd")
+VARIANT_NOT_COMPARED = {
+    "slew_v_us": "the variant has no layout, so no extracted slew rate",
+    "vos_sigma_mv": "the variant's offset is not sampled; the op-amp's own offset is",
+    "vn_10k_nv": "the variant has no layout, so no extracted noise",
+}
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_PATTERN = re.compile(r"^sg13_\w*[np]mos$", re.I)
@@ -186,8 +211,9 @@ SEEDS = range(1001, 1201)
 # standard normal quantile at 0.995, the bound of a two-sided 99% interval
 NORMAL_QUANTILE = 2.5758
 
-Row = collections.namedtuple("Row", "source corner device quantity predicted simulated ratio passed samples interval",
-                             defaults=(None, None))
+Row = collections.namedtuple("Row",
+                             "source corner device quantity predicted simulated ratio passed samples interval tolerance",
+                             defaults=(None, None, TOLERANCE))
 
 
 def number(text):
@@ -644,19 +670,21 @@ def ratio(quantity, predicted, simulated):
     return predicted / simulated
 
 
-def holds(value):
-    return abs(value - 1) <= TOLERANCE
+def holds(value, tolerance=TOLERANCE):
+    return abs(value - 1) <= tolerance
 
 
-def compare(source, corner, predicted, simulated, required=()):
+def compare(source, corner, predicted, simulated, required=(), tight=()):
     """One row per quantity of either side or of REQUIRED, by (device, quantity). A quantity that lacks a side
-    fails."""
+    fails. The quantities of TIGHT are held to NARROW_TOLERANCE."""
     rows = []
     for device, quantity in dict.fromkeys([*required, *simulated, *predicted]):
         mine = predicted.get((device, quantity))
         theirs = simulated.get((device, quantity))
         value = None if mine is None or theirs is None else ratio(quantity, mine, theirs)
-        rows.append(Row(source, corner, device, quantity, mine, theirs, value, value is not None and holds(value)))
+        tolerance = NARROW_TOLERANCE if (device, quantity) in tight else TOLERANCE
+        rows.append(Row(source, corner, device, quantity, mine, theirs, value,
+                        value is not None and holds(value, tolerance), tolerance=tolerance))
     return rows
 
 
@@ -699,8 +727,9 @@ def render(row):
     if row.interval:
         interval = (f", 99% interval of the true sigma {row.interval[0]:.4g} to {row.interval[1]:.4g} "
                     f"{unit(row)}")
+    rule = f" (held to {row.tolerance:.0%})" if row.tolerance != TOLERANCE else ""
     return (f"{where}: predicted {row.predicted:.4g} {unit(row)}, simulated {row.simulated:.4g} {unit(row)}{sample}, "
-            f"ratio {row.ratio:.3f}{scale}{interval}: {verdict(row.passed)}")
+            f"ratio {row.ratio:.3f}{scale}{interval}{rule}: {verdict(row.passed)}")
 
 
 def summary(rows, kinds=KINDS, prefix=""):
@@ -715,6 +744,11 @@ def summary(rows, kinds=KINDS, prefix=""):
         row = worst(compared)
         lines.append(f"{prefix}worst {name}: ratio {row.ratio:.3f} at {row.source}, {row.corner}, {label(row)}: "
                      f"{verdict(all(other.passed for other in compared))}")
+    narrow = [row for row in rows if row.ratio is not None and row.tolerance == NARROW_TOLERANCE]
+    if narrow:
+        row = worst(narrow)
+        lines.append(f"{prefix}worst of the narrow devices (held to {NARROW_TOLERANCE:.0%}): ratio {row.ratio:.3f} at "
+                     f"{row.source}, {row.corner}, {label(row)}: {verdict(all(other.passed for other in narrow))}")
     return lines
 
 
@@ -743,9 +777,12 @@ def schematic(options, block, corners, predictions):
             if isinstance(result, CheckError):
                 lines.append(f"schematic {deck}, {corner['name']}: cannot run: {result}: FAIL")
                 continue
-            simulated = op_figures(result, devices) if deck == "op" else ac_values(result)
-            rows += compare(f"schematic {deck}", corner["name"], at_corner(predictions, corner["name"], quantities),
-                            simulated)
+            if deck == "op":
+                rows += compare("schematic op", corner["name"], at_corner(predictions, corner["name"], quantities),
+                                op_figures(result, devices), NARROW, NARROW)
+            else:
+                rows += compare("schematic ac", corner["name"], at_corner(predictions, corner["name"], quantities),
+                                ac_values(result))
 
     try:
         found, problems = schematic_offset(options, corners, predictions)
@@ -957,10 +994,122 @@ def autozero_block(options, sources):
     return lines, rows
 
 
+def run_tool(command, what):
+    """Runs COMMAND; returns its output, and fails where it cannot start, times out or exits with an error."""
+    try:
+        result = subprocess.run([str(word) for word in command], capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise CheckError(f"cannot start {what}: {command[0]} is missing")
+    except PermissionError:
+        raise CheckError(f"cannot start {what}: {command[0]}")
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{what} timed out after {TIMEOUT} s")
+    if result.returncode != 0:
+        said = (result.stderr.strip() or result.stdout.strip()).splitlines()[-3:]
+        raise CheckError(f"{what} exited {result.returncode}: {' / '.join(said) or 'no message'}")
+    return result.stdout
+
+
+def build_variant(options):
+    """Sizes the variant's specification with gimsize, writes its sizes into a copy of the op-amp's schematic and its
+    symbol, and netlists the copy as the Makefile does. Returns the predictions file and the netlist."""
+    if not options.variant_spec.is_file():
+        raise CheckError(f"cannot read {options.variant_spec}: no such file")
+    folder = options.variant_build
+    sizing, design, netlists = folder / "sizing", folder / "design", folder / "netlist"
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        for part in (sizing, design, netlists):
+            part.mkdir(parents=True)
+        copy = design / options.schematic.name
+        shutil.copy(options.schematic, copy)
+        shutil.copy(options.schematic.with_suffix(".sym"), copy.with_suffix(".sym"))
+    except OSError as error:
+        raise CheckError(f"cannot set up {folder}: {error}")
+
+    run_tool([GIMSIZE, "--tables", options.tables, "--jobs", "1", "--out", sizing, "size", options.variant_spec],
+             f"gimsize size {options.variant_spec.name}")
+    sizes, predictions = sizing / f"{BLOCK}.sizes", sizing / f"{BLOCK}.predict"
+    for path in (sizes, predictions):
+        if not path.is_file():
+            raise CheckError(f"gimsize size {options.variant_spec.name} wrote no {path}")
+    run_tool([GIMSIZE, "write", sizes, copy], f"gimsize write {sizes.name}")
+    run_tool([XSCHEM, *XSCHEM_OPTIONS, "-o", netlists, "-N", f"{BLOCK}.spice", copy], f"xschem on {copy}")
+    netlist = netlists / f"{BLOCK}.spice"
+    if not netlist.is_file():
+        raise CheckError(f"xschem wrote no {netlist}")
+    return predictions, netlist
+
+
+def with_cell(template, netlist, name):
+    """The bench deck TEMPLATE with its subcircuit NAME replaced by the one of the netlist's text."""
+    def span(lines, where):
+        opens = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+        if len(opens) != 1:
+            raise CheckError(f"{where} holds the subcircuit {name} {len(opens)} times, expected once")
+        ends = [k for k in range(opens[0], len(lines)) if lines[k].split()[:1] == [".ends"]]
+        if not ends:
+            raise CheckError(f"{where}: the subcircuit {name} has no .ends")
+        return opens[0], ends[0] + 1
+
+    lines, cell = template.splitlines(), netlist.splitlines()
+    start, end = span(lines, "the ac deck")
+    first, last = span(cell, "the variant's netlist")
+    return "\n".join(lines[:start] + cell[first:last] + lines[end:]) + "\n"
+
+
+def variant_block(options, sources):
+    """Returns the report lines and rows of the op-amp with a wide output stage: its predictions against the operating
+    point and the ac bench of its netlist at every corner."""
+    try:
+        corners = read_limits(options.limits)
+        predict_path, netlist = build_variant(options)
+        block, predictions = read_predict(predict_path)
+        name, devices = read_netlist(netlist)
+        if block != BLOCK or name != BLOCK:
+            raise CheckError(f"the variant's predictions are for {block} and its netlist holds {name}, expected {BLOCK}")
+        try:
+            template = with_cell(options.ac.read_text(), netlist.read_text(), BLOCK)
+        except (OSError, UnicodeDecodeError) as error:
+            raise CheckError(f"cannot read {options.ac}: {error}")
+    except CheckError as error:
+        return [f"{VARIANT}: cannot check: {error}: FAIL"], []
+    names = [corner["name"] for corner in corners]
+    lines = corner_lines(predictions, names, f"{VARIANT}, ")
+
+    decks = {}
+    for corner in corners:
+        decks[(corner["name"], "op")] = op_deck(netlist, name, devices, corner)
+        decks[(corner["name"], "ac")] = ac_deck(template, corner)
+    results = simulate_decks(decks, options.run / VARIANT, options.jobs)
+    rows = []
+    for deck in ("op", "ac"):
+        for corner in names:
+            result = results[(corner, deck)]
+            if isinstance(result, CheckError):
+                lines.append(f"{VARIANT} {deck}, {corner}: cannot run: {result}: FAIL")
+            elif deck == "op":
+                rows += compare(f"{VARIANT} op", corner, at_corner(predictions, corner, OP_QUANTITIES),
+                                op_figures(result, devices), NARROW, NARROW)
+            else:
+                rows += compare(f"{VARIANT} ac", corner, at_corner(predictions, corner, tuple(AC_FIGURES)),
+                                ac_values(result))
+    lines += [render(row) for row in rows]
+
+    left = {**NOT_COMPARED, **VARIANT_NOT_COMPARED}
+    for quantity in dict.fromkeys(key[2] for key in predictions):
+        if quantity in left:
+            lines.append(f"{VARIANT} {quantity}: not compared: {left[quantity]}")
+    lines += summary(rows, VARIANT_KINDS, f"{VARIANT} ")
+    return lines, rows
+
+
 # blocks, each with its report and its sources
 BLOCKS = {
     BLOCK: (opamp_block, SOURCES),
     AUTOZERO: (autozero_block, ("schematic",)),
+    VARIANT: (variant_block, ("schematic",)),
 }
 
 
@@ -1019,6 +1168,11 @@ def main(arguments):
                    ("amplify", build / "benches" / AUTOZERO / "amplify.spice", "amplify bench deck"),
                    ("cycle", build / "benches" / AUTOZERO / "cycle.spice", "cycle bench deck"),
                    ("autozero_limits", ROOT / "signoff" / f"{AUTOZERO}.limits.toml", "corners")),
+        VARIANT: (("variant_spec", ROOT / "specs" / f"{VARIANT}.tcl", "the variant's specification"),
+                  ("schematic", ROOT / "design" / f"{BLOCK}.sch", "the op-amp's schematic, copied with its symbol"),
+                  ("tables", build / "tables", "gimsize's tables"),
+                  ("variant_build", build / "check" / VARIANT,
+                   "folder of the variant's sizing, schematic copy and netlist")),
         "": (("run", build / "check" / "predict",
               f"folder of the ngspice runs, one CORNER_DECK or offset_SEED each, and {AUTOZERO}/CORNER_DECK"),
              ("report", build / "check" / "predict.txt", "report")),
@@ -1027,7 +1181,7 @@ def main(arguments):
         section = parser.add_argument_group(block) if block else parser
         for name, default, about in group:
             section.add_argument(f"--{name.replace('_', '-')}", type=pathlib.Path, default=default,
-                                 metavar="DIR" if name == "run" else "FILE",
+                                 metavar="DIR" if name in ("run", "tables", "variant_build") else "FILE",
                                  help=f"{about} (default: {default.relative_to(ROOT)})")
     parser.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), metavar="N",
                         help="ngspice runs at once (default: cores)")

@@ -123,7 +123,7 @@ proc gimsize::amplifier::size_pass {spec buffer previous} {
     set corner [choice $spec reference corner]
     set length [choice $spec reference l]
     lassign [gimsize::opamp::bias_of $previous MB1 1.0 0] vds vsb
-    set finger [micron [expr {$unit / [gimsize::opamp::density $spec nmos $corner [choice $spec reference gmid] $length $vds $vsb 1]}]]
+    set finger [micron [gimsize::opamp::finger_for $spec MB1 nmos $corner $unit [choice $spec reference gmid] $length $vds $vsb 1]]
     foreach name {MB1 MB2} {
         dict set devices $name [dict create w [expr {$finger * $reference_fingers}] l $length ng $reference_fingers]
     }
@@ -132,7 +132,7 @@ proc gimsize::amplifier::size_pass {spec buffer previous} {
     set corner [choice $spec source corner]
     set source_length [choice $spec source l]
     lassign [gimsize::opamp::bias_of $previous MB3 1.0 0] vds vsb
-    set source_finger [micron [expr {$unit / [gimsize::opamp::density $spec pmos $corner [choice $spec source gmid] $source_length $vds $vsb 1]}]]
+    set source_finger [micron [gimsize::opamp::finger_for $spec MB3 pmos $corner $unit [choice $spec source gmid] $source_length $vds $vsb 1]]
     set buffer_bias [lindex [dict get $buffer spec conditions bias] 0]
     set counts [dict create MB3 $reference_fingers \
         MP9 [expr {int([choice $spec calibration units])}] \
@@ -169,8 +169,8 @@ proc gimsize::amplifier::size_pass {spec buffer previous} {
     set corner_vdd [dict get $spec corners $corner vdd]
     set vcm [condition $spec common_mode]
     lassign [gimsize::opamp::bias_of $previous MP1 1.2 [expr {$corner_vdd - $vcm - 1.0}]] vds vsb
-    set width [expr {$tail / 2 / [gimsize::opamp::density $spec pmos $corner $gmid $length $vds [expr {max(0.0, $vsb)}]]}]
     set finger [choice $spec pair finger]
+    set width [expr {$tail / 2 / [gimsize::opamp::density $spec pmos $corner $gmid $length $vds [expr {max(0.0, $vsb)}] 0 $finger]}]
     set step [expr {int([choice $spec pair step])}]
     set pair_fingers [expr {$step * max(1, int(round($width / $finger / $step)))}]
     foreach name {MP1 MP2} {
@@ -186,7 +186,7 @@ proc gimsize::amplifier::size_pass {spec buffer previous} {
     set gm_aux [expr {$gm1 / $ratio}]
     set gmid_aux [expr {$gm_aux / ($calibration / 2)}]
     lassign [gimsize::opamp::bias_of $previous MP3 1.2 0] vds vsb
-    set width [micron [expr {$calibration / 2 / [gimsize::opamp::density $spec pmos $corner $gmid_aux $length $vds [expr {max(0.0, $vsb)}]]}]]
+    set width [micron [gimsize::opamp::finger_for $spec MP3 pmos $corner [expr {$calibration / 2}] $gmid_aux $length $vds [expr {max(0.0, $vsb)}]]]
     foreach name {MP3 MP4} {
         dict set devices $name [dict create w $width l $length ng 1]
     }
@@ -198,8 +198,7 @@ proc gimsize::amplifier::size_pass {spec buffer previous} {
     set fingers [expr {int([choice $spec mirror fingers])}]
     set branch [expr {($tail + $calibration) / 2}]
     lassign [gimsize::opamp::bias_of $previous MN3 1.0 0] vds vsb
-    set width [expr {$branch / [gimsize::opamp::density $spec nmos $corner [choice $spec mirror gmid] $length $vds $vsb 1]}]
-    set finger [micron [expr {$width / $fingers}]]
+    set finger [micron [gimsize::opamp::finger_for $spec MN3 nmos $corner [expr {$branch / $fingers}] [choice $spec mirror gmid] $length $vds $vsb 1]]
     foreach name {MN3 MN4} {
         dict set devices $name [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
     }
@@ -246,12 +245,13 @@ proc gimsize::amplifier::place_zero {spec buffer sizes} {
     return $sizes
 }
 
-# the on-conductance per um of width of an NMOS switch at the source level LEVEL, gate at VDD
-proc gimsize::amplifier::switch_conductance {spec corner length level} {
+# the on-conductance per um of width of an NMOS switch of one finger of WIDTH um at the source level
+# LEVEL, gate at VDD
+proc gimsize::amplifier::switch_conductance {spec corner length level width} {
     set table [dict get [gimsize::opamp::corner_tables $corner] nmos]
     set vdd [dict get $corner vdd]
     set vds 0.025
-    set current [gimsize::gmid::lookup $table idw $length [expr {$vdd - $level}] $vds $level]
+    set current [gimsize::gmid::lookup $table idw $length [expr {$vdd - $level}] $vds $level $width]
     return [expr {$current / $vds}]
 }
 
@@ -262,9 +262,12 @@ proc gimsize::amplifier::size_switches {spec sizes} {
     foreach {group names} [list input $gimsize::amplifier::inputs hold $gimsize::amplifier::holds] {
         set corner [dict get $spec corners [choice $spec $group corner]]
         set length [choice $spec $group l]
-        set conductance [switch_conductance $spec $corner $length $level]
-        set width [expr {ceil(1.0 / ([choice $spec $group ron] * $conductance) * 10 - 1e-9) / 10.0}]
+        set widths [dict get [gimsize::opamp::corner_tables $corner] nmos width]
+        set width [gimsize::opamp::settle_finger "$group switches" [expr {1.0 / [choice $spec $group ron]}] \
+            [list gimsize::amplifier::switch_conductance $spec $corner $length $level] [lindex $widths 0] [lindex $widths end]]
+        set width [expr {ceil($width * 10 - 1e-9) / 10.0}]
         set width [expr {max($width, [choice $spec $group w_min])}]
+        set conductance [switch_conductance $spec $corner $length $level $width]
         foreach name $names {
             dict set sizes switches $name [dict create w $width l $length ng 1]
         }

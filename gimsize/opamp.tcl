@@ -140,27 +140,35 @@ proc gimsize::opamp::corner_passives {corner design} {
 
 # Device points
 
-# quantities of a device at a bias point, scaled from the table's width to the device's
+# quantities of a device at a bias point: one finger of its own width from the tables, times its fingers
 proc gimsize::opamp::point {tabs size name vgs vds vsb} {
     set table [dict get $tabs [device_kind $name]]
-    set scale [expr {[dict get $size w] / [dict get $table width]}]
+    lassign [finger_of $size] width ng
     set vsb [expr {max(0.0, $vsb)}]
     set vds [expr {max(0.0, $vds)}]
-    set values [gimsize::gmid::stored $table [dict get $size l] $vgs $vds $vsb]
+    set values [gimsize::gmid::stored $table [dict get $size l] $vgs $vds $vsb $width]
     set result [dict create vgs $vgs vds $vds vsb $vsb]
     dict for {quantity value} $values {
         if {$quantity in {vth vdsat fug}} {
             dict set result $quantity $value
         } else {
-            dict set result $quantity [expr {$value * $scale}]
+            dict set result $quantity [expr {$value * $ng}]
         }
     }
-    set ng [dict get $size ng]
     foreach quantity {cdb cjd} {
         dict set result $quantity [expr {[dict get $result $quantity] * [drain_share $ng]}]
     }
     dict set result cjs [expr {[dict get $result cjs] * [source_share $ng]}]
     return $result
+}
+
+# finger width in um and finger count of a device
+proc gimsize::opamp::finger_of {size} {
+    set ng [dict get $size ng]
+    if {![string is integer -strict $ng] || $ng < 1} {
+        fail "a device of W [dict get $size w] um has $ng fingers"
+    }
+    return [list [expr {double([dict get $size w]) / $ng}] $ng]
 }
 
 # Source area against the table's single finger: two outer strips and the shared ones between, for an
@@ -192,8 +200,9 @@ proc gimsize::opamp::drain_share {ng} {
 
 proc gimsize::opamp::current {tabs size name vgs vds vsb} {
     set table [dict get $tabs [device_kind $name]]
-    set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] [expr {max(0.0, $vsb)}]]
-    return [expr {$value * [dict get $size w] / [dict get $table width]}]
+    lassign [finger_of $size] width ng
+    set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] [expr {max(0.0, $vsb)}] $width]
+    return [expr {$value * $ng}]
 }
 
 # VGS at which a device carries CURRENT; a diode has VDS = VGS
@@ -865,22 +874,85 @@ proc gimsize::opamp::noise_gm1 {spec previous} {
     return [expr {[choice_or $spec pair noise_margin 1.0] * [choice $spec pair gmid] * $most}]
 }
 
-# current per um of a device kind at a gm/ID, L and bias, at a corner; a diode has VDS = VGS
-proc gimsize::opamp::density {spec kind corner gmid length vds vsb {diode 0}} {
+# Current per um of a device kind at a gm/ID, L and bias, at a corner, in fingers of WIDTH um (the tables'
+# widest where empty); a diode has VDS = VGS.
+proc gimsize::opamp::density {spec kind corner gmid length vds vsb {diode 0} {width ""}} {
     set table [dict get [corner_tables [dict get $spec corners $corner]] $kind]
+    if {$width eq ""} {
+        set width [gimsize::tables::widest $table]
+    }
     if {$diode} {
         set vds 1.0
         for {set pass 0} {$pass < 3} {incr pass} {
-            set vds [gimsize::gmid::solve $table $length $gmid $vds $vsb]
+            set vds [gimsize::gmid::solve $table $length $gmid $vds $vsb $width]
         }
     }
-    return [gimsize::gmid::at_gmid $table idw $length $gmid $vds $vsb]
+    return [gimsize::gmid::at_gmid $table idw $length $gmid $vds $vsb $width]
 }
 
-# current per um of a device kind at a given VGS and VDS
-proc gimsize::opamp::drive {spec kind corner length vgs vds} {
+# current per um of a device kind at a given VGS and VDS, in fingers of WIDTH um
+proc gimsize::opamp::drive {spec kind corner length vgs vds {width ""}} {
     set table [dict get [corner_tables [dict get $spec corners $corner]] $kind]
-    return [gimsize::gmid::lookup $table idw $length $vgs $vds 0]
+    if {$width eq ""} {
+        set width [gimsize::tables::widest $table]
+    }
+    return [gimsize::gmid::lookup $table idw $length $vgs $vds 0 $width]
+}
+
+# The finger width in um that carries CURRENT at a current density that depends on the finger's own width.
+# DENSITY is a command to which the finger width is appended and which returns A/um. The width is
+# iterated from the widest finger's density until a step moves it by 5 nm or less, half the 10 nm step of
+# the drawn widths. The card's width dependence has steps, and where a finger's current falls as it
+# widens the steps swing between two widths, so after eight steps the width is bisected between the two
+# last ones instead, and must carry the current within 1%. A width narrower than the tables' narrowest is
+# refused.
+proc gimsize::opamp::settle_finger {what current density narrowest widest} {
+    set tolerance 0.005
+    set width [expr {$current / [{*}$density $widest]}]
+    set widths [list $width]
+    for {set step 0} {$step < 8} {incr step} {
+        if {$width < $narrowest} {
+            fail "$what: a finger of [format %.3f $width] um carries [format %.3g $current] A, narrower than the tables' narrowest of $narrowest um"
+        }
+        set next [expr {$current / [{*}$density [expr {min($width, $widest)}]]}]
+        lappend widths $next
+        if {abs($next - $width) <= $tolerance && $next >= $narrowest} {
+            return $next
+        }
+        set width $next
+    }
+
+    # the excess of a width over the one that its density gives changes sign between the two last widths
+    set history [join [lmap value $widths {format %.3f $value}] {, }]
+    set low [expr {min([lindex $widths end-1], [lindex $widths end])}]
+    set high [expr {max([lindex $widths end-1], [lindex $widths end])}]
+    if {$low < $narrowest || $low - $current / [{*}$density $low] > 0
+            || $high - $current / [{*}$density [expr {min($high, $widest)}]] < 0} {
+        fail "$what: the finger width does not settle: $history um"
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {$middle - $current / [{*}$density [expr {min($middle, $widest)}]] > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+
+    # a step in the density leaves the bisection at the step, where no width carries the current
+    set width [expr {($low + $high) / 2}]
+    if {abs($width * [{*}$density [expr {min($width, $widest)}]] / $current - 1) > 0.01} {
+        fail "$what: the finger width does not settle: $history um, and no width between carries [format %.3g $current] A"
+    }
+    return $width
+}
+
+# The finger width of a device kind that carries CURRENT at a gm/ID, L and bias, at a corner
+proc gimsize::opamp::finger_for {spec what kind corner current gmid length vds vsb {diode 0}} {
+    set table [dict get [corner_tables [dict get $spec corners $corner]] $kind]
+    set widths [dict get $table width]
+    return [settle_finger $what $current [list gimsize::opamp::density $spec $kind $corner $gmid $length $vds $vsb $diode] \
+        [lindex $widths 0] [lindex $widths end]]
 }
 
 proc gimsize::opamp::micron {value} {
@@ -914,7 +986,7 @@ proc gimsize::opamp::size_pass {spec previous} {
     set corner [choice $spec reference corner]
     set length [choice $spec reference l]
     lassign [bias_of $previous MB1 1.0 0] vds vsb
-    set finger [micron [expr {$unit / [density $spec nmos $corner [choice $spec reference gmid] $length $vds $vsb 1]}]]
+    set finger [micron [finger_for $spec MB1 nmos $corner $unit [choice $spec reference gmid] $length $vds $vsb 1]]
     dict set devices MB1 [dict create w [expr {$finger * $bias_fingers}] l $length ng $bias_fingers]
     dict set devices MB2 [dict create w [expr {$finger * $line_fingers}] l $length ng $line_fingers]
     dict set devices MN12 [dict create w $finger l $length ng 1]
@@ -923,7 +995,7 @@ proc gimsize::opamp::size_pass {spec previous} {
     set corner [choice $spec source corner]
     set length [choice $spec source l]
     lassign [bias_of $previous MB3 1.0 0] vds vsb
-    set source_finger [micron [expr {$unit / [density $spec pmos $corner [choice $spec source gmid] $length $vds $vsb 1]}]]
+    set source_finger [micron [finger_for $spec MB3 pmos $corner $unit [choice $spec source gmid] $length $vds $vsb 1]]
     dict set devices MB3 [dict create w [expr {$source_finger * $line_fingers}] l $length ng $line_fingers]
     set control_units [expr {int([choice_or $spec control units 1])}]
     dict set devices MP8 [dict create w [expr {$source_finger * $control_units}] l $length ng $control_units]
@@ -935,7 +1007,7 @@ proc gimsize::opamp::size_pass {spec previous} {
     set corner [choice $spec sink corner]
     set length [choice $spec sink l]
     lassign [bias_of $previous MN17 1.0 0] vds vsb
-    set width [micron [expr {$unit / [density $spec nmos $corner [choice $spec sink gmid] $length $vds $vsb 1]}]]
+    set width [micron [finger_for $spec MN17 nmos $corner $unit [choice $spec sink gmid] $length $vds $vsb 1]]
     dict set devices MN17 [dict create w $width l $length ng 1]
     dict set devices MN9 [dict create w [expr {$width * $control_units}] l $length ng $control_units]
 
@@ -1029,8 +1101,8 @@ proc gimsize::opamp::size_pass {spec previous} {
     set corner_vdd [dict get $spec corners $corner vdd]
     lassign [bias_of $previous MP1 0.8 [expr {$corner_vdd - 2.6}]] vds vsb
     set vsb [expr {max(0.0, $vsb)}]
-    set width [expr {$tail / 2 / [density $spec pmos $corner $gmid $length $vds $vsb]}]
     set finger [choice $spec pair finger]
+    set width [expr {$tail / 2 / [density $spec pmos $corner $gmid $length $vds $vsb 0 $finger]}]
     set step [expr {int([choice $spec pair step])}]
     set pair_fingers [expr {$step * max(1, int(round($width / $finger / $step)))}]
     foreach name {MP1 MP2} {
@@ -1042,8 +1114,7 @@ proc gimsize::opamp::size_pass {spec previous} {
     set length [choice $spec mirror l]
     lassign [bias_of $previous MN3 1.0 0] vds vsb
     set fingers [expr {int([choice $spec mirror fingers])}]
-    set width [expr {$tail / 2 / [density $spec nmos $corner [choice $spec mirror gmid] $length $vds $vsb 1]}]
-    set finger [micron [expr {$width / $fingers}]]
+    set finger [micron [finger_for $spec MN3 nmos $corner [expr {$tail / 2 / $fingers}] [choice $spec mirror gmid] $length $vds $vsb 1]]
     foreach name {MN3 MN4} {
         dict set devices $name [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
     }
@@ -1055,13 +1126,15 @@ proc gimsize::opamp::size_pass {spec previous} {
     set gmid [choice $spec control gmid]
     set share [expr {$control_units * $unit / 2}]
     lassign [bias_of $previous MPC 0.4 0.6] vds vsb
-    set width [micron [expr {$share / [density $spec pmos $corner $gmid $length $vds $vsb]}]]
+    set width [micron [finger_for $spec MPC pmos $corner $share $gmid $length $vds $vsb]]
     dict set devices MPC [dict create w $width l $length ng 1]
-    dict set devices MP11 [dict create w [micron [expr {$width * $unit / $share}]] l $length ng 1]
+    set width [micron [finger_for $spec MP11 pmos $corner $unit $gmid $length $vds $vsb]]
+    dict set devices MP11 [dict create w $width l $length ng 1]
     lassign [bias_of $previous MNC 0.4 0.8] vds vsb
-    set width [micron [expr {$share / [density $spec nmos $corner $gmid $length $vds $vsb]}]]
+    set width [micron [finger_for $spec MNC nmos $corner $share $gmid $length $vds $vsb]]
     dict set devices MNC [dict create w $width l $length ng 1]
-    dict set devices MN14 [dict create w [micron [expr {$width * $unit / $share}]] l $length ng 1]
+    set width [micron [finger_for $spec MN14 nmos $corner $unit $gmid $length $vds $vsb]]
+    dict set devices MN14 [dict create w $width l $length ng 1]
 
     # output devices: the idle current at the output gm/ID, or the swing current at the gate drive
     set length [choice $spec output l]
@@ -1082,40 +1155,66 @@ proc gimsize::opamp::size_pass {spec previous} {
         }
         set gmid $needed
     }
-    set up [expr {$idle / [density $spec pmos $corner $gmid $length [expr {$vdd - $vcm}] 0]}]
-    set down [expr {$idle / [density $spec nmos $corner $gmid $length $vcm 0]}]
-    lassign [dict get $spec conditions swing_load] resistance level
-    set gate [choice $spec output drive]
-    set margin [choice $spec output margin]
-    dict for {name corner} [dict get $spec corners] {
-        set vdd [dict get $corner vdd]
-        set headroom [row $spec swing_high max]
-        set floor [row $spec swing_low max]
-        set source [expr {$margin * ($vdd - $headroom - $level) / $resistance}]
-        set sink [expr {$margin * ($level - $floor) / $resistance}]
-        set up [expr {max($up, $source / [drive $spec pmos $name $length $gate $headroom])}]
-        set down [expr {max($down, $sink / [drive $spec nmos $name $length $gate $floor])}]
-    }
-    # A matched output takes one finger of its stack device for each unit of the ratio. Narrow fingers
-    # carry less current per um than the tables' wide ones, so a stack device narrower than the output's
-    # fingers sets a lower idle current than predicted; in the VREF buffer 1.4 um against 6 um gave 17.7
-    # uA in place of 21.8 uA at fast_cold.
+    # A matched output takes one finger of its stack device for each unit of the ratio, so that the loop's
+    # devices share one finger width. Otherwise the output's fingers are the design's, and each stack
+    # device is sized to carry one unit at the VGS and VDS at which its output device carries the idle
+    # current. The current per um differs between fingers (an NMOS of 1.2 um carries up to twice a
+    # 10 um one's at -40 C), so the old rule of W over the ratio set the idle current away from the
+    # design's where the stack device is narrow.
     set matched [expr {int([choice_or $spec output match 0])}]
     if {$matched && abs($ratio - round($ratio)) > 1e-9} {
         fail "a matched output needs a whole class-AB ratio, not [format %g $ratio]"
     }
-    foreach {name width finger_key mirror} [list MP6 $up finger_p MP10 MN7 $down finger_n MN13] {
+    set count [expr {int(round($ratio))}]
+    lassign [dict get $spec conditions swing_load] resistance level
+    set gate [choice $spec output drive]
+    set margin [choice $spec output margin]
+    set output_corner $corner
+    set tabs [corner_tables [dict get $spec corners $output_corner]]
+    foreach {name kind finger_key mirror idle_vds} [list MP6 pmos finger_p MP10 [expr {$vdd - $vcm}] MN7 nmos finger_n MN13 $vcm] {
+        set widths [dict get $tabs $kind width]
+        set narrowest [lindex $widths 0]
+        set widest [lindex $widths end]
+
+        # idle current at the output gm/ID
         if {$matched} {
-            set count [expr {int(round($ratio))}]
-            set finger [expr {ceil($width / $count * 100 - 1e-9) / 100.0}]
+            set finger [settle_finger $name [expr {$idle / $count}] \
+                [list gimsize::opamp::density $spec $kind $output_corner $gmid $length $idle_vds 0 0] $narrowest $widest]
+        } else {
+            set finger [choice $spec output $finger_key]
+            set width [expr {$idle / [density $spec $kind $output_corner $gmid $length $idle_vds 0 0 $finger]}]
+        }
+
+        # swing current at the gate drive at every corner
+        dict for {swing_corner values} [dict get $spec corners] {
+            if {$kind eq "pmos"} {
+                set headroom [row $spec swing_high max]
+                set needed [expr {$margin * ([dict get $values vdd] - $headroom - $level) / $resistance}]
+            } else {
+                set headroom [row $spec swing_low max]
+                set needed [expr {$margin * ($level - $headroom) / $resistance}]
+            }
+            if {$matched} {
+                set finger [expr {max($finger, [settle_finger $name [expr {$needed / $count}] \
+                    [list gimsize::opamp::drive $spec $kind $swing_corner $length $gate $headroom] $narrowest $widest])}]
+            } else {
+                set width [expr {max($width, $needed / [drive $spec $kind $swing_corner $length $gate $headroom $finger])}]
+            }
+        }
+
+        if {$matched} {
+            set finger [expr {ceil($finger * 100 - 1e-9) / 100.0}]
             dict set devices $name [dict create w [micron [expr {$finger * $count}]] l $length ng $count]
             dict set devices $mirror [dict create w $finger l $length ng 1]
             continue
         }
-        set finger [choice $spec output $finger_key]
-        set count [expr {int(ceil($width / $finger - 1e-9))}]
-        dict set devices $name [dict create w [expr {$finger * $count}] l $length ng $count]
-        dict set devices $mirror [dict create w [micron [expr {$finger * $count / $ratio}]] l $length ng 1]
+        set fingers [expr {int(ceil($width / $finger - 1e-9))}]
+        set size [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
+        dict set devices $name $size
+        set vgs [vgs_for $tabs $size $name $idle $idle_vds 0]
+        set width [settle_finger $mirror $unit [list gimsize::opamp::drive $spec $kind $output_corner $length $vgs $idle_vds] \
+            $narrowest $widest]
+        dict set devices $mirror [dict create w [micron $width] l $length ng 1]
     }
 
     # RZ's length is left to tune_zero, once the devices are sized

@@ -171,6 +171,79 @@ test offset-hand {offset sigma of one matched pair from the kit's Avt, by hand} 
     list [dict get $kit pmos vt] [format %.6f [expr {$sigma / (sqrt(2) * hypot($vt, $beta))}]]
 } -result {0.0045 1.000000}
 
+# Finger widths
+
+set gimsize::opamp::folder [file join $root build tables]
+set cold [gimsize::opamp::corner_tables {process ff temp -40}]
+
+test finger-point {a device of W um in ng fingers is one finger of W/ng um from the tables, times ng} -body {
+    set table [dict get $cold nmos]
+    set point [gimsize::opamp::point $cold {w 12 l 1 ng 4} nmos 0.9 1.0 0.0]
+    set finger [gimsize::gmid::stored $table 1 0.9 1.0 0.0 3.0]
+    set wide [gimsize::gmid::stored $table 1 0.9 1.0 0.0]
+    list [format %.6g [expr {[dict get $point id] / (4 * [dict get $finger id])}]] \
+        [format %.6g [expr {[dict get $point gm] / (4 * [dict get $finger gm])}]] \
+        [format %.6g [expr {[dict get $point cgg] / (4 * [dict get $finger cgg])}]] \
+        [format %.6g [expr {[dict get $point cdb] / (4 * [dict get $finger cdb] * [gimsize::opamp::drain_share 4])}]] \
+        [format %.6g [expr {[dict get $point vth] / [dict get $finger vth]}]] \
+        [expr {[dict get $point id] > 1.05 * [dict get $wide id] * 12 / [gimsize::tables::widest $table]}]
+} -result {1 1 1 1 1 1}
+
+test finger-current {the current of a device is one finger's at W/ng, times ng, as its point gives} -body {
+    set table [dict get $cold pmos]
+    set size {w 2.5 l 0.5 ng 5}
+    set current [gimsize::opamp::current $cold $size pmos 1.1 0.8 0.2]
+    list [format %.6g [expr {$current / (5 * [gimsize::gmid::stored_one $table id 0.5 1.1 0.8 0.2 0.5])}]] \
+        [format %.6g [expr {$current / [dict get [gimsize::opamp::point $cold $size pmos 1.1 0.8 0.2] id]}]]
+} -result {1 1}
+
+test finger-count-refused {a device without a whole, positive finger count is refused} -body {
+    error_of {gimsize::opamp::point $cold {w 2 l 1 ng 0} nmos 0.9 1.0 0.0}
+} -result {{GIMSIZE SIZING} {a device of W 2 um has 0 fingers}}
+
+# current densities in A/um against the finger width, for the iteration of the width
+proc density_falling {width} {
+    return [expr {1e-6 * (1 + 1.0 / $width)}]
+}
+proc density_step {width} {
+    return [expr {$width < 1.5 ? 0.5e-6 : 1e-6}]
+}
+proc density_steep {width} {
+    return [expr {1e-6 * (0.5 + 0.5 * min(1.0, max(0.0, ($width - 1.4) / 0.2)))}]
+}
+
+test finger-settles {the finger width settles where the density at that width carries the current} -body {
+    # w (1 + 1/w) = 3 gives w = 2
+    set width [gimsize::opamp::settle_finger test 3e-6 density_falling 0.5 10.0]
+    list [expr {abs($width - 2.0) <= 0.005}] [expr {abs($width - 3e-6 / [density_falling $width]) <= 0.005}]
+} -result {1 1}
+
+test finger-swing-bisected {a width that swings across a steep step is bisected to the width that carries the current} -body {
+    # 1 and 2 um alternate; w (0.5 + 2.5 (w - 1.4)) = 1 between them
+    set width [gimsize::opamp::settle_finger test 1e-6 density_steep 0.5 10.0]
+    list [format %.3f $width] [format %.3f [expr {(3 + sqrt(19)) / 5}]]
+} -result {1.472 1.472}
+
+test finger-cycle-refused {a width that swings with no width between that carries the current is refused} -body {
+    error_of {gimsize::opamp::settle_finger MNC 1e-6 density_step 0.5 10.0}
+} -result {{GIMSIZE SIZING} {MNC: the finger width does not settle: 1.000, 2.000, 1.000, 2.000, 1.000, 2.000, 1.000, 2.000, 1.000 um, and no width between carries 1e-06 A}}
+
+test finger-narrowest {a finger narrower than the tables' narrowest is refused} -body {
+    error_of {gimsize::opamp::settle_finger MN13 0.2e-6 density_falling 0.5 10.0}
+} -match glob -result {{GIMSIZE SIZING} {MN13: a finger of 0.* um carries 2e-07 A, narrower than the tables' narrowest of 0.5 um}}
+
+test finger-tables {on the tables, the NMOS finger at ff -40 C between 1 and 2 um carries its current at its own density} -body {
+    set spec [gimsize::spec::load $base]
+    set result {}
+    foreach current {2e-6 3e-6 4e-6} {
+        set width [gimsize::opamp::finger_for $spec MNC nmos fast_cold $current 8 1 0.4 0.8]
+        set density [gimsize::opamp::density $spec nmos fast_cold 8 1 0.4 0.8 0 $width]
+        set wide [gimsize::opamp::density $spec nmos fast_cold 8 1 0.4 0.8]
+        lappend result [expr {abs($width - $current / $density) <= 0.005}] [expr {$width < 0.95 * $current / $wide}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 # Sizing
 
 set sized [gimsize::size $base -out [file join [temporaryDirectory] out]]

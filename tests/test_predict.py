@@ -22,6 +22,10 @@ CASE_AC = CASES / "predict_ac.spice"
 CASE_OFFSET = CASES / "predict_offset.spice"
 CASE_LIMITS = CASES / "predict_limits.toml"
 FAKE = CASES / "predict_fake_ngspice.sh"
+FAKE_GIMSIZE = CASES / "predict_fake_gimsize.sh"
+FAKE_XSCHEM = CASES / "predict_fake_xschem.sh"
+VARIANT_PREDICT = CASES / "predict_variant.predict"
+VARIANT_SCHEMATIC = CASES / "predict_variant.sch"
 
 AUTOZERO_GOOD = CASES / "predict_autozero_good.predict"
 AUTOZERO_BUFFER = CASES / "predict_autozero_buffer.predict"
@@ -34,6 +38,8 @@ OPAMP_FILES = {"predict": GOOD, "values": VALUES, "netlist": CASE_NETLIST, "ac":
 AUTOZERO_FILES = {"autozero_predict": AUTOZERO_GOOD, "buffer_predict": AUTOZERO_BUFFER,
                   "autozero_netlist": AUTOZERO_NETLIST, "amplify": AUTOZERO_AMPLIFY, "cycle": AUTOZERO_CYCLE,
                   "autozero_limits": CASE_LIMITS}
+VARIANT_FILES = {"variant_spec": ROOT / "specs" / "two_stage_opamp_wide_output.tcl", "schematic": VARIANT_SCHEMATIC,
+                 "tables": CASES}
 
 sys.path.insert(0, str(CHECK.parent))
 import predict  # noqa: E402
@@ -74,6 +80,10 @@ def fake(monkeypatch):
     monkeypatch.setenv("PREDICT_CORE_OUTPUT", str(CASES / "predict_autozero_op.out"))
     monkeypatch.setenv("PREDICT_AMPLIFY_OUTPUT", str(CASES / "predict_autozero_amplify.out"))
     monkeypatch.setenv("PREDICT_CYCLE_OUTPUT", str(CASES / "predict_autozero_cycle.out"))
+    monkeypatch.setattr(predict, "GIMSIZE", FAKE_GIMSIZE)
+    monkeypatch.setattr(predict, "XSCHEM", str(FAKE_XSCHEM))
+    monkeypatch.setenv("PREDICT_VARIANT_PREDICT", str(VARIANT_PREDICT))
+    monkeypatch.setenv("PREDICT_VARIANT_NETLIST", str(CASE_NETLIST))
 
     # Whole runs take four seeds of the offset bench to stay short, and the offset's own tests take every seed.
     monkeypatch.setattr(predict, "SEEDS", SEEDS[:4])
@@ -90,7 +100,7 @@ def check_all(tmp_path, capsys):
     """Runs the check on the hand-made inputs of both blocks, with any of them replaced; returns the exit status and
     output."""
     def run(*arguments, **files):
-        paths = {**OPAMP_FILES, **AUTOZERO_FILES, **files}
+        paths = {**OPAMP_FILES, **AUTOZERO_FILES, **VARIANT_FILES, "variant_build": tmp_path / "variant", **files}
         options = [word for name, path in paths.items() for word in (f"--{name.replace('_', '-')}", str(path))]
         status = predict.main(options + ["--run", str(tmp_path / "run"), "--report", str(tmp_path / "predict.txt"),
                                          "--jobs", "2", *arguments])
@@ -103,6 +113,14 @@ def check(check_all):
     """The check of the op-amp alone."""
     def run(*arguments, **files):
         return check_all("--block", "two_stage_opamp", *arguments, **files)
+    return run
+
+
+@pytest.fixture
+def variant_check(check_all):
+    """The check of the op-amp with a wide output stage alone."""
+    def run(*arguments, **files):
+        return check_all("--block", "two_stage_opamp_wide_output", *arguments, **files)
     return run
 
 
@@ -212,7 +230,7 @@ def test_reads_the_predict_file():
     assert predictions[("tt", "MP1", "gm")] == 2.48e-4
     assert predictions[("tt", "", "ugf_mhz")] == 24.8
     assert predictions[("slow_hot", "MN3", "gmid")] == 6.7
-    assert len(predictions) == 31
+    assert len(predictions) == 55
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -265,8 +283,9 @@ def test_faulty_count_of_samples(tmp_path, low, high, message):
 
 # netlist
 def test_reads_the_mos_devices():
-    assert predict.read_netlist(CASE_NETLIST) == ("two_stage_opamp", [("MP1", "sg13_hv_pmos"),
-                                                                      ("MN3", "sg13_hv_nmos")])
+    assert predict.read_netlist(CASE_NETLIST) == ("two_stage_opamp", [
+        ("MP1", "sg13_hv_pmos"), ("MN3", "sg13_hv_nmos"), ("MNC", "sg13_hv_nmos"), ("MN7", "sg13_hv_nmos"),
+        ("MP6", "sg13_hv_pmos")])
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -349,7 +368,9 @@ def test_parses_the_operating_point():
     names = predict.op_deck(CASE_NETLIST, "two_stage_opamp", devices, predict.read_limits(CASE_LIMITS)[0])[1]
     values = predict.parse((CASES / "predict_ngspice_op.out").read_text(), names)
     assert predict.op_figures(values, devices) == {("MP1", "gm"): 2e-4, ("MP1", "id"): 1.5e-5, ("MN3", "gm"): 1e-4,
-                                                   ("MN3", "id"): 1.5e-5, ("", "idd_ua"): pytest.approx(150.0)}
+                                                   ("MN3", "id"): 1.5e-5, ("MNC", "gm"): 2.5e-5, ("MNC", "id"): 3e-6,
+                                                   ("MN7", "gm"): 8e-4, ("MN7", "id"): 8.5e-5, ("MP6", "gm"): 7.5e-4,
+                                                   ("MP6", "id"): 8.5e-5, ("", "idd_ua"): pytest.approx(150.0)}
 
 
 def test_garbled_ngspice_output_fails():
@@ -389,7 +410,9 @@ def test_hand_made_inputs_pass(fake, every_seed, check, tmp_path):
             "amplifier") in lines
     assert "worst gm: ratio 1.240 at schematic op, tt, gm MP1: pass" in lines
     assert "worst id: ratio 0.760 at schematic op, tt, id MN3: pass" in lines
-    assert lines[-1] == "predict: PASS (30 quantities, 0 failing)"
+    assert "schematic op, tt, gm MNC: predicted 2.4e-05 S, simulated 2.5e-05 S, ratio 0.960 (held to 10%): pass" in lines
+    assert "worst of the narrow devices (held to 10%): ratio 1.047 at schematic op, slow_hot, id MP6: pass" in lines
+    assert lines[-1] == "predict: PASS (42 quantities, 0 failing)"
     assert (tmp_path / "predict.txt").read_text() == output
     assert (tmp_path / "run" / "slow_hot_ac" / "check.spice").is_file()
     for seed in (1001, 1200):
@@ -407,7 +430,7 @@ def test_past_the_tolerance_fails(fake, check, tmp_path):
     assert "extracted, tt, slew_v_us: predicted 15.75 V/us, simulated 12.5 V/us, ratio 1.260: FAIL" in lines
     assert "extracted, tt, vn_10k_nv: predicted 18.5 nV/rtHz, simulated 25 nV/rtHz, ratio 0.740: FAIL" in lines
     assert "worst slew: ratio 1.260 at extracted, tt, slew_v_us: FAIL" in lines
-    assert lines[-1] == "predict: FAIL (30 quantities, 2 failing)"
+    assert lines[-1] == "predict: FAIL (42 quantities, 2 failing)"
 
 
 @pytest.mark.parametrize("spread, simulated, ratio, interval, status", [
@@ -860,7 +883,7 @@ def test_both_blocks_in_one_report(fake, check, check_all, tmp_path):
     opamp = alone.splitlines()[:-1]
     assert lines[:len(opamp)] == opamp
     assert lines[len(opamp)].startswith("autozero_amp core op, tt, gm MP1: ")
-    assert lines[-1] == "predict: PASS (54 quantities, 0 failing)"
+    assert lines[-1] == "predict: PASS (94 quantities, 0 failing)"
     assert sum(line.startswith("predict: ") for line in lines) == 1
     assert (tmp_path / "predict.txt").read_text() == output
 
@@ -870,7 +893,7 @@ def test_one_failing_block_fails_both(fake, check_all, tmp_path):
     assert status == 1
     lines = output.splitlines()
     assert "schematic op, tt, gm MP1: predicted 0.000248 S, simulated 0.0002 S, ratio 1.240: pass" in lines
-    assert lines[-1] == "predict: FAIL (30 quantities, 0 failing)"
+    assert lines[-1] == "predict: FAIL (70 quantities, 0 failing)"
 
 
 def test_block_for_working(check):
@@ -919,3 +942,195 @@ def test_offset_bench_for_eight_seeds(tmp_path):
                            capture_output=True, text=True, timeout=60)
     assert plain.returncode == 0, plain.stderr
     assert predict.parse(plain.stdout, ["vos_mv"])["vos_mv"] == results[1001]
+
+
+# narrow devices: 10% for MNC's gm and the output devices' id
+@pytest.mark.parametrize("device, quantity, factor, passes", [
+    ("MNC", "gm", 1.11, False), ("MNC", "gm", 0.89, False), ("MNC", "gm", 1.09, True), ("MNC", "gm", 0.91, True),
+    ("MN7", "id", 1.11, False), ("MP6", "id", 0.89, False), ("MN7", "id", 0.91, True), ("MP6", "id", 1.09, True),
+    ("MNC", "id", 1.11, True), ("MN7", "gm", 0.89, True),
+])
+def test_narrow_devices_at_their_tolerance(device, quantity, factor, passes):
+    [compared] = predict.compare("schematic op", "tt", {(device, quantity): 2e-5 * factor},
+                                 {(device, quantity): 2e-5}, tight=predict.NARROW)
+    assert compared.passed is passes
+    assert compared.ratio == pytest.approx(factor)
+
+
+def test_narrow_device_missing_on_both_sides_fails():
+    rows = predict.compare("schematic op", "tt", {("MP1", "gm"): 2e-4}, {("MP1", "gm"): 2e-4}, predict.NARROW,
+                           predict.NARROW)
+    assert [(row.device, row.quantity, row.passed) for row in rows] == [
+        ("MNC", "gm", False), ("MN7", "id", False), ("MP6", "id", False), ("MP1", "gm", True)]
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ((0.93, 1.08), "ratio 1.080 at schematic op, slow_hot, id MN7: pass"),
+    ((1.08, 0.93), "ratio 1.080 at schematic op, tt, id MN7: pass"),
+    ((0.89, 1.05), "ratio 0.890 at schematic op, tt, id MN7: FAIL"),
+    ((1.05, 0.89), "ratio 0.890 at schematic op, slow_hot, id MN7: FAIL"),
+], ids=["high last", "high first", "failing first", "failing last"])
+def test_worst_of_the_narrow_devices(ratios, expected):
+    rows = []
+    for corner, factor in zip(("tt", "slow_hot"), ratios):
+        rows += predict.compare("schematic op", corner, {("MN7", "id"): factor, ("MP1", "gm"): 1.2},
+                                {("MN7", "id"): 1.0, ("MP1", "gm"): 1.0}, tight=predict.NARROW)
+    lines = predict.summary(rows)
+    assert lines[-1] == f"worst of the narrow devices (held to 10%): {expected}"
+    assert "worst gm: ratio 1.200 at schematic op, tt, gm MP1: pass" in lines
+
+
+def test_narrow_device_past_its_tolerance_fails_the_op_amp(fake, check, tmp_path):
+    status, output = check(predict=variant(tmp_path, GOOD, "tt device MN7 id", "tt device MN7 id 9.4e-05 A"))
+    assert status == 1
+    lines = output.splitlines()
+    assert ("schematic op, tt, id MN7: predicted 9.4e-05 A, simulated 8.5e-05 A, ratio 1.106 (held to 10%): FAIL"
+            in lines)
+    assert "worst of the narrow devices (held to 10%): ratio 1.106 at schematic op, tt, id MN7: FAIL" in lines
+    assert "worst id: ratio 1.106 at schematic op, tt, id MN7: FAIL" not in lines
+
+
+def test_op_amp_without_mnc_fails(fake, check, tmp_path):
+    status, output = check(netlist=variant(tmp_path, CASE_NETLIST, "XMNC", None))
+    assert status == 1
+    assert "schematic op, tt, gm MNC: predicted 2.4e-05 S, no simulated value: FAIL" in output.splitlines()
+
+
+# the op-amp with a wide output stage
+def test_variant_inputs_pass(fake, variant_check, tmp_path):
+    status, output = variant_check()
+    assert status == 0, output
+    lines = output.splitlines()
+    assert ("two_stage_opamp_wide_output op, tt, gm MNC: predicted 2.3e-05 S, simulated 2.5e-05 S, ratio 0.920 "
+            "(held to 10%): pass") in lines
+    assert ("two_stage_opamp_wide_output op, tt, id MP6: predicted 7.9e-05 A, simulated 8.5e-05 A, ratio 0.929 "
+            "(held to 10%): pass") in lines
+    assert ("two_stage_opamp_wide_output ac, slow_hot, ugf_mhz vs gbw: predicted 18 MHz, simulated 20 MHz, "
+            "ratio 0.900: pass") in lines
+    assert ("two_stage_opamp_wide_output slew_v_us: not compared: the variant has no layout, so no extracted slew "
+            "rate") in lines
+    assert ("two_stage_opamp_wide_output worst of the narrow devices (held to 10%): ratio 0.920 at "
+            "two_stage_opamp_wide_output op, tt, gm MNC: pass") in lines
+    assert "two_stage_opamp_wide_output worst gm: ratio 1.100 at two_stage_opamp_wide_output op, tt, gm MN3: pass" \
+        in lines
+    assert lines[-1] == "predict: PASS (28 quantities, 0 failing)"
+
+    # the copy of the schematic with its symbol, the netlist and the ac deck with the variant's cell
+    build = tmp_path / "variant"
+    assert (build / "design" / "predict_variant.sym").is_file()
+    assert (build / "netlist" / "two_stage_opamp.spice").read_text() == CASE_NETLIST.read_text()
+    deck = (tmp_path / "run" / "two_stage_opamp_wide_output" / "tt_ac" / "check.spice").read_text()
+    assert "XMP6 OUT N2 VDD VDD sg13_hv_pmos w=70u l=0.5u ng=7 m=1" in deck.splitlines()
+    assert deck.count(".subckt two_stage_opamp ") == 1
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("tt device MNC gm", "tt device MNC gm 2.23e-05 S",
+     "two_stage_opamp_wide_output op, tt, gm MNC: predicted 2.23e-05 S, simulated 2.5e-05 S, ratio 0.892 "
+     "(held to 10%): FAIL"),
+    ("slow_hot device MP6 id", "slow_hot device MP6 id 9.4e-05 A",
+     "two_stage_opamp_wide_output op, slow_hot, id MP6: predicted 9.4e-05 A, simulated 8.5e-05 A, ratio 1.106 "
+     "(held to 10%): FAIL"),
+    ("tt device MP1 gm", "tt device MP1 gm 2.52e-04 S",
+     "two_stage_opamp_wide_output op, tt, gm MP1: predicted 0.000252 S, simulated 0.0002 S, ratio 1.260: FAIL"),
+    ("tt figure pm_deg", "tt figure pm_deg 59 deg",
+     "two_stage_opamp_wide_output ac, tt, pm_deg: predicted 59 deg, simulated 80 deg, ratio 0.738: FAIL"),
+    ("tt device MN7 id", None,
+     "two_stage_opamp_wide_output op, tt, id MN7: simulated 8.5e-05 A, no prediction: FAIL"),
+], ids=["MNC gm low", "MP6 id high", "other device past 25%", "figure past 25%", "narrow quantity missing"])
+def test_variant_past_the_tolerance_fails(fake, variant_check, tmp_path, old, new, expected):
+    fake.setenv("PREDICT_VARIANT_PREDICT", str(variant(tmp_path, VARIANT_PREDICT, old, new)))
+    status, output = variant_check()
+    assert status == 1
+    assert expected in output.splitlines()
+
+
+@pytest.mark.parametrize("variable, value, expected", [
+    ("PREDICT_GIMSIZE_FAILURE", "the specification is not met",
+     "gimsize size two_stage_opamp_wide_output.tcl exited 1: gimsize: the specification is not met"),
+    ("PREDICT_GIMSIZE_SILENT", "1", "gimsize size two_stage_opamp_wide_output.tcl wrote no "),
+    ("PREDICT_XSCHEM_SILENT", "1", "xschem wrote no "),
+], ids=["gimsize fails", "no sizing files", "no netlist"])
+def test_variant_tool_that_fails(fake, variant_check, variable, value, expected):
+    fake.setenv(variable, value)
+    status, output = variant_check()
+    assert status == 1
+    assert output.startswith(f"two_stage_opamp_wide_output: cannot check: {expected}")
+    assert output.splitlines()[0].endswith(": FAIL")
+
+
+@pytest.mark.parametrize("tool", ["GIMSIZE", "XSCHEM"])
+def test_variant_missing_tool_fails(fake, variant_check, tmp_path, tool):
+    fake.setattr(predict, tool, tmp_path / "missing")
+    status, output = variant_check()
+    assert status == 1
+    assert f"cannot start {'gimsize' if tool == 'GIMSIZE' else 'xschem'}" in output
+    assert f"{tmp_path / 'missing'} is missing: FAIL" in output
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("variant_spec", "cannot read "),
+    ("schematic", "cannot set up "),
+    ("limits", "cannot read "),
+    ("ac", "cannot read "),
+])
+def test_variant_missing_file_fails(fake, variant_check, tmp_path, name, expected):
+    status, output = variant_check(**{name: tmp_path / "missing.sch"})
+    assert status == 1
+    assert output.startswith(f"two_stage_opamp_wide_output: cannot check: {expected}")
+
+
+def test_variant_without_its_symbol_fails(fake, variant_check, tmp_path):
+    schematic = tmp_path / "alone.sch"
+    schematic.write_text(VARIANT_SCHEMATIC.read_text())
+    status, output = variant_check(schematic=schematic)
+    assert status == 1
+    assert "alone.sym" in output
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("tt figure pm_deg", "tt figure pm_deg 78", "unparsed line"),
+    ("block", "block two_stage_opamp_wide_output", "predictions are for two_stage_opamp_wide_output"),
+    ("end", None, "no end line"),
+], ids=["unparsed line", "other block", "truncated"])
+def test_variant_garbled_predictions_fail(fake, variant_check, tmp_path, old, new, expected):
+    fake.setenv("PREDICT_VARIANT_PREDICT", str(variant(tmp_path, VARIANT_PREDICT, old, new)))
+    status, output = variant_check()
+    assert status == 1
+    assert output.startswith("two_stage_opamp_wide_output: cannot check: ")
+    assert expected in output
+
+
+def test_variant_garbled_netlist_fails(fake, variant_check, tmp_path):
+    fake.setenv("PREDICT_VARIANT_NETLIST", str(variant(tmp_path, CASE_NETLIST, ".ends", None)))
+    status, output = variant_check()
+    assert status == 1
+    assert "no .ends: FAIL" in output
+
+
+def test_variant_garbled_ngspice_output_fails(fake, variant_check):
+    fake.setenv("PREDICT_OP_OUTPUT", str(CASES / "predict_ngspice_garbled.out"))
+    status, output = variant_check()
+    assert status == 1
+    assert "two_stage_opamp_wide_output op, tt: cannot run: " in output
+
+
+def test_ac_deck_takes_the_variant_cell():
+    template = CASE_AC.read_text()
+    deck = predict.with_cell(template, CASE_NETLIST.read_text(), "two_stage_opamp").splitlines()
+    assert "XMNC N2 VCN N1 VSS sg13_hv_nmos w=0.89u l=1u ng=1 m=1" in deck
+    assert deck.count(".ends") == 1
+    assert deck[:9] == template.splitlines()[:9]
+    assert deck[-5:] == template.splitlines()[-5:]
+
+
+@pytest.mark.parametrize("source, old, new, expected", [
+    (CASE_AC, ".subckt", "* no cell", "the ac deck holds the subcircuit two_stage_opamp 0 times"),
+    (CASE_AC, ".ends", "* no end", "the ac deck: the subcircuit two_stage_opamp has no .ends"),
+    (CASE_NETLIST, ".subckt", ".subckt other INN INP OUT IBIAS VDD VSS", "the variant's netlist holds the subcircuit"),
+], ids=["deck without the cell", "deck without .ends", "netlist of another cell"])
+def test_ac_deck_without_the_cell_fails(tmp_path, source, old, new, expected):
+    texts = {CASE_AC: CASE_AC.read_text(), CASE_NETLIST: CASE_NETLIST.read_text()}
+    texts[source] = variant(tmp_path, source, old, new).read_text()
+    with pytest.raises(predict.CheckError, match=expected):
+        predict.with_cell(texts[CASE_AC], texts[CASE_NETLIST], "two_stage_opamp")
