@@ -484,7 +484,9 @@ proc gimsize::amplifier::predict_corner {spec buffer sizes name} {
     set overshoot [expr {$damping < 1 ? 100 * exp(-$pi * $damping / sqrt(1 - $damping * $damping)) : 0.0}]
 
     # auto-zero loop: the hold on the output, the hold switch's pole, and the zero that RZ leaves
-    set hold_ron [expr {1.0 / ([switch_conductance $spec $corner [dict get $sizes switches S5 l] $vcm] * [dict get $sizes switches S5 w])}]
+    set hold_switch [dict get $sizes switches S5]
+    set hold_ron [expr {1.0 / ([switch_conductance $spec $corner [dict get $hold_switch l] $vcm [dict get $hold_switch w]] \
+        * [dict get $hold_switch w])}]
     set poles [gimsize::autozero::auto_zero_poles $gm_aux $cc $gm6 $load $hold $hold_ron]
     set loaded [expr {$load + $hold}]
     set second_az [expr {$gm6 * $cc / ($node * $loaded + $cc * ($node + $loaded)) / (2 * $pi)}]

@@ -911,12 +911,12 @@ proc gimsize::opamp::settle_finger {what current density narrowest widest} {
     set width [expr {$current / [{*}$density $widest]}]
     set widths [list $width]
     for {set step 0} {$step < 8} {incr step} {
-        if {$width < $narrowest} {
-            fail "$what: a finger of [format %.3f $width] um carries [format %.3g $current] A, narrower than the tables' narrowest of $narrowest um"
-        }
-        set next [expr {$current / [{*}$density [expr {min($width, $widest)}]]}]
+        set next [expr {$current / [{*}$density [expr {min(max($width, $narrowest), $widest)}]]}]
         lappend widths $next
-        if {abs($next - $width) <= $tolerance && $next >= $narrowest} {
+        if {abs($next - $width) <= $tolerance} {
+            if {$next < $narrowest} {
+                fail "$what: a finger of [format %.3f $next] um carries [format %.3g $current] A, narrower than the tables' narrowest of $narrowest um"
+            }
             return $next
         }
         set width $next
@@ -945,6 +945,15 @@ proc gimsize::opamp::settle_finger {what current density narrowest widest} {
         fail "$what: the finger width does not settle: $history um, and no width between carries [format %.3g $current] A"
     }
     return $width
+}
+
+# The least finger width that carries CURRENT at a density that depends on it: the tables' narrowest
+# where that finger already carries it, else the settled width
+proc gimsize::opamp::least_finger {what current density narrowest widest} {
+    if {$narrowest * [{*}$density $narrowest] >= $current} {
+        return $narrowest
+    }
+    return [settle_finger $what $current $density $narrowest $widest]
 }
 
 # The finger width of a device kind that carries CURRENT at a gm/ID, L and bias, at a corner
@@ -1178,7 +1187,7 @@ proc gimsize::opamp::size_pass {spec previous} {
 
         # idle current at the output gm/ID
         if {$matched} {
-            set finger [settle_finger $name [expr {$idle / $count}] \
+            set finger [least_finger $name [expr {$idle / $count}] \
                 [list gimsize::opamp::density $spec $kind $output_corner $gmid $length $idle_vds 0 0] $narrowest $widest]
         } else {
             set finger [choice $spec output $finger_key]
@@ -1195,7 +1204,7 @@ proc gimsize::opamp::size_pass {spec previous} {
                 set needed [expr {$margin * ($level - $headroom) / $resistance}]
             }
             if {$matched} {
-                set finger [expr {max($finger, [settle_finger $name [expr {$needed / $count}] \
+                set finger [expr {max($finger, [least_finger $name [expr {$needed / $count}] \
                     [list gimsize::opamp::drive $spec $kind $swing_corner $length $gate $headroom] $narrowest $widest])}]
             } else {
                 set width [expr {max($width, $needed / [drive $spec $kind $swing_corner $length $gate $headroom $finger])}]

@@ -232,10 +232,10 @@ test finger-narrowest {a finger narrower than the tables' narrowest is refused} 
     error_of {gimsize::opamp::settle_finger MN13 0.2e-6 density_falling 0.5 10.0}
 } -match glob -result {{GIMSIZE SIZING} {MN13: a finger of 0.* um carries 2e-07 A, narrower than the tables' narrowest of 0.5 um}}
 
-test finger-tables {on the tables, the NMOS finger at ff -40 C between 1 and 2 um carries its current at its own density} -body {
+test finger-tables {on the tables, an NMOS finger at ff -40 C of 0.9 to 1.8 um carries its current at its own density} -body {
     set spec [gimsize::spec::load $base]
     set result {}
-    foreach current {2e-6 3e-6 4e-6} {
+    foreach current {5e-6 6.5e-6 8e-6} {
         set width [gimsize::opamp::finger_for $spec MNC nmos fast_cold $current 8 1 0.4 0.8]
         set density [gimsize::opamp::density $spec nmos fast_cold 8 1 0.4 0.8 0 $width]
         set wide [gimsize::opamp::density $spec nmos fast_cold 8 1 0.4 0.8]
