@@ -211,9 +211,9 @@ SEEDS = range(1001, 1201)
 # standard normal quantile at 0.995, the bound of a two-sided 99% interval
 NORMAL_QUANTILE = 2.5758
 
-Row = collections.namedtuple("Row",
-                             "source corner device quantity predicted simulated ratio passed samples interval tolerance",
-                             defaults=(None, None, TOLERANCE))
+Row = collections.namedtuple(
+    "Row", "source corner device quantity predicted simulated ratio passed samples interval tolerance",
+    defaults=(None, None, TOLERANCE))
 
 
 def number(text):
@@ -1068,7 +1068,8 @@ def variant_block(options, sources):
         block, predictions = read_predict(predict_path)
         name, devices = read_netlist(netlist)
         if block != BLOCK or name != BLOCK:
-            raise CheckError(f"the variant's predictions are for {block} and its netlist holds {name}, expected {BLOCK}")
+            raise CheckError(f"the variant's predictions are for {block} and its netlist holds {name}, "
+                             f"expected {BLOCK}")
         try:
             template = with_cell(options.ac.read_text(), netlist.read_text(), BLOCK)
         except (OSError, UnicodeDecodeError) as error:

@@ -201,7 +201,8 @@ proc gimsize::opamp::drain_share {ng} {
 proc gimsize::opamp::current {tabs size name vgs vds vsb} {
     set table [dict get $tabs [device_kind $name]]
     lassign [finger_of $size] width ng
-    set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] [expr {max(0.0, $vsb)}] $width]
+    set value [gimsize::gmid::stored_one $table id [dict get $size l] $vgs [expr {max(0.0, $vds)}] \
+        [expr {max(0.0, $vsb)}] $width]
     return [expr {$value * $ng}]
 }
 
@@ -915,7 +916,8 @@ proc gimsize::opamp::settle_finger {what current density narrowest widest} {
         lappend widths $next
         if {abs($next - $width) <= $tolerance} {
             if {$next < $narrowest} {
-                fail "$what: a finger of [format %.3f $next] um carries [format %.3g $current] A, narrower than the tables' narrowest of $narrowest um"
+                fail "$what: a finger of [format %.3f $next] um carries [format %.3g $current] A,\
+                    narrower than the tables' narrowest of $narrowest um"
             }
             return $next
         }
@@ -1123,7 +1125,8 @@ proc gimsize::opamp::size_pass {spec previous} {
     set length [choice $spec mirror l]
     lassign [bias_of $previous MN3 1.0 0] vds vsb
     set fingers [expr {int([choice $spec mirror fingers])}]
-    set finger [micron [finger_for $spec MN3 nmos $corner [expr {$tail / 2 / $fingers}] [choice $spec mirror gmid] $length $vds $vsb 1]]
+    set current [expr {$tail / 2 / $fingers}]
+    set finger [micron [finger_for $spec MN3 nmos $corner $current [choice $spec mirror gmid] $length $vds $vsb 1]]
     foreach name {MN3 MN4} {
         dict set devices $name [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
     }
@@ -1180,7 +1183,8 @@ proc gimsize::opamp::size_pass {spec previous} {
     set margin [choice $spec output margin]
     set output_corner $corner
     set tabs [corner_tables [dict get $spec corners $output_corner]]
-    foreach {name kind finger_key mirror idle_vds} [list MP6 pmos finger_p MP10 [expr {$vdd - $vcm}] MN7 nmos finger_n MN13 $vcm] {
+    set outputs [list MP6 pmos finger_p MP10 [expr {$vdd - $vcm}] MN7 nmos finger_n MN13 $vcm]
+    foreach {name kind finger_key mirror idle_vds} $outputs {
         set widths [dict get $tabs $kind width]
         set narrowest [lindex $widths 0]
         set widest [lindex $widths end]
@@ -1221,8 +1225,8 @@ proc gimsize::opamp::size_pass {spec previous} {
         set size [dict create w [expr {$finger * $fingers}] l $length ng $fingers]
         dict set devices $name $size
         set vgs [vgs_for $tabs $size $name $idle $idle_vds 0]
-        set width [settle_finger $mirror $unit [list gimsize::opamp::drive $spec $kind $output_corner $length $vgs $idle_vds] \
-            $narrowest $widest]
+        set drive [list gimsize::opamp::drive $spec $kind $output_corner $length $vgs $idle_vds]
+        set width [settle_finger $mirror $unit $drive $narrowest $widest]
         dict set devices $mirror [dict create w [micron $width] l $length ng 1]
     }
 

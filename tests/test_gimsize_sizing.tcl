@@ -275,6 +275,27 @@ test sizing-shared-arrays {devices that share a finger array share finger width 
         [expr {[dict get $sizes devices MP1] eq [dict get $sizes devices MP2]}]
 } -match glob -result {{1 1 1 1} 0 * 1}
 
+test sizing-stack-current {each stack device carries one unit at the VGS and VDS at which its output device carries the idle current} -body {
+    set spec [dict get $sized spec]
+    set tabs [gimsize::opamp::corner_tables [dict get $spec corners tt]]
+    set idle [expr {15 * 5e-6}]
+    set result {}
+    foreach {output stack vds} {MN7 MN13 1.65 MP6 MP10 1.65} {
+        set vgs [gimsize::opamp::vgs_for $tabs [dict get $sizes devices $output] $output $idle $vds 0]
+        set current [gimsize::opamp::current $tabs [dict get $sizes devices $stack] $stack $vgs $vds 0]
+        lappend result [expr {abs($current / 5e-6 - 1) < 0.02}]
+    }
+    set result
+} -result {1 1}
+
+test sizing-wide-output {the variant with a wide output stage sizes at output gm/ID 16, with MNC a single finger below 1 um} -body {
+    set result [gimsize::size [file join $root specs two_stage_opamp_wide_output.tcl] -write 0]
+    set devices [dict get $result sizes devices]
+    set mp6 [dict get $result predictions tt devices MP6]
+    list [expr {[dict get $devices MP6 w] >= 250}] [dict get $devices MNC ng] [expr {[dict get $devices MNC w] < 1.0}] \
+        [expr {[dict get $mp6 gm] / [dict get $mp6 id] > 14}]
+} -result {1 1 1 1}
+
 # The variants aim at a 62 degree margin, between the row's 60 and the block's 68, because the block's
 # own choices leave no room for 20% more GBW or 50% more load at 68.
 test sizing-higher-gbw {a higher GBW row gives more gm1} -body {

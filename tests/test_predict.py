@@ -1,6 +1,8 @@
-"""The predict check: its 25% rule, its reading of each file, whole runs of both blocks on hand-made inputs with a
-stand-in ngspice, one real operating point and eight real offset runs."""
+"""The predict check: its 25% and 10% rules, its reading of each file, whole runs of every block on hand-made inputs
+with a stand-in ngspice, gimsize and xschem, one real operating point, eight real offset runs and one real sizing and
+netlist of the wide-output variant."""
 
+import argparse
 import math
 import pathlib
 import subprocess
@@ -410,7 +412,8 @@ def test_hand_made_inputs_pass(fake, every_seed, check, tmp_path):
             "amplifier") in lines
     assert "worst gm: ratio 1.240 at schematic op, tt, gm MP1: pass" in lines
     assert "worst id: ratio 0.760 at schematic op, tt, id MN3: pass" in lines
-    assert "schematic op, tt, gm MNC: predicted 2.4e-05 S, simulated 2.5e-05 S, ratio 0.960 (held to 10%): pass" in lines
+    assert ("schematic op, tt, gm MNC: predicted 2.4e-05 S, simulated 2.5e-05 S, ratio 0.960 (held to 10%): pass"
+            in lines)
     assert "worst of the narrow devices (held to 10%): ratio 1.047 at schematic op, slow_hot, id MP6: pass" in lines
     assert lines[-1] == "predict: PASS (42 quantities, 0 failing)"
     assert (tmp_path / "predict.txt").read_text() == output
@@ -1134,3 +1137,23 @@ def test_ac_deck_without_the_cell_fails(tmp_path, source, old, new, expected):
     texts[source] = variant(tmp_path, source, old, new).read_text()
     with pytest.raises(predict.CheckError, match=expected):
         predict.with_cell(texts[CASE_AC], texts[CASE_NETLIST], "two_stage_opamp")
+
+
+# real gimsize and xschem: the variant's sizes reach its netlist
+def test_variant_is_sized_written_and_netlisted(tmp_path):
+    options = argparse.Namespace(variant_spec=ROOT / "specs" / "two_stage_opamp_wide_output.tcl",
+                                 schematic=ROOT / "design" / "two_stage_opamp.sch", tables=ROOT / "build" / "tables",
+                                 variant_build=tmp_path / "variant")
+    predictions, netlist = predict.build_variant(options)
+    sizes = {line.split()[1]: dict(pair.split("=") for pair in line.split()[2:])
+             for line in (tmp_path / "variant" / "sizing" / "two_stage_opamp.sizes").read_text().splitlines()
+             if line.startswith("instance ")}
+    drawn = {words[0][1:]: dict(word.split("=") for word in words[6:] if "=" in word)
+             for words in (line.split() for line in netlist.read_text().splitlines()) if words and words[0] in
+             ("XMNC", "XMN7", "XMP6")}
+    for device in ("MNC", "MN7", "MP6"):
+        assert {key: drawn[device][key] for key in ("w", "l", "ng")} == sizes[device], device
+    assert predict.read_predict(predictions)[0] == "two_stage_opamp"
+    assert predict.read_netlist(netlist)[0] == "two_stage_opamp"
+    assert (ROOT / "design" / "two_stage_opamp.sch").read_text() != (tmp_path / "variant" / "design" /
+                                                                      "two_stage_opamp.sch").read_text()

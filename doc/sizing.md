@@ -1,6 +1,6 @@
 # Sizing from the tables
 
-`gimsize size specs/two_stage_opamp.tcl` sizes every device of the two-stage op-amp from the gm/ID tables, writes `build/sizing/two_stage_opamp.sizes` and `build/sizing/two_stage_opamp.predict`, and prints a report of the devices and of the predicted figures at each corner against the limits. `gimsize write build/sizing/two_stage_opamp.sizes` then sets W, L and ng in `design/two_stage_opamp.sch`, and `gimsize check specs/two_stage_opamp.tcl` sizes again and fails where the committed schematic differs by more than 1%. The op-amp signed off in this release is the one that gimsize sized (`doc/two_stage_opamp.md`).
+`gimsize size specs/two_stage_opamp.tcl` sizes every device of the two-stage op-amp from the gm/ID tables, writes `build/sizing/two_stage_opamp.sizes` and `build/sizing/two_stage_opamp.predict`, and prints a report of the devices and of the predicted figures at each corner against the limits (`gimsize --out DIR size` writes the two files to DIR instead). `gimsize write build/sizing/two_stage_opamp.sizes` then sets W, L and ng in `design/two_stage_opamp.sch`, and `gimsize check specs/two_stage_opamp.tcl` sizes again and fails where the committed schematic differs by more than 1%. The op-amp signed off in this release is the one that gimsize sized (`doc/two_stage_opamp.md`).
 
 In xschem, the menu entry gimsize > Size from specification sizes the open schematic from `specs/NAME.tcl` and reloads it. It refuses a schematic with unsaved changes.
 
@@ -36,10 +36,12 @@ These are the decisions that a designer makes before sizing. The values are thos
 | sink | MN17, MN9 | L 10 um, gm/ID 4 at tt |
 | pair | MP1, MP2 | L 2 um, gm/ID 10.5 at slow_hot, 10 um fingers in steps of 4 |
 | mirror | MN3, MN4 | L 6 um, gm/ID 4.5 at tt, two fingers |
-| control | MPC, MNC, MP11, MN14 | L 1 um, gm/ID 8 at tt |
+| control | MPC, MNC, MP11, MN14 | L 1 um, gm/ID 8 at tt, two units through MPC and MNC |
 | output | MP6, MN7, MP10, MN13 | L 0.5 um, gm/ID 8 at tt (16 at most), class-AB ratio 15, fingers of 10 um (MP6) and 6 um (MN7), 1.5 times the swing current at 1.2 V of gate drive |
 | compensation | C1 to C5, RZ | five MIM units of 17.5 um, rppd 1 um wide, gm1 10% above the GBW row, tail 1.5 times the slew row's current, second pole at twice gm1/(2 pi Cc), gain above the zero at most 0.8, margin aim 68 degrees, GBW at slow_hot and margin at fast_cold |
 | offset | | 3 sigma 1.3 times inside the row, at tt |
+
+Two units through the control keep the pole at N2, which MPC's and MNC's gm set against MP6's gate capacitance, above the crossing at fast_cold. At one unit, MNC sized at its own finger width (0.69 um) left 66.6 degrees at fast_cold.
 
 The margin aim of 68 degrees is 8 above the row, for the extracted wiring and the corners that a review adds. The finger arrays of the layout share finger width and L between the devices of a group (the bias line MP16, MB3, MP5 and MP8, for instance), so a group gets one finger width.
 
@@ -47,19 +49,21 @@ The margin aim of 68 degrees is 8 above the row, for the extracted wiring and th
 
 The sizing runs three passes. Each pass sizes every device at a bias point, and the next pass takes each device's VDS and VSB from the operating point that the pass before reached.
 
-1. The unit current gives the finger width of the reference, source and sink groups from the current density at their gm/ID and L.
+1. The unit current gives the finger width of the reference, source and sink groups from the current density at their gm/ID and L, at that finger's own width (see below).
 2. Cc is five units at the GBW corner (slow_hot, cap wcs, 10% high). gm1 = 2 pi GBW Cc with the margin, and the tail takes the whole number of units whose pair gm/ID comes nearest the design's, but no fewer than the slew row needs. The pair's W comes from the current density at that gm/ID at its corner, in steps of four 10 um fingers, so that the layout's common centroid holds.
-3. The mirror's W comes from the current density at its gm/ID, and the class-AB control devices from half a unit each at theirs, with MP11 and MN14 twice as wide at a whole unit.
-4. The output devices take the widest of three widths: the idle current (15 units through the translinear loops) at the design's gm/ID, the gm/ID at which gm6 + gm7 puts the second pole at twice gm1/(2 pi Cc) at fast_cold (with N1's capacitance and the load of the pass before), and the swing currents at VDS 0.3 V and 1.2 V of gate drive at every corner. MP10 and MN13 are 1/15 of them.
+3. The mirror's W comes from the current density at its gm/ID, and the class-AB control devices from their share of the control units at theirs, MP11 and MN14 from a whole unit at the same gm/ID.
+4. The output devices take the widest of three widths: the idle current (15 units through the translinear loops) at the design's gm/ID, the gm/ID at which gm6 + gm7 puts the second pole at twice gm1/(2 pi Cc) at fast_cold (with N1's capacitance and the load of the pass before), and the swing currents at VDS 0.3 V and 1.2 V of gate drive at every corner, with the current density of their own fingers (10 um for MP6, 6 um for MN7). MP10 and MN13 are single fingers that carry one unit at the VGS and VDS at which their output device carries the idle current. Where the output is matched (`match 1`, the VREF buffer), each output finger is as wide as its stack device instead.
 5. RZ puts the left-half-plane zero at a fraction of the second pole. From 0.3 to 1 in steps of 0.05, the tool takes the fraction with the largest least phase margin over the three corners, as long as the gain above the zero, gm1 (RZ - 1/gm_out), stays at 0.8 or less at every corner.
 6. The offset sigma must fit the row with its margin. The largest term is enlarged until it does: the pair by four more fingers, the mirror by a longer L at the same gm/ID.
 7. If the unity-gain frequency of the whole transfer function misses the GBW row at slow_hot, gm1's margin rises by 10% and the block is sized again, up to five times.
+
+The tables hold single fingers of several widths (NMOS 0.5, 1, 3 and 10 um, PMOS 0.5, 1 and 10 um, `doc/tables.md`), because the current per um of the hv devices rises steeply below a few um. At ff -40 C and L 1 um an NMOS finger of 1 um carries 2.16 times the current per um of a 10 um finger at the same gm/ID, and one of 3 um 1.16 times. Where a device's width follows from a current density, that density depends on the width it gives, so the width is iterated. The first width comes from the 10 um density, and each step takes the density at the last width, until a step moves the width by 5 nm or less (half the 10 nm step of the drawn widths). The card's width dependence has steps (the NMOS carries about the same current at 1.25 and 1.5 um), and there the steps can swing between two widths. After eight steps the width is therefore bisected between the last two, and a device is refused, with the widths tried, where no width between them carries its current within 1%. A finger narrower than 0.5 um is refused as well.
 
 The sizing then predicts every corner and refuses the specification, with the figure that fails, where a prediction misses a row or the margin aim. A tail current that alone takes the supply over its row is refused before the rest is sized.
 
 ## Predictions
 
-The operating point is solved from the tables for the block as a unity-gain buffer at 1.65 V with no output current: the reference and bias line, the stacks, the pair's tail node with its VSB, and N1 and N2 of the output stage, where MP6 and MN7 carry equal currents and MPC and MNC share MP8's current. Every device's quantities are then looked up at its own VGS, VDS and VSB and scaled to its W, with the drain and source junctions scaled to the drain and source areas of its finger count.
+The operating point is solved from the tables for the block as a unity-gain buffer at 1.65 V with no output current: the reference and bias line, the stacks, the pair's tail node with its VSB, and N1 and N2 of the output stage, where MP6 and MN7 carry equal currents and MPC and MNC share MP8's current. Every device's quantities are then looked up at its own VGS, VDS and VSB for one finger of its own width W/ng and multiplied by ng, with the drain and source junctions scaled to the drain and source areas of its finger count.
 
 Gain, unity-gain frequency and phase margin come from the small-signal network of the nodes N3, N1, N2, NZ, OUT and TAIL, solved at each frequency. Each device enters with gm, gmb, gds and its full charge matrix. A reciprocal model (cgs, cgd and cdb alone) read the margin of the hand-sized op-amp 8 to 13 degrees high, because the drain's charge follows the gate far more than the gate's follows the drain in saturation. With the full matrix of ngspice's own operating points the network gave 79.7 and 69.9 degrees at tt and fast_cold against ngspice's 79.8 and 70.0. The tool reports both the unity-gain frequency of the whole transfer function (`ugf_mhz`) and gm1/(2 pi Cc) (`gm1_cc_mhz`), and only the first is the figure that the `ac` bench measures.
 
@@ -120,9 +124,32 @@ Worst ratio of predicted to simulated for each kind of figure, over both sources
 | noise at 10 kHz | 0.957 | slow_hot, extracted |
 | offset sigma | 0.997 | tt, schematic, 200 samples |
 
+### Narrow devices
+
+The narrow devices of the translinear loops (MP10, MN13, MPC and MNC) set the output stage's idle current, and so the supply current. The check therefore holds MNC's gm and the id of MN7 and MP6 within 10% of the schematic's operating point at every corner, and fails where one of them is missing. It also checks a variant with a wide output stage, `specs/two_stage_opamp_wide_output.tcl` (output gm/ID 16, class-AB ratio 13, control at one unit, so MNC is a single finger of 0.69 um). gimsize sizes the variant into `build/check/two_stage_opamp_wide_output`, writes its sizes into a copy of `design/two_stage_opamp.sch` and its symbol, and xschem netlists the copy as the Makefile does. Its operating point and `ac` bench are then held at every corner like the op-amp's, with the same 10% for MNC, MN7 and MP6. Its slew rate, offset and noise have no simulated figure, because the variant has no layout or offset run.
+
+The table below gives the worst ratio of predicted to ngspice over the three corners, with tables of 10 um fingers alone (before) and with the finger widths (after). The wide output stage of 15 units (MP6 350 um, MN7 78 um, MNC 0.89 um) is the sizing of the variant at a ratio of 15 by the tool with 10 um tables, and both columns predict those sizes. The figures come from operating points of the schematic copies at each corner, run through `checks/predict.py`'s own decks.
+
+| design | quantity | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| committed op-amp, before | gm of MNC | 0.897 | 0.967 | 0.797 |
+| | id of MN7 and MP6 | 1.018 | 1.007 | 1.028 |
+| committed op-amp, after | gm of MNC | 1.017 | 1.009 | 1.028 |
+| | id of MN7 and MP6 | 1.031 | 1.019 | 1.054 |
+| wide output stage of 15 units, before | gm of MNC | 0.854 | 0.947 | 0.730 |
+| | id of MN7 and MP6 | 0.827 | 0.918 | 0.705 |
+| | supply current | 0.895 | 0.953 | 0.804 |
+| wide output stage of 15 units, after | gm of MNC | 1.009 | 1.008 | 1.011 |
+| | id of MN7 and MP6 | 1.007 | 1.007 | 0.992 |
+| | supply current | 1.004 | 1.004 | 0.995 |
+| variant as sized now (ratio 13), `checks/predict.py --block two_stage_opamp_wide_output` | gm of MNC | 1.015 | 1.012 | 1.013 |
+| | id of MN7 and MP6 | 1.019 | 1.015 | 1.012 |
+
+With 10 um tables the stage of 15 units read 184 uA of supply at fast_cold against 229 uA in ngspice, so its supply failure went unreported. With the finger widths the tool predicts 227 uA there and refuses a ratio of 15, which is why the variant takes 13.
+
 ## Known limits
 
-- The tables are of 10 um fingers. MNC is a single finger of 0.89 um, where the NMOS carries more current per um than a wide finger, and its gm is 10 to 20% below ngspice. The other narrow devices (MN13, MN14, MPC, the reference) are within 10%.
+- The tables hold fingers of 0.5 to 10 um (`doc/tables.md`). A finger narrower than 0.5 um is refused, and one wider than 10 um takes the 10 um values per um.
 - The phase margin reads 0.7 to 2.9 degrees high on the hand-sized op-amp and between 0.9 degrees low and 0.1 degrees high on this one, against the schematic. The unity-gain frequency reads 1 to 8% low.
 - The noise counts the drain current noise of every device on the solved nodes. The bias lines VBP, VBN, VCP and VCN are taken as AC grounds, so their own noise is left out.
 - The offset counts the threshold and current-factor mismatch of four matched pairs. The systematic offset (-0.25 mV mean over 900 schematic samples) is not predicted.
