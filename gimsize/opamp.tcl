@@ -1171,8 +1171,8 @@ proc gimsize::opamp::size_pass {spec previous} {
     # devices share one finger width. Otherwise the output's fingers are the design's, and each stack
     # device is sized to carry one unit at the VGS and VDS at which its output device carries the idle
     # current. The current per um differs between fingers (an NMOS of 1.2 um carries up to twice a
-    # 10 um one's at -40 C), so the old rule of W over the ratio set the idle current away from the
-    # design's where the stack device is narrow.
+    # 10 um one's at -40 C), so a stack device of the output's W over the ratio would set the idle
+    # current away from the design's where it is narrow.
     set matched [expr {int([choice_or $spec output match 0])}]
     if {$matched && abs($ratio - round($ratio)) > 1e-9} {
         fail "a matched output needs a whole class-AB ratio, not [format %g $ratio]"

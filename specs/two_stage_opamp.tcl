@@ -29,7 +29,7 @@ design sink {l 10 gmid 4 corner tt}
 design pair {l 2 gmid 10.5 finger 10 step 4 corner slow_hot}
 design mirror {l 6 gmid 4.5 fingers 2 corner tt}
 # Two units through the class-AB control, so that MPC's and MNC's gm keep N2's pole above the crossing
-# at fast_cold: at one unit MNC sized at its own finger width (0.69 um) left 66.6 degrees.
+# at fast_cold. At one unit, MNC sized at its own finger width (0.69 um) left 66.6 degrees there.
 design control {l 1 gmid 8 units 2 corner tt}
 design output {l 0.5 gmid 8 gmid_max 16 ratio 15 finger_p 10 finger_n 6 drive 1.2 margin 1.5 corner tt}
 design compensation {units 5 unit 17.5 rz_width 1 gbw_margin 1.1 slew_margin 1.5 p2 2.0 plateau 0.8 pm 68 gbw_corner slow_hot pm_corner fast_cold}
