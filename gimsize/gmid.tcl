@@ -189,7 +189,10 @@ proc gimsize::gmid::blend {table corners width} {
             dict set single $id {}
         }
         lassign [dict get $groups $id] total linear logs positive ratio_linear ratio_logs ratio_positive
-        set values [lmap value [gimsize::tables::at $table $iw $il $ib $id $ig] scale [scales $table $width $iw] {
+        if {![info exists scale_of($iw)]} {
+            set scale_of($iw) [scales $table $width $iw]
+        }
+        set values [lmap value [gimsize::tables::at $table $iw $il $ib $id $ig] scale $scale_of($iw) {
             expr {$value * $scale}
         }]
         dict lappend single $id $values

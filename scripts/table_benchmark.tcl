@@ -94,7 +94,7 @@ proc note {line} {
 
 # Builds TABLES with the build procedures timed, and prints the time of each phase. The runs' time
 # holds the packing, as each sweep is packed when its run ends. Each procedure is wrapped rather than
-# traced, because an execution trace made pack_sweep about 3.5 times slower.
+# traced, because an execution trace made pack_sweep several times slower.
 proc mode_build {folder jobs tables} {
     array set ::phases {runs 0 packing 0}
     foreach {name procedure} {runs gimsize::tables::run_all packing gimsize::tables::pack_sweep} {
@@ -285,8 +285,8 @@ proc main {arguments} {
         note [format "floor %s: %d runs, sum %.2f s, least %.3f s, most %.3f s" $table [llength $times] \
             $sum [tcl::mathfunc::min {*}$times] [tcl::mathfunc::max {*}$times]]
     }
-    note [format "floor of six tables: sum %.2f s (the loop took %.2f s, load %s)" \
-        [tcl::mathop::+ {*}[dict values $sums]] [seconds $start] [format_loads $loads]]
+    note [format "floor of %d sizing tables: sum %.2f s (the loop took %.2f s, load %s)" \
+        [llength [sizing_tables]] [tcl::mathop::+ {*}[dict values $sums]] [seconds $start] [format_loads $loads]]
 
     # packing of the floor's sweeps
     set run [measured [list taskset -c $first tclsh $script --mode packing $folder 3]]
@@ -303,22 +303,22 @@ proc main {arguments} {
     note [format "timed build %s, --jobs 2 on cores %s: %s (wall %.2f s)" $one $cores \
         [dict get $run output] [dict get $run wall]]
 
-    # six tables, pinned
+    # every sizing table, pinned
     set run [measured [list taskset -c $cores tclsh $gimsize --tables $tables_folder --jobs 2 --force tables --sizing]]
-    note [format "build six tables, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" $cores \
+    note [format "build %d sizing tables, --jobs 2 on cores %s: %.2f s, peak %d kB, load %s" [llength [sizing_tables]] $cores \
         [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
     set run [measured [list taskset -c $cores tclsh $script --mode build $tables_folder 2 {*}[sizing_tables]]]
-    note [format "timed build of six tables, --jobs 2 on cores %s: %s (wall %.2f s)" $cores \
+    note [format "timed build of %d sizing tables, --jobs 2 on cores %s: %s (wall %.2f s)" [llength [sizing_tables]] $cores \
         [dict get $run output] [dict get $run wall]]
 
-    # six tables, every core
+    # every sizing table, every core
     if {$wide > 0} {
         set before [core_sample]
         after 3000
         note "load of every core in the 3 s before the wide run: [format_loads [core_load $before [core_sample]]]"
         note "ngspice processes running before the wide run: [llength [lsearch -all [split [exec ps -eo comm] \n] ngspice]]"
         set run [measured [list tclsh $gimsize --tables $tables_folder --jobs $wide --force tables --sizing]]
-        note [format "build six tables, --jobs %d on every core: %.2f s, peak %d kB, load %s" $wide \
+        note [format "build %d sizing tables, --jobs %d on every core: %.2f s, peak %d kB, load %s" [llength [sizing_tables]] $wide \
             [dict get $run wall] [dict get $run peak] [format_loads [dict get $run loads]]]
         set before [core_sample]
         after 3000

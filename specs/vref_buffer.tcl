@@ -33,8 +33,9 @@ supply_budget 55u
 # and the mirror. The output is matched (MP10 and MN13 are one finger of MP6 and MN7), because narrow
 # stack devices set a lower idle current than the tables predict. The margin aim of 63 degrees is 3 above
 # the row, as the sizing read the margin 3 to 6 degrees below the schematic's. At the crossings at 125 C
-# with bcs passives the margin is 57 to 60 degrees, because 1/gm_out at 15 uA of idle current is close to
-# RZ there, and no higher second pole lifts it, so the crossings are held at 56.
+# with bcs passives the margin is 55 to 58 degrees, because 1/gm_out at 15 uA of idle current is close to
+# RZ there, and no higher second pole lifts it within the budget, so the crossings are held at 54. The
+# block's overshoot row, which the amplify bench measures with the buffer in the loop, is what binds.
 design bias {unit 1.25u line 1}
 design reference {l 5 gmid 6 corner tt}
 design source {l 3 gmid 5 corner tt}
@@ -43,5 +44,5 @@ design pair {l 1 gmid 16 finger 10 step 4 noise_margin 1.3 corner slow_hot}
 design mirror {l 8 gmid 3 fingers 2 corner tt}
 design control {l 1 gmid 15 units 2 corner tt}
 design output {l 0.5 gmid 8 gmid_max 16 ratio 12 match 1 drive 1.2 margin 1.5 corner tt}
-design compensation {units 3 unit 17 rz_width 1 gbw_margin 1.1 slew_margin 1.5 p2 2.0 plateau 0.8 pm 63 crossing_pm 56 gbw_corner slow_hot pm_corner fast_cold}
+design compensation {units 3 unit 17 rz_width 1 gbw_margin 1.1 slew_margin 1.5 p2 2.0 plateau 0.8 pm 63 crossing_pm 54 gbw_corner slow_hot pm_corner fast_cold}
 design offset {margin 1.25 corner tt}

@@ -1,6 +1,6 @@
 # gm/ID tables
 
-gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and `sg13_hv_pmos`. A table holds, for one device, corner of `cornerMOShv.lib` and temperature, the PSP operating point of a single-finger device over a grid of finger width, length, VSB, VDS and VGS. Every point comes from ngspice, and a lookup between points interpolates, so that sizing never runs a simulation of its own. Sizing reads six tables, both devices at tt 27 C, ss 125 C and ff -40 C.
+gimsize sizes devices from tables of the kit's 3.3 V devices, `sg13_hv_nmos` and `sg13_hv_pmos`. A table holds, for one device, corner of `cornerMOShv.lib` and temperature, the PSP operating point of a single-finger device over a grid of finger width, length, VSB, VDS and VGS. Every point comes from ngspice, and a lookup between points interpolates, so that sizing never runs a simulation of its own. Sizing reads ten tables, both devices at tt 27 C, ss 125 C, ff -40 C, tt 125 C and ff 125 C (the last two for the phase margin at the corner crossings, `doc/sizing.md`).
 
 ## Grid
 
@@ -164,7 +164,7 @@ The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: w
 | command | what it does |
 |---|---|
 | `bin/gimsize tables DEVICE CORNER TEMP` | builds one table |
-| `bin/gimsize tables --sizing` | builds the six tables that sizing reads |
+| `bin/gimsize tables --sizing` | builds the ten tables that sizing reads |
 | `bin/gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB [WIDTH]` | a quantity at a bias point, of one finger of WIDTH um |
 | `bin/gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB [WIDTH]` | a quantity at a gm/ID, above the peak, of one finger of WIDTH um |
 | `bin/gimsize chart DEVICE CORNER TEMP` | the four gm/ID charts as SVG in `build/charts` |
@@ -197,42 +197,64 @@ The charts below were made with `bin/gimsize chart sg13_hv_nmos tt 27` and `bin/
 
 ## Benchmark
 
-The figures of this section are of the tables of thirteen quantities. The tables of twenty-one quantities are 35,193,018 bytes (tt 27) and 35,193,019 bytes, and building the six at four jobs took 93.9 s twice (`bin/gimsize --tables DIR --jobs 4 --force tables --sizing`), against 50.1 and 58.5 s for the thirteen; the extra time is the packing of more text in the one Tcl process. Every other figure in this section comes from one run of
+Every figure in this section comes from one run of
 
-    tclsh scripts/table_benchmark.tcl --cores 2,3 --wide 8 /tmp/gimsize_bench/run5
+    tclsh scripts/table_benchmark.tcl --cores 0,1 --single 1 --wide 0 /tmp/bench/run3
 
-on this machine (AMD EPYC, 8 cores, ngspice-45, Tcl 8.6.16), with nothing else running. The script builds every table into its own folder, never into `build/tables`, and all six tables that it built were the same bytes as those in `build/tables`. The pinned runs use `taskset -c 2,3`, the single ngspice runs `taskset -c 2`, and wall times and peak memory come from `/usr/bin/time -v`. The script compares a checksum of every file of `gimsize/` and of `bin/gimsize` at its start and end, and the code did not change during the run.
+on this machine (AMD EPYC, 8 cores, ngspice-45, Tcl 8.6.16). The script builds every table into its own folder, never into `build/tables`, and all ten tables that it built were the same bytes as those in `build/tables`. The pinned runs use `taskset -c 0,1`, the single runs (the floor, the packing, the lookups, the chart and the export) `taskset -c 1`, and wall times and peak memory come from `/usr/bin/time -v`. The script compares a checksum of every file of `gimsize/` and of `bin/gimsize` at its start and end, and the code did not change during the run.
+
+The machine was shared with other work, which was expected to run ngspice on cores 2 to 7, so the runs on all cores (`--wide`) were left out and every figure is of cores 0 and 1. The script records the load of every core over each step but the two builds timed by phase. In this run cores 2 to 7 were at most 1% busy during every recorded step, and core 0 was 28% busy during the chart and export, which ran on core 1.
 
 ### Build time against the ngspice runs
 
-The floor is the sum of the raw ngspice runs of a table's 45 decks, run one at a time on one core with one thread. No build of the same grid can take less than this sum divided by its cores.
+The floor is the sum of the raw ngspice runs of a table's 45 decks, run one at a time on one core with one thread. Each deck holds one device of each finger width, four for the NMOS and three for the PMOS. No build of the same grid can take less than this sum divided by its cores, so on two cores the goal of 1.2 times the raw ngspice time is a build within 0.6 times the floor.
 
-| what | ngspice floor on one core | build | command |
-|---|---|---|---|
-| sg13_hv_nmos tt 27 | 9.88 s (45 runs of 0.181 to 0.329 s) | 9.33 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables sg13_hv_nmos tt 27` |
-| six sizing tables, 2 cores | 56.73 s (270 runs) | 66.04 s | `taskset -c 2,3 bin/gimsize --tables DIR --jobs 2 --force tables --sizing` |
-| six sizing tables, 8 cores | 56.73 s (270 runs) | 53.63 s | `bin/gimsize --tables DIR --jobs 8 --force tables --sizing` |
+| what | ngspice floor on one core | floor on two cores | build on two cores | build / floor on two cores | command |
+|---|---|---|---|---|---|
+| sg13_hv_nmos tt 27 | 23.19 s (45 runs of 0.455 to 0.731 s) | 11.60 s | 17.59 s | 1.52 | `taskset -c 0,1 bin/gimsize --tables DIR --jobs 2 --force tables sg13_hv_nmos tt 27` |
+| ten sizing tables | 219.16 s (450 runs) | 109.58 s | 117.96 s | 1.08 | `taskset -c 0,1 bin/gimsize --tables DIR --jobs 2 --force tables --sizing` |
 
-On two cores the floor of the six tables is 28.4 s, so the build takes 2.3 times the floor. Eight jobs gain little, because the build is then held by its packing, which runs in the one Tcl process. An earlier run of the same script on the same code but for the definition line of the header gave a floor of 75.05 s and builds of 56.52 s and 55.37 s, so the raw runs scatter by a third between runs here.
+`--sizing` builds ten tables, both devices at tt 27 C, ss 125 C, ff -40 C, tt 125 C and ff 125 C. The floors of the single tables were 23.19 to 27.62 s for the NMOS and 17.70 to 21.37 s for the PMOS. The build of the ten tables takes 1.08 times the floor on two cores, within the goal of 1.2 and well inside the 3 minutes that CI gives it. A build stays above the floor because the packing takes CPU time from the ngspice runs on the same two cores, and because the 45th deck of each table runs alone while the other core waits. The single table scatters more than the ten: the same build, run again in the same session with its phases timed, took 14.39 s (1.24 times), and an earlier run of the same script (`/tmp/bench/run2`) gave 14.09 s (1.20 times). That earlier run gave a floor of 206.52 s for the ten tables and a build of 116.46 s, 1.13 times the floor on two cores, so the raw runs scatter by several percent from run to run.
 
 ### Where the time goes
 
-Each sweep is packed into doubles (its `wrdata` text read back and checked row by row) as soon as its ngspice run ends, while the next runs go on. With execution traces on `gimsize::tables::run_all` and `gimsize::tables::pack_sweep`, the traced build of the six tables on two cores took 67.1 s, of which 63.3 s were spent packing inside the runs. Reading the decimal text is most of that: on one sweep (sg13_hv_nmos tt 27, L 0.45 um, VSB 0) packing took 0.1756 s from the `wrdata` text and 0.0388 s from an ngspice binary raw file of the same 60,515 values, which differed by at most 5.7e-16 relative. Writing raw files (`set filetype=binary` and `write`) would take the build near its floor on more cores. It is not done here, because the build is well inside the 3 minutes that CI gives it, and the raw reader would have to keep the checks that `pack_sweep` makes on each row.
+Each sweep is packed into doubles (its binary raw files read and the VGS and VDS of every point checked against the grid) as soon as its ngspice run ends, while the next runs go on. The script packs every finished deck of the floor three times in a row on core 1, with `gimsize::tables::pack_sweep` as a build calls it.
+
+| table | packed bytes per sweep | packing of one sweep, mean (least to most) | packing of 45 sweeps | share of the floor |
+|---|---|---|---|---|
+| sg13_hv_nmos tt 27 | 3,128,160 | 0.0238 s (0.0206 to 0.0309 s) | 1.07 s | 4.6% |
+| sg13_hv_nmos ss 125 | 3,128,160 | 0.0245 s (0.0207 to 0.0414 s) | 1.10 s | 4.5% |
+| sg13_hv_nmos ff -40 | 3,128,160 | 0.0227 s (0.0207 to 0.0364 s) | 1.02 s | 3.7% |
+| sg13_hv_nmos tt 125 | 3,128,160 | 0.0297 s (0.0214 to 0.0433 s) | 1.33 s | 5.6% |
+| sg13_hv_nmos ff 125 | 3,128,160 | 0.0265 s (0.0219 to 0.0384 s) | 1.19 s | 5.0% |
+| sg13_hv_pmos tt 27 | 2,346,120 | 0.0189 s (0.0170 to 0.0271 s) | 0.85 s | 4.8% |
+| sg13_hv_pmos ss 125 | 2,346,120 | 0.0177 s (0.0170 to 0.0195 s) | 0.80 s | 4.3% |
+| sg13_hv_pmos ff -40 | 2,346,120 | 0.0182 s (0.0175 to 0.0226 s) | 0.82 s | 3.8% |
+| sg13_hv_pmos tt 125 | 2,346,120 | 0.0177 s (0.0174 to 0.0184 s) | 0.80 s | 4.2% |
+| sg13_hv_pmos ff 125 | 2,346,120 | 0.0186 s (0.0176 to 0.0210 s) | 0.84 s | 4.3% |
+
+The packing of all ten tables takes 9.82 s on one core, 4.5% of the floor. A sweep packs in about a twentieth of the time of its ngspice run (0.35 to 0.97 s), so the Tcl process waits on the runs for most of the build. With `gimsize::tables::run_all` and `pack_sweep` wrapped by timers, the build of the ten tables took 114.29 s, of which 110.57 s were spent in the runs and 20.38 s of those in packing. The packing inside a build takes about twice its time alone, as it shares the two cores with two ngspice runs. The single table gave 14.34 s, 13.95 s and 2.52 s.
 
 ### Lookups, outputs and memory
 
-Lookups ran in one tclsh on core 2, on the sg13_hv_nmos tt 27 table, in loops of fixed count.
+Lookups ran in one tclsh on core 1, on the sg13_hv_nmos tt 27 table, in loops of fixed count. The 20,000 lookups take pseudo-random points (seed 1) with L 0.45 to 10 um, VGS 0.3 to 3.3 V, VDS 0.1 to 3.3 V and VSB 0 to 2 V. The 200 calls of `at_gmid` cycle over the nine grid lengths and gm/ID of 5 to 20 /V at VDS 1.65 V and VSB 0. No lookup failed.
+
+| what | finger width 10 um (the default) | finger width 0.89 um |
+|---|---|---|
+| open the table | 0.160 s | 0.190 s |
+| `gimsize::gmid::lookup` of gm, 20,000 points | 50.37 s, 397 per second | 106.43 s, 188 per second |
+| `gimsize::gmid::at_gmid` of vgs, 200 calls | 0.086 s, 2,339 per second | 0.145 s, 1,377 per second |
+
+A lookup at 0.89 um takes about twice as long as one at 10 um, because it blends the two grid widths around it (0.5 and 1 um), while a width of 10 um or more takes the widest alone.
 
 | what | result |
 |---|---|
-| open the table | 0.055 s |
-| `gimsize::gmid::lookup` of gm at 20,000 pseudo-random points | 4.518 s, 4,427 lookups per second |
-| `gimsize::gmid::at_gmid` of vgs, 200 calls at gm/ID 5 to 20 /V, VDS 1.65 V, VSB 0 | 0.142 s, 1,408 per second |
-| `gimsize::chart::draw` (four SVG charts) | 0.119 s |
-| `gimsize::chart::export` (209,475 rows, 60,213,630 bytes) | 2.44 s |
-| table size on disk | 21,786,586 bytes (tt 27), 21,786,587 bytes (ss 125 and ff -40) |
-| peak memory of a build | 53,404 kB for one table, 53,752 kB and 53,776 kB for the six with two and eight jobs |
-| peak memory of the lookup session | 36,768 kB |
-| peak memory of the chart and export session | 29,100 kB |
+| `gimsize::chart::draw` (four SVG charts) | 0.285 s |
+| `gimsize::chart::export` (837,900 rows, 400,649,836 bytes) | 18.38 s |
+| table size on disk | 140,768,436 bytes (sg13_hv_nmos tt 27) and 140,768,437 bytes (the other NMOS tables), 105,576,632 bytes (sg13_hv_pmos tt 27) and 105,576,633 bytes (the other PMOS tables) |
+| peak memory of a build | 232,224 kB for one table, 231,900 kB for the ten |
+| peak memory of a lookup session | 153,596 kB at 10 um, 153,956 kB at 0.89 um |
+| peak memory of the chart and export session | 145,640 kB |
+| peak memory of the packing session | 29,716 kB |
 
-A build holds the packed data of one table until it writes the file, and a lookup session holds the whole table as one byte string.
+A build holds the packed data of one table until it writes the file, and a lookup session holds the whole table as one byte string, so both take somewhat more than an NMOS table's size on disk.
