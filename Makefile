@@ -56,11 +56,11 @@ antenna: layout
 signoff: netlists layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
-# own checks of what signoff does not judge; the predictions need the sign-off's figures
+# Own checks of what signoff does not judge; the predictions need the sign-off's figures. The leakage
+# points run in make test, where two PMOS points are listed misses.
 check: tables sizing build/venv/ready
 	build/venv/bin/python checks/tables.py
 	build/venv/bin/python checks/lookups.py draw
-	build/venv/bin/python checks/lookups.py leakage
 	build/venv/bin/python checks/predict.py
 	build/venv/bin/python checks/autozero.py
 

@@ -7,7 +7,7 @@ E {}
 T {Auto-zero core: PMOS pair and calibration pair on one NMOS mirror, Miller Cc with nulling resistor} 0 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MB1
 l=2u
-w=3.98u
+w=4.02u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -23,7 +23,7 @@ N 20 200 60 200 {lab=VSS}
 C {lab_pin.sym} 60 200 0 1 {name=p4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MB2
 l=2u
-w=3.98u
+w=4.02u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -39,7 +39,7 @@ N 260 200 300 200 {lab=VSS}
 C {lab_pin.sym} 300 200 0 1 {name=p8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MB3
 l=2u
-w=9.54u
+w=9.46u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -55,7 +55,7 @@ N 20 -200 60 -200 {lab=VDD}
 C {lab_pin.sym} 60 -200 0 1 {name=p12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -200 0 0 {name=MP5
 l=2u
-w=85.86u
+w=85.14u
 ng=18
 m=1
 model=sg13_hv_pmos
@@ -71,8 +71,8 @@ N 260 -200 300 -200 {lab=VDD}
 C {lab_pin.sym} 300 -200 0 1 {name=p16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -200 0 0 {name=MP1
 l=1u
-w=340u
-ng=34
+w=320u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -87,8 +87,8 @@ N 500 -200 540 -200 {lab=VDD}
 C {lab_pin.sym} 540 -200 0 1 {name=p20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -200 0 0 {name=MP2
 l=1u
-w=340u
-ng=34
+w=320u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -103,7 +103,7 @@ N 740 -200 780 -200 {lab=VDD}
 C {lab_pin.sym} 780 -200 0 1 {name=p24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -200 0 0 {name=MP9
 l=2u
-w=9.54u
+w=9.46u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -119,7 +119,7 @@ N 980 -200 1020 -200 {lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=p28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MP3
 l=5u
-w=3.62u
+w=3.57u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -135,7 +135,7 @@ N 1220 -200 1260 -200 {lab=TAILC}
 C {lab_pin.sym} 1260 -200 0 1 {name=p32 sig_type=std_logic lab=TAILC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -200 0 0 {name=MP4
 l=5u
-w=3.62u
+w=3.57u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -183,7 +183,7 @@ N 740 200 780 200 {lab=VSS}
 C {lab_pin.sym} 780 200 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -200 0 0 {name=MP7
 l=2u
-w=38.16u
+w=37.84u
 ng=8
 m=1
 model=sg13_hv_pmos
@@ -215,7 +215,7 @@ N 980 200 1020 200 {lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=RZ
 w=1u
-l=11.57u
+l=11.54u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -248,7 +248,7 @@ N 3120 30 3120 60 {lab=NZ}
 C {lab_pin.sym} 3120 60 0 0 {name=p62 sig_type=std_logic lab=NZ}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -200 0 0 {name=MP11
 l=2u
-w=4.77u
+w=4.73u
 ng=1
 m=1
 model=sg13_hv_pmos

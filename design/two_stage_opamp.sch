@@ -7,7 +7,7 @@ E {}
 T {Two-stage op-amp: PMOS pair, NMOS mirror, class-AB output with floating control, Miller Cc with nulling resistor} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MB1
 l=2u
-w=3.98u
+w=4.02u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -23,7 +23,7 @@ N 20 200 60 200 {lab=VSS}
 C {lab_pin.sym} 60 200 0 1 {name=p4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MB2
 l=2u
-w=3.98u
+w=4.02u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -39,7 +39,7 @@ N 260 200 300 200 {lab=VSS}
 C {lab_pin.sym} 300 200 0 1 {name=p8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MN12
 l=2u
-w=1.99u
+w=2.01u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -55,7 +55,7 @@ N 500 200 540 200 {lab=VSS}
 C {lab_pin.sym} 540 200 0 1 {name=p12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN17
 l=10u
-w=4u
+w=4.12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -71,8 +71,8 @@ N 740 200 780 200 {lab=VSS}
 C {lab_pin.sym} 780 200 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 200 0 0 {name=MN9
 l=10u
-w=4u
-ng=1
+w=8.24u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -87,7 +87,7 @@ N 980 200 1020 200 {lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=p20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MN3
 l=6u
-w=11u
+w=11.16u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -103,7 +103,7 @@ N 1220 200 1260 200 {lab=VSS}
 C {lab_pin.sym} 1260 200 0 1 {name=p24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MN4
 l=6u
-w=11u
+w=11.16u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -119,7 +119,7 @@ N 1460 200 1500 200 {lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=p28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 200 0 0 {name=MN13
 l=0.5u
-w=1.2u
+w=0.94u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -135,7 +135,7 @@ N 1700 200 1740 200 {lab=VSS}
 C {lab_pin.sym} 1740 200 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 200 0 0 {name=MN14
 l=1u
-w=1.78u
+w=1.53u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -151,7 +151,7 @@ N 1940 200 1980 200 {lab=VSS}
 C {lab_pin.sym} 1980 200 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 200 0 0 {name=MNC
 l=1u
-w=0.89u
+w=1.53u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -247,8 +247,8 @@ N 740 -200 780 -200 {lab=VDD}
 C {lab_pin.sym} 780 -200 0 1 {name=p60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -200 0 0 {name=MP8
 l=2u
-w=10.08u
-ng=1
+w=20.16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -295,7 +295,7 @@ N 1460 -200 1500 -200 {lab=VDD}
 C {lab_pin.sym} 1500 -200 0 1 {name=p72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -200 0 0 {name=MP10
 l=0.5u
-w=4.67u
+w=5.26u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -311,7 +311,7 @@ N 1700 -200 1740 -200 {lab=VDD}
 C {lab_pin.sym} 1740 -200 0 1 {name=p76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -200 0 0 {name=MP11
 l=1u
-w=6.62u
+w=6.58u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -327,7 +327,7 @@ N 1940 -200 1980 -200 {lab=VDD}
 C {lab_pin.sym} 1980 -200 0 1 {name=p80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -200 0 0 {name=MPC
 l=1u
-w=3.31u
+w=6.58u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -343,8 +343,8 @@ N 2180 -200 2220 -200 {lab=VDD}
 C {lab_pin.sym} 2220 -200 0 1 {name=p84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=MP6
 l=0.5u
-w=70u
-ng=7
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -359,7 +359,7 @@ N 2420 -200 2460 -200 {lab=VDD}
 C {lab_pin.sym} 2460 -200 0 1 {name=p88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=RZ
 w=1u
-l=13.86u
+l=14.08u
 model=rppd
 body=VSS
 spiceprefix=X

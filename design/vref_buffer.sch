@@ -7,7 +7,7 @@ E {}
 T {VREF buffer of the auto-zeroed amplifier: the two-stage op-amp topology, sized by gimsize for its own figures} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MB1
 l=5u
-w=5.28u
+w=5.64u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -23,7 +23,7 @@ N 20 200 60 200 {lab=VSS}
 C {lab_pin.sym} 60 200 0 1 {name=p4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MB2
 l=5u
-w=1.32u
+w=1.41u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -39,7 +39,7 @@ N 260 200 300 200 {lab=VSS}
 C {lab_pin.sym} 300 200 0 1 {name=p8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MN12
 l=5u
-w=1.32u
+w=1.41u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -55,7 +55,7 @@ N 500 200 540 200 {lab=VSS}
 C {lab_pin.sym} 540 200 0 1 {name=p12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN17
 l=10u
-w=0.52u
+w=0.59u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -71,7 +71,7 @@ N 740 200 780 200 {lab=VSS}
 C {lab_pin.sym} 780 200 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 200 0 0 {name=MN9
 l=10u
-w=1.04u
+w=1.18u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -87,7 +87,7 @@ N 980 200 1020 200 {lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=p20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MN3
 l=8u
-w=3.3u
+w=3.34u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -103,7 +103,7 @@ N 1220 200 1260 200 {lab=VSS}
 C {lab_pin.sym} 1260 200 0 1 {name=p24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MN4
 l=8u
-w=3.3u
+w=3.34u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -119,7 +119,7 @@ N 1460 200 1500 200 {lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=p28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 200 0 0 {name=MN13
 l=0.5u
-w=1.02u
+w=0.79u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -135,7 +135,7 @@ N 1700 200 1740 200 {lab=VSS}
 C {lab_pin.sym} 1740 200 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 200 0 0 {name=MN14
 l=1u
-w=2.32u
+w=1.94u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -151,7 +151,7 @@ N 1940 200 1980 200 {lab=VSS}
 C {lab_pin.sym} 1980 200 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 200 0 0 {name=MNC
 l=1u
-w=2.32u
+w=1.94u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -167,7 +167,7 @@ N 2180 200 2220 200 {lab=VSS}
 C {lab_pin.sym} 2220 200 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MN7
 l=0.5u
-w=12.24u
+w=9.48u
 ng=12
 m=1
 model=sg13_hv_nmos
@@ -183,7 +183,7 @@ N 2420 200 2460 200 {lab=VSS}
 C {lab_pin.sym} 2460 200 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MB3
 l=3u
-w=1.83u
+w=1.76u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -199,8 +199,8 @@ N 20 -200 60 -200 {lab=VDD}
 C {lab_pin.sym} 60 -200 0 1 {name=p48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -200 0 0 {name=MP5
 l=3u
-w=29.28u
-ng=16
+w=26.4u
+ng=15
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -247,7 +247,7 @@ N 740 -200 780 -200 {lab=VDD}
 C {lab_pin.sym} 780 -200 0 1 {name=p60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -200 0 0 {name=MP8
 l=3u
-w=3.66u
+w=3.52u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -263,7 +263,7 @@ N 980 -200 1020 -200 {lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=p64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MP16
 l=3u
-w=1.83u
+w=1.76u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -279,7 +279,7 @@ N 1220 -200 1260 -200 {lab=VDD}
 C {lab_pin.sym} 1260 -200 0 1 {name=p68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -200 0 0 {name=MP15
 l=3u
-w=1.83u
+w=1.76u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -295,7 +295,7 @@ N 1460 -200 1500 -200 {lab=VDD}
 C {lab_pin.sym} 1500 -200 0 1 {name=p72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -200 0 0 {name=MP10
 l=0.5u
-w=4.59u
+w=4.75u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -311,7 +311,7 @@ N 1700 -200 1740 -200 {lab=VDD}
 C {lab_pin.sym} 1740 -200 0 1 {name=p76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -200 0 0 {name=MP11
 l=1u
-w=8.79u
+w=8.75u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -327,7 +327,7 @@ N 1940 -200 1980 -200 {lab=VDD}
 C {lab_pin.sym} 1980 -200 0 1 {name=p80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -200 0 0 {name=MPC
 l=1u
-w=8.79u
+w=8.75u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -343,7 +343,7 @@ N 2180 -200 2220 -200 {lab=VDD}
 C {lab_pin.sym} 2220 -200 0 1 {name=p84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=MP6
 l=0.5u
-w=55.08u
+w=57u
 ng=12
 m=1
 model=sg13_hv_pmos
@@ -359,7 +359,7 @@ N 2420 -200 2460 -200 {lab=VDD}
 C {lab_pin.sym} 2460 -200 0 1 {name=p88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=RZ
 w=1u
-l=21.96u
+l=20.97u
 model=rppd
 body=VSS
 spiceprefix=X

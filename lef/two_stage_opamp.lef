@@ -6,13 +6,13 @@ MACRO two_stage_opamp
   CLASS BLOCK ;
   FOREIGN two_stage_opamp 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 92.640 BY 73.670 ;
+  SIZE 103.020 BY 73.050 ;
   PIN INN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 50.730 1.030 51.030 ;
+        RECT 0.000 50.110 1.030 50.410 ;
     END
   END INN
   PIN INP
@@ -20,7 +20,7 @@ MACRO two_stage_opamp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 34.620 1.030 34.920 ;
+        RECT 0.000 34.000 1.030 34.300 ;
     END
   END INP
   PIN OUT
@@ -28,7 +28,7 @@ MACRO two_stage_opamp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 91.610 11.030 92.640 11.330 ;
+        RECT 101.990 11.030 103.020 11.330 ;
     END
   END OUT
   PIN IBIAS
@@ -57,29 +57,29 @@ MACRO two_stage_opamp
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 73.050 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 73.050 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 92.640 9.540 ;
-      RECT 1.280 9.540 92.640 10.340 ;
-      RECT 0.000 10.340 92.640 10.780 ;
-      RECT 0.000 10.780 91.360 11.580 ;
-      RECT 0.000 11.580 92.640 13.880 ;
-      RECT 1.280 13.880 92.640 15.380 ;
-      RECT 0.000 15.380 92.640 31.190 ;
-      RECT 1.280 31.190 92.640 32.690 ;
-      RECT 0.000 32.690 92.640 34.370 ;
-      RECT 1.280 34.370 92.640 35.170 ;
-      RECT 0.000 35.170 92.640 50.480 ;
-      RECT 1.280 50.480 92.640 51.280 ;
-      RECT 0.000 51.280 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 9.540 ;
+      RECT 1.280 9.540 103.020 10.340 ;
+      RECT 0.000 10.340 103.020 10.780 ;
+      RECT 0.000 10.780 101.740 11.580 ;
+      RECT 0.000 11.580 103.020 13.880 ;
+      RECT 1.280 13.880 103.020 15.380 ;
+      RECT 0.000 15.380 103.020 31.190 ;
+      RECT 1.280 31.190 103.020 32.690 ;
+      RECT 0.000 32.690 103.020 33.750 ;
+      RECT 1.280 33.750 103.020 34.550 ;
+      RECT 0.000 34.550 103.020 49.860 ;
+      RECT 1.280 49.860 103.020 50.660 ;
+      RECT 0.000 50.660 103.020 73.050 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 73.050 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 73.050 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 92.640 73.670 ;
+      RECT 0.000 0.000 103.020 73.050 ;
   END
 END two_stage_opamp
 
