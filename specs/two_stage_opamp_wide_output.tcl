@@ -32,5 +32,7 @@ design control {l 1 gmid 8 corner tt}
 # output at gm/ID 16; a class-AB ratio of 13 instead of 15, because at 15 the idle current of so wide an
 # output stage takes the supply at fast_cold over its row
 design output {l 0.5 gmid 16 gmid_max 16 ratio 13 finger_p 10 finger_n 6 drive 1.2 margin 1.5 corner tt}
-design compensation {units 5 unit 17.5 rz_width 1 gbw_margin 1.1 slew_margin 1.5 p2 2.0 plateau 0.8 pm 68 gbw_corner slow_hot pm_corner fast_cold}
+# The wide output's drains load N1, so at 125 C with bcs passives the margin stays near 63 degrees; the
+# crossings are held at the row's 60, as this variant serves the predictions only
+design compensation {units 5 unit 17.5 rz_width 1 gbw_margin 1.1 slew_margin 1.5 p2 2.0 plateau 0.8 pm 68 crossing_pm 60 gbw_corner slow_hot pm_corner fast_cold}
 design offset {margin 1.3 corner tt}

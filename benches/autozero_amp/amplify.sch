@@ -82,7 +82,10 @@ value=".lib cornerMOShv.lib mos_CACE\{corner=tt\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature=27\}
 .param vref=1.2 vstep=5m az_time=CACE\{az_time=2u\}
-.csparam az_time=\{az_time\}"}
+.csparam az_time=\{az_time\}
+* Gear: trapezoidal integration rings at the switch edges (BUFOUT alternates by about 0.4 mV
+* from step to step) and stopped on a too small time step at one fast_cold mismatch sample
+.option method=gear"}
 C {devices/code_shown.sym} 400 0 0 0 {name=CONTROL only_toplevel=true
 value=".control
 set num_threads=1
