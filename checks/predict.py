@@ -1148,7 +1148,7 @@ def variant_block(options, sources):
     except CheckError as error:
         return [f"{VARIANT}: cannot check: {error}: FAIL"], []
     names = [corner["name"] for corner in corners]
-    lines = corner_lines(predictions, names, f"{VARIANT}, ")
+    lines = corner_lines(predictions, corners, f"{VARIANT}, ")
 
     decks = {}
     for corner in corners:

@@ -238,7 +238,7 @@ def test_reads_the_predict_file():
     assert predictions[("tt", "", "ugf_mhz")] == 24.8
     assert predictions[("slow_hot", "MN3", "gmid")] == 6.7
     assert predictions[("ss_3.3V_125C_wcs", "", "pm_deg")] == 78.0
-    assert len(predictions) == 55
+    assert len(predictions) == 59
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -458,7 +458,7 @@ def test_hand_made_inputs_pass(fake, every_seed, check, tmp_path):
     assert ("schematic op, tt, gm MNC: predicted 2.4e-05 S, simulated 2.5e-05 S, ratio 0.960 (held to 10%): pass"
             in lines)
     assert "worst of the narrow devices (held to 10%): ratio 1.047 at schematic op, slow_hot, id MP6: pass" in lines
-    assert lines[-1] == "predict: PASS (42 quantities, 0 failing)"
+    assert lines[-1] == "predict: PASS (45 quantities, 0 failing)"
     assert (tmp_path / "predict.txt").read_text() == output
     assert (tmp_path / "run" / "slow_hot_ac" / "check.spice").is_file()
     for seed in (1001, 1200):
@@ -530,7 +530,7 @@ def test_past_the_tolerance_fails(fake, check, tmp_path):
     assert "extracted, tt, slew_v_us: predicted 15.75 V/us, simulated 12.5 V/us, ratio 1.260: FAIL" in lines
     assert "extracted, tt, vn_10k_nv: predicted 18.5 nV/rtHz, simulated 25 nV/rtHz, ratio 0.740: FAIL" in lines
     assert "worst slew: ratio 1.260 at extracted, tt, slew_v_us: FAIL" in lines
-    assert lines[-1] == "predict: FAIL (42 quantities, 2 failing)"
+    assert lines[-1] == "predict: FAIL (45 quantities, 2 failing)"
 
 
 @pytest.mark.parametrize("spread, simulated, ratio, interval, status", [
@@ -992,7 +992,7 @@ def test_both_blocks_in_one_report(fake, check, check_all, tmp_path):
     opamp = alone.splitlines()[:-1]
     assert lines[:len(opamp)] == opamp
     assert lines[len(opamp)].startswith("autozero_amp core op, tt, gm MP1: ")
-    assert lines[-1] == "predict: PASS (94 quantities, 0 failing)"
+    assert lines[-1] == "predict: PASS (97 quantities, 0 failing)"
     assert sum(line.startswith("predict: ") for line in lines) == 1
     assert (tmp_path / "predict.txt").read_text() == output
 
@@ -1002,7 +1002,7 @@ def test_one_failing_block_fails_both(fake, check_all, tmp_path):
     assert status == 1
     lines = output.splitlines()
     assert "schematic op, tt, gm MP1: predicted 0.000248 S, simulated 0.0002 S, ratio 1.240: pass" in lines
-    assert lines[-1] == "predict: FAIL (70 quantities, 0 failing)"
+    assert lines[-1] == "predict: FAIL (73 quantities, 0 failing)"
 
 
 def test_block_for_working(check):
