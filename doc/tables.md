@@ -121,43 +121,62 @@ As an example, these commands give each quantity at gm/ID = 10 /V, L = 1 um, VDS
 
 ## Accuracy
 
-`checks/tables.py` (`make check`, run by CI) is the second simulation of every table. At six fixed off-grid points of each table, spread over weak, moderate and strong inversion and one switch point at VDS = 50 mV, it runs ngspice on a fresh device and compares three things:
+`checks/tables.py` (`make check`, run by CI) is the second simulation of every table. At nine fixed off-grid points of each table, every one of them midway between two VSB grid points, spread over weak, moderate and strong inversion, one switch point at VDS = 50 mV and two narrow fingers (0.89 and 2 um), it runs ngspice on a fresh device and compares three things:
 
 | comparison | what it shows | tolerance |
 |---|---|---|
-| the lookup against the same interpolation of fresh operating points at the 16 grid points around the point | the table holds what ngspice gives, in the right place and unit | 0.1% |
-| the lookup scaled to W = 30 um, ng 3, against that device | W scaling at the table's finger width | 0.2% |
-| the lookup against the operating point at the point itself | the interpolation error of the grid | a bound per point, from the table's own second differences |
+| the lookup against the same law applied to fresh operating points at the grid points around the point | the table holds what ngspice gives, in the right place and unit, and the law is the one described above | 0.1% |
+| the lookup scaled to three fingers of the same width against that device | W scaling at the finger's own width | 0.2% |
+| the lookup against the operating point at the point itself | the interpolation error of the grid | a bound per point, from the table's own second differences (fourth along VSB, for the cubic) |
 
-It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, cds and csd with their signs changed, the drain and source rows exchanged, VGS and VDS exchanged) each fail it.
+It also checks gm/ID in weak inversion against the slope of ln(ID) taken from the table's own ID column, and sid and sfl against a `.noise` run of the same device at the same bias. Planted errors in its tests (cgd doubled, gm and gmb swapped, sid stored as its square root, cds and csd with their signs changed, the drain and source rows exchanged, VGS and VDS exchanged, width scaling left out, linear VSB weights, gm blended as itself) each fail it. The module's docstring gives the bounds in full.
 
-The interpolation error is what a user of the tables must keep in mind. For each quantity the check prints the point nearest its bound. The run of `make check` for the first release of the tables (`build/check/tables.txt`) printed these errors of a lookup against the operating point at the point, over the six tables, for the first thirteen quantities; the rows of cdg to cjs are the largest errors, as said below the table:
+The run of `make check` on the ten tables of this release (`checks/tables.py --out /tmp/lead/check`, all ten PASS) gave these largest errors of a lookup against the operating point at the point, over the nine points of the ten tables:
 
 | quantity | largest error | where |
 |---|---|---|
-| gm/ID | +2.5% | nmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
-| id, gm, gmb, fug | +22 to +23% | nmos ss 125 C, L 0.52 um, weak inversion, VSB 0.75 V |
-| ft | +39% | nmos tt 27 C, the same point |
-| gm/gds | -8.9% | pmos tt 27 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
-| gds | +86% | pmos ss 125 C, L 1.73 um, weak inversion |
-| cgg | +2.5% | pmos ss 125 C, L 1.73 um, weak inversion |
-| cgs | +40% | the same point |
-| cgd, cdb | 0.3% or less | |
-| vth | -2.1% | nmos ff -40 C, switch point |
-| vdsat | +9.2% | pmos ff -40 C, L 3.87 um, VSB 0.25 V |
-| sid | +13% | pmos ff -40 C, L 1.73 um, weak inversion |
-| sfl | +49% | nmos ss 125 C, switch point at VDS = 50 mV |
-| cdg, csg, css | -41%, -43%, -44% | pmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
-| cdd | +0.24% | pmos ss 125 C, switch point |
-| cds | -2817% (-3.0 aF against -0.10 aF) | pmos ff -40 C, L 1.73 um, weak inversion |
-| csd | -248% (-1.7 aF against -0.50 aF) | pmos ff -40 C, L 3.87 um, VGS 0.81 V, VDS 1.85 V, VSB 0.25 V |
-| cjd, cjs | +1.7%, +1.9% | pmos ss 125 C, VSB 0.25 V |
+| id, ID/W | +32% | nmos tt 27 C, L 0.52 um, VGS 0.5125 V (weak inversion), VDS 0.65 V, VSB 0.75 V |
+| gm, gmb, sid | +19% | pmos ff -40 C, 0.89 um finger, L 1.73 um, VGS 0.8125 V, VSB 0.75 V |
+| gm/ID | +11% | pmos ff -40 C, L 3.87 um, VGS 0.8125 V, VDS 1.85 V, VSB 0.25 V |
+| gds | +23% | pmos ss 125 C, L 1.73 um, weak inversion |
+| gm/gds | +49% | pmos tt 27 C, L 1.73 um, weak inversion |
+| cgg | -19% | pmos ff -40 C, L 3.87 um, VGS 0.8125 V |
+| cgs, csg, css, cdg | +69%, +53%, +65%, +33% | pmos, 0.89 um finger, L 1.73 um, VGS 0.8125 V |
+| cgd, cdb, cdd, cjd, cjs | 0.5% or less | |
+| vth | -1.7% | nmos ff 125 C, switch point |
+| vdsat | -2.7% | pmos ss 125 C, L 3.87 um |
+| sfl | +49% | nmos tt 125 C, switch point at VDS = 50 mV |
+| cds | -6.2% | pmos tt 27 C, L 7.07 um, VSB 1.25 V |
+| csd | -9.0% | nmos ff 125 C, L 1.73 um, weak inversion |
 
-The rows of cdg to cjs come from a later run on tables that hold these quantities, built with `bin/gimsize --tables /tmp/helperD/tables --jobs 4 tables --sizing` and checked with `checks/tables.py --out /tmp/helperD/check /tmp/helperD/tables` before they were copied to `build/tables`. Its lines of the other quantities were the same as those of `build/check/tables.txt`. Each of these rows is the largest error over the six points of the six tables, taken from the rows of the check's `comparisons`, whereas the line that the check prints for a quantity is the point nearest its bound. The same run's largest errors of the first thirteen quantities are larger than the lines in the table: id +62% (nmos ff -40 C, L 0.52 um), sfl +161%, gm/gds -44%, cgs -45% (pmos ff -40 C, L 3.87 um), cdb -30%, cgg -12.6% and gm/ID -6.6%. cdg, csg and css are off where cgs is. Near threshold at L 3.87 um they are off by 31% to 44% in the PMOS tables and by 2.6% at most in the NMOS tables, and in weak inversion by up to +17%, +29% and +41% (pmos ss 125 C, L 1.73 um). At the strong-inversion points and the switch point they are within 0.35%. cds, blended plainly, is off by 6.2% at most at the strong-inversion points and the switch point (L 7.07 um, VSB 1.25 V), and by +9.2% near threshold. At the weak-inversion points cds is below 0.3 fF, and a lookup is off by up to several times its value, 0.61 fF at most. csd is 0.1 fF or less in saturation, so its relative error is large there, but a lookup is off by 1.3 aF at most.
+Every error was within its bound, the largest at 0.72 of it (sfl at the switch point). The large errors sit in weak inversion and near threshold, between the two short grid lengths (0.45 and 0.6 um) or between a narrow finger's two grid widths, and near VDS = 0 for the flicker density, which goes as VDS squared there. Over the quantities positive at every grid point of the nine points, the cubic along VSB gave a median error of 0.16% to 0.61% per table against 0.43% to 1.38% with linear VSB weights on the same points. For a device in weak inversion at a VSB off the grid, take currents and conductances from a lookup by gm/ID rather than by VGS, or simulate the device.
 
-The large errors sit in weak inversion between two VSB points (0.5 V apart) or two short lengths (0.45 and 0.6 um), and near VDS = 0 for the flicker density, which goes as VDS squared there. gm/ID, the capacitances in strong inversion and the voltages stay within a few percent. A lookup by gm/ID blends grid lines at the same gm/ID, which keeps gm/ID itself exact. For a device in weak inversion at a VSB off the grid, take currents and conductances from a lookup by gm/ID rather than by VGS, or simulate the device.
+### Lookups by gm/ID at random points
 
-The tables are for fingers of 10 um. Narrower fingers do not follow W scaling: with 1.5 um fingers an earlier version of the check found 2.1 times the ID per um of W of a 10 um finger at nmos ff -40 C, L 0.52 um, in weak inversion. The op-amp's sizing keeps fingers of about 10 um for the pair, the bias sources and MP6, but its narrowest single finger (MNC, 0.89 um) reads up to 20% low in gm against ngspice (`doc/sizing.md`).
+`checks/lookups.py draw` (in `make check`, and `tests/test_lookups.py`) holds gimsize's lookups by gm/ID against ngspice at a seeded draw of 90 points (`tests/cases/gmid_points.csv`, written by `tests/cases/gmid_points.py` with seed 14): 15 points for each device at tt 27 C, ss 125 C and ff -40 C, gm/ID 6 to 20 /V but at most 0.85 of the lookup's peak, L 0.45 to 10 um, VDS 0.3 to 3 V and VSB at least 0.05 V away from every grid point, all 10 um fingers. For each point a fresh device is swept in VGS by 1 mV. The check takes gimsize's VGS less the VGS at which ngspice reaches the target, and ID/W and vth at gimsize's VGS against ngspice's there.
+
+| figure | limit | format 1, linear along VSB | this release |
+|---|---|---|---|
+| median VGS error | within 0.5 mV | -1.995 mV, 90 of 90 low | -0.057 mV, 48 of 90 low |
+| median ID/W error, magnitude | within 1% | 2.36%, 90 of 90 high | 0.31% (signed median +0.002%, 45 of 90 high) |
+| median vth error, magnitude | within 0.1% | not compared then | 0.056% (signed median -0.027%, 57 of 90 low) |
+| largest ID/W error in moderate inversion (gm/ID 10 to 20) | listed | +20.1% | +14.6% at nmos tt 27 C, L 0.521 um, gm/ID 16.98 /V, VDS 0.917 V, VSB 0.15 V |
+
+The first column is the draw on the previous tables and code (`checks/lookups.py --out /tmp/tcheck/before draw` on the format-1 tables), the second `checks/lookups.py --out /tmp/lead/check draw` on the tables of this release. The largest errors of this release sit at L 0.48 to 0.56 um, between the two shortest grid lengths, where log(L) is the only blend.
+
+### Leakage at high VSB
+
+`tests/test_lookups.py` looks up five points in leakage at high VSB by VGS and compares them with a fresh operating point. gm/ID must not exceed q/kT and must be within 25% of ngspice's, and gm and fug within a factor of 2.
+
+| point | gm/ID before | gm/ID now | ngspice | status |
+|---|---|---|---|---|
+| pmos ff -40 C, L 1.4 um, VGS 0.63 V, VDS 1.83 V, VSB 1.35 V | 1056 /V | 10.6 /V | 9.61 /V | passes |
+| pmos tt 27 C, L 6.3 um, VGS 0.384 V, VDS 1.42 V, VSB 1.42 V | 431 /V | 7.0 /V | 13.6 /V | listed miss |
+| pmos ss 125 C, L 8.9 um, VGS 0.142 V, VDS 1.23 V, VSB 1.37 V | 137 /V | 5.5 /V | 10.5 /V | listed miss |
+| nmos ff -40 C, L 1.4 um, VGS 0.2 V, VDS 1.83 V, VSB 1.85 V | 41.6 /V | 41.6 /V | 41.6 /V | passes |
+| nmos ss 125 C, L 8.9 um, VGS 0.1 V, VDS 1.23 V, VSB 1.85 V | 23.4 /V | 23.4 /V | 23.4 /V | passes |
+
+At the two listed misses the grid points at VSB 1.5 V hold a negative gm/ID, which the lookup holds at zero, while the channel's gm/ID there is near that at VSB 1 V, so the blend reads about half. Their ID is within 0.5% of ngspice. The NMOS has no grid points with gm at or below zero outside VDS = 0, so its points were right before and stay so.
 
 ## Commands
 
