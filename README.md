@@ -14,8 +14,8 @@ This release holds the two-stage op-amp as gimsize sizes it from its gm/ID table
 |---|---|
 | `gimsize tables DEVICE CORNER TEMP` | builds one table in `build/tables`, unless one built on the present models exists |
 | `gimsize tables --sizing` | the ten tables that sizing reads (`make tables`) |
-| `gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB` | a quantity at a bias point |
-| `gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB` | a quantity at a gm/ID, above the gm/ID peak |
+| `gimsize lookup DEVICE CORNER TEMP QUANTITY L VGS VDS VSB [WIDTH]` | a quantity at a bias point, of one finger of WIDTH um (10 unless given) |
+| `gimsize gmid DEVICE CORNER TEMP QUANTITY L GMID VDS VSB [WIDTH]` | a quantity at a gm/ID, above the gm/ID peak, of one finger of WIDTH um |
 | `gimsize chart DEVICE CORNER TEMP` | the gm/ID charts as SVG in `build/charts` |
 | `gimsize export DEVICE CORNER TEMP [FILE]` | a table as CSV |
 | `gimsize size [SPEC]` | sizes a block from its specification file (`specs/two_stage_opamp.tcl` by default), builds any table it needs first, writes `build/sizing/BLOCK.sizes` and `BLOCK.predict` (for the auto-zeroed amplifier one sizes file for each cell, the buffer's included), and prints the report below |
@@ -30,56 +30,69 @@ On a fresh machine two commands do all set-up:
 
 | command | what it does |
 |---|---|
-| `bin/gimsize size` | the main job: builds the ten gm/ID tables that sizing reads (about 3 minutes on two cores, with progress), then sizes the two-stage op-amp from `specs/two_stage_opamp.tcl` and prints the report |
+| `bin/gimsize size` | the main job: builds the ten gm/ID tables that sizing reads (about 2 minutes on two cores, with progress), then sizes the two-stage op-amp from `specs/two_stage_opamp.tcl` and prints the report |
 | `make test` | builds the netlists, layouts and tables it needs and runs the Tcl and Python tests; `.ci/run` calls it |
 
-The report of `bin/gimsize size` on the committed specification:
+The report of `bin/gimsize size` on the committed specification, as this release's code printed it (`taskset -c 2 bin/gimsize --jobs 1 size` on the tables that `make tables` built):
 
 ```
 two_stage_opamp: sized from two_stage_opamp.tcl
 
   gm1 175.7 uS from GBW 11 MHz and Cc 2.54 pF at slow_hot; tail 7 units
-  output gm/ID 9.16 for the second pole, above the design's 8.0
-  second pole 56.3 MHz at fast_cold (gm_out 1887 uS, C1 96 fF)
-  zero at 0.50 of the second pole, RZ l 13.86 um: least margin 69.5 deg, gain above the zero up to 0.73
+  output gm/ID 9.86 for the second pole, above the design's 8.0
+  second pole 56.3 MHz at fast_cold (gm_out 1895 uS, C1 101 fF)
+  zero at 0.49 of the second pole, RZ l 14.08 um: least margin 69.0 deg at ss, 3.0 V, 125 C, bcs, gain above the zero up to 0.80
 
 device   W (um) L (um)   ng   ID (uA)   gm/ID          gm tt    gm slow_hot   gm fast_cold
 ------------------------------------------------------------------------------------------
-MB1        3.98   2.00    2     10.00    6.00        60.0 uS        48.3 uS        69.1 uS
-MB2        3.98   2.00    2     10.39    5.93        61.6 uS        49.2 uS        71.7 uS
-MB3       20.16   2.00    2     10.39    6.89        71.5 uS        57.1 uS        85.5 uS
-MN3       11.00   6.00    2     18.14    4.43        80.4 uS        63.5 uS        94.6 uS
-MN4       11.00   6.00    2     18.09    4.44        80.2 uS        63.3 uS        94.4 uS
-MN7       18.00   0.50    3     86.34    9.32       804.4 uS       626.1 uS       970.1 uS
-MN9        4.00  10.00    1      5.21    3.93        20.5 uS        16.0 uS        24.2 uS
-MN12       1.99   2.00    1      5.07    5.98        30.3 uS        24.2 uS        35.2 uS
-MN13       1.20   0.50    1      5.21    9.61        50.1 uS        39.8 uS        58.7 uS
-MN14       1.78   1.00    1      5.21    7.83        40.8 uS        33.0 uS        47.0 uS
-MN17       4.00  10.00    1      5.22    3.93        20.5 uS        16.1 uS        24.3 uS
-MNC        0.89   1.00    1      2.92    7.50        21.9 uS        17.4 uS        25.6 uS
-MP1      160.00   2.00   16     18.95   11.72       222.2 uS       178.4 uS       267.5 uS
-MP2      160.00   2.00   16     18.97   11.72       222.4 uS       178.6 uS       267.8 uS
-MP5       70.56   2.00    7     36.28    6.88       249.8 uS       198.4 uS       299.1 uS
-MP6       70.00   0.50    7     86.34    8.93       771.4 uS       620.7 uS       917.1 uS
-MP8       10.08   2.00    1      5.19    6.89        35.7 uS        28.5 uS        42.7 uS
-MP10       4.67   0.50    1      5.07    9.35        47.4 uS        39.0 uS        54.7 uS
-MP11       6.62   1.00    1      5.07    7.87        39.8 uS        32.6 uS        46.6 uS
-MP15      10.08   2.00    1      5.21    6.89        35.9 uS        28.6 uS        42.9 uS
-MP16      10.08   2.00    1      5.22    6.88        36.0 uS        28.7 uS        43.0 uS
-MPC        3.31   1.00    1      2.27    8.23        18.7 uS        15.5 uS        21.5 uS
-RZ         1.00  13.86       rppd
+MB1        4.02   2.00    2     10.00    5.99        59.9 uS        47.7 uS        70.1 uS
+MB2        4.02   2.00    2     10.45    5.91        61.8 uS        48.8 uS        73.0 uS
+MB3       20.16   2.00    2     10.45    6.87        71.8 uS        57.2 uS        85.9 uS
+MN3       11.16   6.00    2     18.24    4.42        80.7 uS        63.6 uS        95.1 uS
+MN4       11.16   6.00    2     18.19    4.43        80.5 uS        63.4 uS        94.8 uS
+MN7       18.00   0.50    3     88.43    9.36       828.0 uS       660.5 uS       962.5 uS
+MN9        8.24  10.00    2     10.48    3.92        41.1 uS        32.2 uS        48.7 uS
+MN12       2.01   2.00    1      5.08    5.97        30.3 uS        24.0 uS        35.8 uS
+MN13       0.94   0.50    1      5.24    9.14        47.9 uS        36.0 uS        61.3 uS
+MN14       1.53   1.00    1      5.24    7.78        40.8 uS        31.5 uS        50.2 uS
+MN17       4.12  10.00    1      5.25    3.92        20.6 uS        16.1 uS        24.4 uS
+MNC        1.53   1.00    1      5.94    7.41        44.0 uS        34.4 uS        52.6 uS
+MP1      160.00   2.00   16     18.24   12.57       229.4 uS       183.5 uS       286.8 uS
+MP2      160.00   2.00   16     18.27   12.57       229.7 uS       183.6 uS       287.2 uS
+MP5       70.56   2.00    7     36.49    6.87       250.6 uS       198.8 uS       300.6 uS
+MP6       80.00   0.50    8     88.43    9.33       824.7 uS       687.3 uS       932.8 uS
+MP8       20.16   2.00    2     10.44    6.87        71.7 uS        57.1 uS        85.8 uS
+MP10       5.26   0.50    1      5.08    9.80        49.8 uS        40.8 uS        57.8 uS
+MP11       6.58   1.00    1      5.08    8.07        41.0 uS        33.3 uS        48.7 uS
+MP15      10.08   2.00    1      5.24    6.87        36.0 uS        28.6 uS        43.1 uS
+MP16      10.08   2.00    1      5.25    6.87        36.1 uS        28.7 uS        43.2 uS
+MPC        6.58   1.00    1      4.50    8.53        38.4 uS        30.3 uS        47.4 uS
+RZ         1.00  14.08       rppd
 Cc        17.50  17.50       cmim units of this size, C1 to C5
 
 figure                             limit                      tt   slow_hot  fast_cold
 --------------------------------------------------------------------------------------
-DC gain (dB)                       >= 70                   93.07      91.24      93.63
-unity-gain frequency (MHz)         >= 10                   17.55       12.3      23.66
-gm1/(2 pi Cc) (MHz), not the UGF                           15.32      11.19      20.49
-phase margin (deg)                 >= 60, aim 68.0         76.15      78.41      69.52
-slew rate (V/us)                   >= 5                     15.7      14.07      17.72
-supply current (uA)                <= 200                  163.7      158.7      170.2
-offset, 3 sigma (mV)               >= -3 <= 3              1.898      1.887      1.869
-noise at 10kHz (nV/rtHz)           <= 40 (stretch)         23.45      29.46      18.75
+DC gain (dB)                       >= 70                   91.38      89.61      91.99
+unity-gain frequency (MHz)         >= 10                   18.02      12.68      25.06
+gm1/(2 pi Cc) (MHz), not the UGF                           15.82       11.5      21.97
+phase margin (deg)                 >= 60, aim 68.0         79.47      81.56      70.98
+slew rate (V/us)                   >= 5                    15.79      14.12      17.87
+supply current (uA)                <= 200                  171.4      171.2      170.7
+offset, 3 sigma (mV)               >= -3 <= 3              1.936      1.929      1.861
+noise at 10kHz (nV/rtHz)           <= 40 (stretch)         28.45      35.98      22.17
+
+phase margin at 9 crossings, aim 68: least 69.00 deg at ss, 3.0 V, 125 C, bcs
+crossing                gain (dB)  UGF (MHz)   pm (deg)
+-------------------------------------------------------
+ff_3.0V_125C_bcs            86.98      14.41      70.16
+ff_3.3V_125C_bcs            87.23      14.83      70.12
+ff_3.6V_125C_bcs            87.22      14.87      70.31
+ss_3.0V_125C_bcs            89.61      13.86      69.00
+ss_3.3V_125C_bcs            89.67      13.87      70.04
+ss_3.6V_125C_bcs            89.81      14.19      69.75
+tt_3.0V_125C_bcs            88.30      14.08      69.65
+tt_3.3V_125C_bcs            88.50      14.36      70.06
+tt_3.6V_125C_bcs            88.59      14.53      70.01
 
 sizes: build/sizing/two_stage_opamp.sizes
 predictions: build/sizing/two_stage_opamp.predict
