@@ -31,29 +31,29 @@ The sizing refuses a design whose auto-zero loop margin falls below 45 degrees a
 
 | device | W/L (um), fingers | device | W/L (um), fingers |
 |---|---|---|---|
-| MP1, MP2 (pair) | 340/1, 34 | MP3, MP4 (calibration) | 3.62/5, 1 |
+| MP1, MP2 (pair) | 320/1, 32 | MP3, MP4 (calibration) | 3.57/5, 1 |
 | MN3, MN4 (mirror) | 41.24/2, 4 | MN6 (second stage) | 33/2, 3 |
-| MP5 (tail, 90 uA) | 85.86/2, 18 | MP7 (second stage, 40 uA) | 38.16/2, 8 |
-| MP9 (calibration tail) | 9.54/2, 2 | MP11 (buffer bias, 5 uA) | 4.77/2, 1 |
-| Cc | 2 cmim units of 12.9 um | RZ | rppd 1/11.57 |
+| MP5 (tail, 90 uA) | 85.14/2, 18 | MP7 (second stage, 40 uA) | 37.84/2, 8 |
+| MP9 (calibration tail) | 9.46/2, 2 | MP11 (buffer bias, 5 uA) | 4.73/2, 1 |
+| Cc | 2 cmim units of 12.9 um | RZ | rppd 1/11.54 |
 | S1 to S4 | 4.7/0.45 | S5, S6 (holds) | 1.6/0.45 |
 | CH1, CH2 | cmim 25.8 by 25.8 | R1, R2 units | rppd 1/30.87 |
 
 ## Predicted and simulated
 
-Predictions are from `bin/gimsize size specs/autozero_amp.tcl`. The simulated figures are from `signoff run signoff/autozero_amp.toml` on the schematic's netlist (commit 475d016), and from `checks/predict.py` and `checks/autozero.py` on the same netlist.
+Predictions are from `bin/gimsize size specs/autozero_amp.tcl` on this release's tables, whose finger widths and cubic along VSB moved the pair from 34 to 32 fingers a side. The simulated figures are from `signoff run signoff/autozero_amp.toml` on the schematic's netlist of this release, with the benches integrating by Gear, and from `checks/predict.py` and `checks/autozero.py` on the same netlist.
 
 | figure | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
-| gain, predicted / simulated (dB) | 40.34 / 40.32 | 40.32 / 40.23 | 40.33 / 40.33 | 39 to 41 |
-| bandwidth, predicted / simulated (MHz) | 2.29 / 2.30 | 1.56 / 1.52 | 2.84 / 3.32 | at least 1 |
-| supply current, predicted / simulated (uA) | 216.6 / 220.2 | 213.1 / 215.3 | 220.6 / 226.5 | at most 300 |
-| B, predicted / ngspice | 200.9 / 201.6 | 182.1 / 182.9 | 205.3 / 203.2 | |
-| Vout(1) for 3 mV, predicted / ngspice (mV) | -152.8 / -151.8 | -143.6 / -149.1 | -144.5 / -153.7 | |
-| auto-zero loop margin, predicted (deg) | 73.5 | 73.1 | 72.4 | at least 45 |
-| offset, 3 sigma with bounds, predicted (uV) | 82.9 | 88.3 | 91.0 | |
+| gain, predicted / simulated (dB) | 40.33 / 40.31 | 40.32 / 40.24 | 40.34 / 40.32 | 39 to 41 |
+| bandwidth, predicted / simulated (MHz) | 2.27 / 2.39 | 1.63 / 1.55 | 3.07 / 3.50 | at least 1 |
+| supply current, predicted / simulated (uA) | 216.6 / 218.8 | 212.6 / 213.9 | 221.6 / 224.9 | at most 300 |
+| B, predicted / ngspice | 201.8 / 201.2 | 181.2 / 182.4 | 202.8 / 203.0 | |
+| Vout(1) for 3 mV, predicted / ngspice (mV) | -151.0 / -149.8 | -149.6 / -147.5 | -154.9 / -151.5 | |
+| auto-zero loop margin, predicted (deg) | 73.5 | 73.2 | 72.5 | at least 45 |
+| offset, 3 sigma with bounds, predicted (uV) | 84.5 | 86.2 | 87.7 | |
 
-The sign-off run gave an overshoot of at most 0.057% (fast_cold) and a least phase gap of 2.30 ns (fast_cold, 5.62 ns at most). The offset over 40 mismatch samples (mean plus and minus 3 sigma, the worse of the early and late reads) lies between -29.3 and +6.8 uV at tt, and between -38.7 and +25.9 uV over slow_hot and fast_cold, against 200 uV. The predicted 3 sigma is larger because it adds the sampled amplifier noise (about 20 uV rms per cycle), which a transient does not simulate, and bounds of the injection and droop. Every core device's gm is within 7% of ngspice, and the buffer's within 24% (MN7 at fast_cold, 0.768).
+The sign-off run gave an overshoot of at most 2.05% (fast_cold, against 0.057% in the previous release with trapezoidal integration and the previous buffer) and a least phase gap of 2.33 ns (fast_cold, 5.21 ns at most). The offset over 40 mismatch samples (mean plus and minus 3 sigma, the worse of the early and late reads) lies between -24.4 and +10.2 uV at tt, and between -27.1 and +18.7 uV over slow_hot and fast_cold, against 200 uV. With trapezoidal integration one of the 80 samples of slow_hot and fast_cold (fast_cold, sample 20) stopped on a too small time step at the 250 us clock edge, with the trouble at node ibias, and Gear ran it through, so the amplify and cycle benches integrate by Gear. The predicted 3 sigma is larger because it adds the sampled amplifier noise (about 20 uV rms per cycle), which a transient does not simulate, and bounds of the injection and droop. Every core device's gm is within 3% of ngspice (MP1 at fast_cold, 1.027), and the buffer's within 10% (MP1 at fast_cold, 0.902; the previous release's worst was MN7 at fast_cold, 0.768).
 
 ## VREF is buffered inside the block
 
