@@ -145,15 +145,18 @@ Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml`, which i
 
 ## Run times
 
-`.ci/run` prints the time of each step. In a fresh clone held to 2 cores (`taskset -c 4,5`), with an empty HOME, it gave:
+`.ci/run` prints the time of each step. In a fresh clone of this release's code (commit ab1f99b, before the documents were brought up to date) held to 2 cores (`taskset -c 4,5`), with an empty HOME and the machine's other cores busy with other runs, it gave:
 
 | step | time |
 |---|---|
-| install (the venv) | 12 s |
-| `make tables` (six tables, two jobs) | 94 s |
-| `make sizing sizing-check` | 11 s |
-| `make netlists layout antenna` | 6 s |
-| `make test` (Tcl and Python at once) | 112 s |
-| `signoff run signoff/two_stage_opamp.toml`, faults included | 65 s |
-| `make check` (tables and predictions against ngspice) | 63 s |
-| `.ci/run` in all | 363 s |
+| install (the venv) | 9 s |
+| `make tables` (ten tables, two jobs) | 134 s |
+| `make sizing sizing-check` (three blocks, each sized twice) | 57 s |
+| `make netlists layout antenna` | 7 s |
+| `make test` (Tcl and Python at once; 828 passed, 2 listed misses) | 196 s |
+| `signoff run signoff/two_stage_opamp.toml`, faults included | 81 s |
+| `signoff run signoff/autozero_amp.toml`, on the schematic's netlist, faults included | 548 s |
+| `make check` (tables, the gm/ID draw, predictions and the auto-zero check against ngspice) | 162 s |
+| `.ci/run` in all | 1194 s |
+
+A sizing now takes 9 to 15 s against about 3 s before the crossings and the finger widths, because every device is predicted at nine crossings besides the three corners and each lookup blends up to 64 grid points, so the sizing line is near its minute.
