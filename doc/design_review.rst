@@ -36,7 +36,7 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - Sizes had two sources, and CI lacked the tables that sizing reads.
      - major
      - The committed schematic is the one source of sizes. ``gimsize write`` sets them from the sizing, the layout script reads W, L and ng (finger counts included) from the schematic's netlist, and ``gimsize check`` sizes again and fails on a difference over 1%.
-     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py`` and ``tests/test_layout_fingers.py``. ``.ci/run`` builds the six tables that sizing reads (``make tables``) before anything else and runs ``make sizing sizing-check``. ``tests/test_gimsize_sizing.tcl`` and ``tests/test_gimsize_write.tcl`` cover the check and the write.
+     - LVS in ``signoff run signoff/two_stage_opamp.toml``; ``tests/test_layout_netlist.py`` and ``tests/test_layout_fingers.py``. ``.ci/run`` builds the ten tables that sizing reads (``make tables``) before anything else and runs ``make sizing sizing-check``. ``tests/test_gimsize_sizing.tcl`` and ``tests/test_gimsize_write.tcl`` cover the check and the write.
    * - R6
      - Halving the main pair's W lowers gm by 23%, inside the 25% prediction window.
      - major
