@@ -22,7 +22,6 @@ import csv
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -150,17 +149,10 @@ def tcl_session(folder, device, corner, temperature, calls, timeout=TIMEOUT):
         "    exit 1",
         "}",
     ]) + "\n"
-    try:
-        result = subprocess.run([TCLSH], input=script, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise CheckError(f"{TCLSH} is not installed")
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"tclsh timed out after {timeout} s")
-    if result.returncode != 0:
-        raise CheckError(f"gimsize failed: {result.stderr.strip()}")
+    stdout = ngspice.run_tcl(script, TCLSH, timeout, "gimsize failed")
 
     values = []
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         words = line.split()
         if not words or words[0] != "result":
             continue

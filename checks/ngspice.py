@@ -54,6 +54,20 @@ def run(rundir, text, program, timeout, reported, not_found):
     return output
 
 
+def run_tcl(script, program, timeout, failure):
+    """Runs the Tcl SCRIPT in one PROGRAM (tclsh); returns its output. FAILURE names what failed, for the error that
+    a non-zero exit raises with the script's own message."""
+    try:
+        result = subprocess.run([program], input=script, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise CheckError(f"{program} is not installed")
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"tclsh timed out after {timeout} s")
+    if result.returncode != 0:
+        raise CheckError(f"{failure}: {result.stderr.strip()}")
+    return result.stdout
+
+
 def parse(text, names, listed):
     """Returns the printed values of NAMES. Every name must be printed once, as a finite number. A failure for
     missing values names the first LISTED of them."""
