@@ -730,16 +730,20 @@ def width_axis_shifted(header, data):
     return b"\n".join(lines), data
 
 
-@pytest.mark.parametrize("fault", [narrow_unscaled, width_axis_shifted], ids=lambda value: value.__name__)
-def test_planted_width_fault_fails(tmp_path, fault):
+def check_faulted(tmp_path, fault):
+    """The check's status and output on a copy of the tt 27 NMOS table with FAULT(header, data) applied."""
     assert TABLE.is_file(), MISSING_TABLE
     raw = TABLE.read_bytes()
     end = raw.index(b"\nend\n") + len(b"\nend\n")
     header, data = fault(raw[:end], tables.read_table(TABLE)[2].copy())
     (tmp_path / "tables").mkdir()
     (tmp_path / "tables" / TABLE.name).write_bytes(header + data.astype("<f8").tobytes())
+    return run_check(tmp_path / "tables", tmp_path / "out")
 
-    status, output = run_check(tmp_path / "tables", tmp_path / "out")
+
+@pytest.mark.parametrize("fault", [narrow_unscaled, width_axis_shifted], ids=lambda value: value.__name__)
+def test_planted_width_fault_fails(tmp_path, fault):
+    status, output = check_faulted(tmp_path, fault)
     assert status == 1, output
     failed = [line for line in table_lines(output).values() if line.endswith(": FAIL")]
     assert failed and all(" W 10" not in line for line in failed), output
@@ -754,14 +758,7 @@ def test_planted_width_fault_fails(tmp_path, fault):
     (exchange_vgs_vds, None, {"weak inversion", ": sid ", ": sfl "}),
 ], ids=lambda value: getattr(value, "__name__", None))
 def test_planted_fault_fails(tmp_path, fault, failing, cross_failing):
-    assert TABLE.is_file(), MISSING_TABLE
-    raw = TABLE.read_bytes()
-    end = raw.index(b"\nend\n") + len(b"\nend\n")
-    header, data = fault(raw[:end], tables.read_table(TABLE)[2].copy())
-    (tmp_path / "tables").mkdir()
-    (tmp_path / "tables" / TABLE.name).write_bytes(header + data.astype("<f8").tobytes())
-
-    status, output = run_check(tmp_path / "tables", tmp_path / "out")
+    status, output = check_faulted(tmp_path, fault)
     assert status == 1, output
     lines = table_lines(output)
     failed = {quantity for quantity, line in lines.items() if line.endswith(": FAIL")}
