@@ -238,32 +238,36 @@ proc gimsize::gmid::above_thermal {table values} {
     return [expr {$current > 0 && [dict get $values gm] / $current > [thermal $table]}]
 }
 
-# The stored quantities at a bias point for one finger of WIDTH. A cubic along VSB can overshoot where
-# gm/ID is near its limit; a blend above q/kT is then made again with linear VSB weights, which keep gm/ID
-# within its grid values.
-proc gimsize::gmid::stored {table length vgs vds vsb {width ""}} {
-    lassign [width_weights $table $width] width
-    set values [blend $table [corners $table $length $vgs $vds $vsb $width] $width]
-    if {[above_thermal $table $values]} {
-        set values [blend $table [corners $table $length $vgs $vds $vsb $width 1] $width]
-        if {[above_thermal $table $values]} {
-            fail $table "gm/ID [format %.4g [expr {[dict get $values gm] / [dict get $values id]}]] /V is above q/kT of [format %.4g [thermal $table]] /V at L $length um, VGS $vgs V, VDS $vds V, VSB $vsb V"
+# Blends of a bias point by BLENDER (blend or blend_id) with cubic VSB weights, or with linear ones where
+# the cubic lands above q/kT: a cubic along VSB can overshoot where gm/ID is near its limit, and linear
+# weights keep gm/ID within its grid values. Returns the blend; fails where both are above q/kT.
+proc gimsize::gmid::within_thermal {table blender length vgs vds vsb width} {
+    foreach linear {0 1} {
+        set values [$blender $table [corners $table $length $vgs $vds $vsb $width $linear] $width]
+        if {$blender eq "blend"} {
+            set current [dict get $values id]
+            set gm [dict get $values gm]
+        } else {
+            lassign $values current gm
+        }
+        if {!($current > 0 && $gm / $current > [thermal $table])} {
+            return $values
         }
     }
-    return $values
+    fail $table "gm/ID [format %.4g [expr {$gm / $current}]] /V is above q/kT of [format %.4g [thermal $table]] /V at L $length um, VGS $vgs V, VDS $vds V, VSB $vsb V"
+}
+
+# the stored quantities at a bias point for one finger of WIDTH
+proc gimsize::gmid::stored {table length vgs vds vsb {width ""}} {
+    lassign [width_weights $table $width] width
+    return [within_thermal $table blend $length $vgs $vds $vsb $width]
 }
 
 # ID alone at a bias point, by the same rule as all quantities; a solver that needs only ID reads ID and gm
 # at each grid point instead of everything.
 proc gimsize::gmid::stored_id {table length vgs vds vsb {width ""}} {
     lassign [width_weights $table $width] width
-    foreach linear {0 1} {
-        lassign [blend_id $table [corners $table $length $vgs $vds $vsb $width $linear] $width] current gm
-        if {!($current > 0 && $gm / $current > [thermal $table])} {
-            return $current
-        }
-    }
-    fail $table "gm/ID [format %.4g [expr {$gm / $current}]] /V is above q/kT of [format %.4g [thermal $table]] /V at L $length um, VGS $vgs V, VDS $vds V, VSB $vsb V"
+    return [lindex [within_thermal $table blend_id $length $vgs $vds $vsb $width] 0]
 }
 
 # ID and gm blended as blend does, from the first two stored quantities
