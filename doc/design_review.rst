@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan (R1 to R11, and P1 to P3 from the transistor-level probe of the auto-zeroed amplifier), the cases of the second review of the plan (S1, S2), the review of the changed plan with the VREF buffer (V1 to V5), and W6 from the review runs of the amplifier's schematic. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the item stands in ``signoff/pending``. Where a row is covered only in part, it says what is left.
+This table keeps the findings of the design review of the plan (R1 to R11, and P1 to P3 from the transistor-level probe of the auto-zeroed amplifier), the cases of the second review of the plan (S1, S2), the review of the changed plan with the VREF buffer (V1 to V5), W6 from the review runs of the amplifier's schematic, and D1 from a reading of the amplifier's document. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the item stands in ``signoff/pending``. Where a row is covered only in part, it says what is left.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ This table keeps the findings of the design review of the plan (R1 to R11, and P
      - minor
      - The sizing predicts the margin at nine crossings (every process and supply at 125 C with bcs passives, where the review's lowest margins lay) and holds its aim at the worst. The VREF buffer holds 56 degrees there, its own crossing aim, against 63 degrees at its corners.
      - ``checks/predict.py`` (``make check``), which holds the predicted margin at ``ss_3.0V_125C_bcs`` to an ngspice run of the ``ac`` bench there, with its tests ``test_crossing_is_compared`` and ``test_crossing_margin_at_the_tolerance`` in ``tests/test_predict.py``; ``crossings-aim-held`` and ``sizing-refused-margin-and-supply`` in ``tests/test_gimsize_sizing.tcl``. The op-amp's extracted netlist at the crossings is run only through signoff's corners, which are not crossings.
+   * - D1
+     - The amplifier's document took the 100 ns step's bandwidth and overshoot for the circuit's, its sampled noise for the whole loop's, and the supply and noise benches for built.
+     - minor
+     - Each passage says what holds.
+     - No test covers the text.

@@ -46,14 +46,14 @@ Predictions are from `bin/gimsize size specs/autozero_amp.tcl` on this release's
 | figure | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
 | gain, predicted / simulated (dB) | 40.33 / 40.31 | 40.32 / 40.24 | 40.34 / 40.32 | 39 to 41 |
-| bandwidth, predicted / simulated (MHz) | 2.27 / 2.39 | 1.63 / 1.55 | 3.07 / 3.50 | at least 1 |
+| bandwidth, predicted / simulated from the step's 10-90% rise time (MHz) | 2.27 / 2.39 | 1.63 / 1.55 | 3.07 / 3.50 | at least 1 |
 | supply current, predicted / simulated (uA) | 216.6 / 218.8 | 212.6 / 213.9 | 221.6 / 224.9 | at most 300 |
 | B, predicted / ngspice | 201.8 / 201.2 | 181.2 / 182.4 | 202.8 / 203.0 | |
 | Vout(1) for 3 mV, predicted / ngspice (mV) | -151.0 / -149.8 | -149.6 / -147.5 | -154.9 / -151.5 | |
 | auto-zero loop margin, predicted (deg) | 73.5 | 73.2 | 72.5 | at least 45 |
-| offset, 3 sigma with bounds, predicted (uV) | 84.5 | 86.2 | 87.7 | |
+| offset, 3 sigma with bounds and the core's sampled noise, predicted (uV) | 84.5 | 86.2 | 87.7 | |
 
-The sign-off run gave an overshoot of at most 2.05% (fast_cold, against 0.057% in the previous release with trapezoidal integration and the previous buffer) and a least phase gap of 2.33 ns (fast_cold, 5.21 ns at most). The offset over 40 mismatch samples (mean plus and minus 3 sigma, the worse of the early and late reads) lies between -24.4 and +10.2 uV at tt, and between -27.1 and +18.7 uV over slow_hot and fast_cold, against 200 uV. With trapezoidal integration one of the 80 samples of slow_hot and fast_cold (fast_cold, sample 20) stopped on a too small time step at the 250 us clock edge, with the trouble at node ibias, and Gear ran it through, so the amplify and cycle benches integrate by Gear. The predicted 3 sigma is larger because it adds the sampled amplifier noise (about 20 uV rms per cycle), which a transient does not simulate, and bounds of the injection and droop. Every core device's gm is within 3% of ngspice (MP1 at fast_cold, 1.027), and the buffer's within 10% (MP1 at fast_cold, 0.902; the previous release's worst was MN7 at fast_cold, 0.768).
+The amplify bench limits its time step to 100 ns, which leaves four or five points on the step's rise, so its bandwidth reads high, and the sign-off run's overshoot (at most 2.05%, at fast_cold) comes from that coarse time step. The same run gave a least phase gap of 2.33 ns (fast_cold, 5.21 ns at most). The offset over 40 mismatch samples (mean plus and minus 3 sigma, the worse of the early and late reads) lies between -24.4 and +10.2 uV at tt, and between -27.1 and +18.7 uV over slow_hot and fast_cold, against 200 uV. With trapezoidal integration one of the 80 samples of slow_hot and fast_cold (fast_cold, sample 20) stopped on a too small time step at the 250 us clock edge, with the trouble at node ibias, and Gear ran it through, so the amplify and cycle benches integrate by Gear. The predicted 3 sigma is larger because it adds bounds of the injection and droop and the sampled amplifier noise, which a transient does not simulate. That noise term is about 20 uV rms per cycle from the core alone. The VREF buffer's noise, which the loop also samples through the split short, is not counted. Every core device's gm is within 3% of ngspice (MP1 at fast_cold, 1.027), and the buffer's within 10% (MP1 at fast_cold, 0.902; the previous release's worst was MN7 at fast_cold, 0.768).
 
 ## VREF is buffered inside the block
 
@@ -87,22 +87,22 @@ The holds must carry (gm1/gm_aux) times the raw offset at 4 sigma plus the syste
 
 ## Benches
 
-The benches are transient, because the hold nodes float in the amplify phase and have no DC solution. Each bench starts in the auto-zero phase to define the operating point, amplifies a 5 mV input across the start of the next auto-zero phase, so that the loop must pull the output back from 0.5 V away, returns the input to VREF, and takes every figure in the amplify phase that follows.
+The amplify and cycle benches are transient, because the hold nodes float in the amplify phase and have no DC solution. Each bench starts in the auto-zero phase to define the operating point, amplifies a 5 mV input across the start of the next auto-zero phase, so that the loop must pull the output back from 0.5 V away, returns the input to VREF, and takes every figure in the amplify phase that follows.
 
 | bench | figures | method |
 |---|---|---|
 | amplify | gain_db, bandwidth_mhz, overshoot_pct | small input step in the amplify phase |
 | cycle | offset_uv, idd_ua, gap_ns | offset read 5 us into the amplify phase and just before the next auto-zero phase, the one further from zero reported; gap on PHI1, PHI1E and PHI2 |
-| supply | psrr_db | AC analysis in the amplify phase with the holds pinned |
-| noise | vn_100k_nv | `.noise` with the holds pinned, plus the held noise from a transient |
+| supply (not built yet, listed in `signoff/pending`) | psrr_db | AC analysis in the amplify phase with the holds pinned |
+| noise (not built yet, listed in `signoff/pending`) | vn_100k_nv | `.noise` with the holds pinned, plus the held noise from a transient |
 
 ### Supply rejection
 
-The 1 kHz ripple cannot be read inside one amplify phase, which covers only a quarter of its period, so a read there is 3 to 17 dB optimistic depending on the ripple's phase. The supply bench runs an AC analysis in the amplify phase with each hold node pinned at its solved value through a noiseless resistor so large that its pole lies far below 1 Hz. The correction is then held, and supply coupling into the holds still counts. A transient at tt cross-checks it once: CLK is held low for 2 ms after the auto-zero phase, and the 1 kHz amplitude is fitted over whole periods.
+The supply bench (not built yet, listed in `signoff/pending`) is to run an AC analysis in the amplify phase with each hold node pinned at its solved value through a noiseless resistor so large that its pole lies far below 1 Hz. The correction is then held, and supply coupling into the holds still counts. The 1 kHz ripple cannot be read inside one amplify phase, which covers only a quarter of its period, so a read there is 3 to 17 dB optimistic depending on the ripple's phase. A transient at tt is to cross-check the AC figure once, with CLK held low for 2 ms after the auto-zero phase and the 1 kHz amplitude fitted over whole periods.
 
 ### Noise
 
-ngspice devices make no noise in a transient, so a density taken from a transient's spectrum holds only the added trnoise sources (kT/C of the holds and the sampled amplifier noise). The noise bench solves the auto-zero phase, pins the two hold nodes at their solved values in its own copy of the extracted netlist, and runs `.noise` in the amplify phase. It then adds trnoise sources for kT/C and for the sampled amplifier noise, sized from the `.noise` result, and runs a transient over many auto-zero cycles.
+The noise bench (not built yet, listed in `signoff/pending`) is to solve the auto-zero phase, pin the two hold nodes at their solved values in its own copy of the extracted netlist, and run `.noise` in the amplify phase. It then adds trnoise sources for kT/C and for the sampled amplifier noise, sized from the `.noise` result, and runs a transient over many auto-zero cycles. Both runs are needed because ngspice devices make no noise in a transient, so a density taken from a transient's spectrum holds only the added trnoise sources.
 
 100 kHz is the 25th harmonic of the 4 kHz clock, so any waveform that repeats each cycle puts a line there, and a spectrum read at that bin scatters by 141% in power however long the run. The bench therefore subtracts a second run of the same deck with the trnoise sources at zero, and takes the held-noise density from the variance of the per-cycle held values:
 
@@ -110,4 +110,4 @@ S = 2 var (T_h^2 / T) sinc^2(f T_h)
 
 with T_h the held time and T the period. The reported figure is the root sum of squares of the input-referred `.noise` density at 100 kHz (the amplifier, the buffer and R1 in the amplify phase) and the held-noise density.
 
-As an example, an amplifier with 40 nV/rtHz of white input noise, sampled in a 5 MHz loop, holds about 112 uV rms for 248 us of each 250 us cycle. At 100 kHz that is 18.7 nV/rtHz, so the transient alone would pass. The sum of squares gives about 44 nV/rtHz, which fails as it should. The bench is tested on such an amplifier, and the held-noise density is checked against the 18.7 nV/rtHz worked here.
+As an example, an amplifier with 40 nV/rtHz of white input noise, sampled in a 5 MHz loop, holds about 112 uV rms for 248 us of each 250 us cycle. At 100 kHz that is 18.7 nV/rtHz, so the transient alone would pass. The sum of squares gives about 44 nV/rtHz, which fails as it should. gimsize's held-density formula is tested on this example (`held-density` in `tests/test_gimsize_autozero.tcl`), but the bench itself is not built yet.
