@@ -110,4 +110,4 @@ S = 2 var (T_h^2 / T) sinc^2(f T_h)
 
 with T_h the held time and T the period. The reported figure is the root sum of squares of the input-referred `.noise` density at 100 kHz (the amplifier, the buffer and R1 in the amplify phase) and the held-noise density.
 
-As an example, an amplifier with 40 nV/rtHz of white input noise, sampled in a 5 MHz loop, holds about 112 uV rms for 248 us of each 250 us cycle. At 100 kHz that is 18.7 nV/rtHz, so the transient alone would pass. The sum of squares gives about 44 nV/rtHz, which fails as it should. gimsize's held-density formula is tested on this example (`held-density` in `tests/test_gimsize_autozero.tcl`), but the bench itself is not built yet.
+As an example, an amplifier with 40 nV/rtHz of white input noise, sampled in a 5 MHz loop, holds about 112 uV rms for 248 us of each 250 us cycle. At 100 kHz that is 18.7 nV/rtHz, so the transient alone would pass. The sum of squares gives about 44 nV/rtHz, which fails as it should. Only gimsize's held-density formula is tested on this example (`held-density` in `tests/test_gimsize_autozero.tcl`).
